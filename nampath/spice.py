@@ -1,0 +1,99 @@
+"""ngspice runs for the command benches, and the figures that they print."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ngspice goes on after many of these, so the log is read as well as the exit code.
+ERRORS = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                    r"no such vector|unable to open|undefined parameter|too (few|many) parameters|"
+                    r"could not find a valid modelname|measure .* failed|is not a valid .* line")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Conditions:
+    """The corner that signoff sets in the environment of a command bench."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                                   "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not environ.get(key)]
+        if missing:
+            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.corner = environ["SIGNOFF_CORNER"]
+        self.process = environ["SIGNOFF_PROCESS"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.seed = environ.get("SIGNOFF_SEED", "")
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+
+    def preamble(self, *levels):
+        """Models, corner and cells, then the hand-written levels named, from spice/."""
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{ROOT / "spice" / (level + ".spice")}"' for level in levels]
+        return "\n".join(lines)
+
+
+def run(deck, name, folder):
+    """Run one deck in folder and return its log. Any error, or a non-zero exit, raises."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise SimulationError(f"ngspice did not start: {error}") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode} on {path}; see {log}")
+    if found := ERRORS.search(text):
+        raise SimulationError(f"ngspice: '{found.group(0).strip()}' in {log}")
+    return text
+
+
+def read_columns(path, columns):
+    """A wrdata file as an array of the given number of columns; an empty or ragged file raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no data file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if data.shape[0] == 0 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: expected {columns} finite columns, found shape {data.shape}")
+    return data
+
+
+def measured(log, name):
+    """The value that '.meas' or 'print' gave for name in a log; absence or failure raises."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+|nan|inf)", log)
+    if not found:
+        raise SimulationError(f"the log has no value for {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise SimulationError(f"{name} = {found[-1]} is not a number") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"{name} is {found[-1]}")
+    return value
+
+
+def report(name, value, digits=4):
+    """One figure in the form signoff reads."""
+    if not math.isfinite(value):
+        raise SimulationError(f"{name} is not a number")
+    print(f"{name} = {value:.{digits}g}", flush=True)
