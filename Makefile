@@ -17,11 +17,13 @@ netlists: $(NETLISTS)
 
 # xschem exits 1 without a netlist when HOME has no .xschem, and cuts hierarchical
 # netlists short when many runs start in one second, hence the folder and undo_type.
+# top_is_subckt must be set before the schematic loads (--preinit), or the .subckt line comes out
+# commented.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
 		--tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
-	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@grep -q "^\.subckt $* " $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # whole filter at typical
 sim: netlists
