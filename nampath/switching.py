@@ -1,0 +1,210 @@
+"""Switch-bank figures for the Z_in equation: R_SW static and effective, C_rf, C_bb and Z_cm of an x node."""
+
+import math
+
+import numpy as np
+
+from nampath import blocks, power, spice, tones
+
+F_LO = 1960e6
+F_TEST = 1780e6
+F_BASEBAND = 20e6
+COMMON_MODE = (1860e6, 3920e6, 5800e6)
+V_CM = 0.2
+STEP = 1e-12
+MAX_STEP = 2e-12
+SETTLE = 10 / F_LO
+WINDOW = 50e-9
+TEST_CURRENT = 1e-3
+SAMPLES = 16
+
+
+class SwitchingError(ValueError):
+    pass
+
+
+def impedance(voltage, current):
+    """V/I of two phasors, with I flowing into the node."""
+    voltage, current = complex(voltage), complex(current)
+    if not (np.isfinite(voltage) and np.isfinite(current)) or abs(current) == 0:
+        raise SwitchingError(f"no impedance from V = {voltage} and I = {current}")
+    return voltage / current
+
+
+def without_capacitance(z_node, capacitance, frequency):
+    """The branch left when a capacitance in parallel with it is taken off a node impedance."""
+    if not (math.isfinite(capacitance) and capacitance >= 0 and frequency > 0):
+        raise SwitchingError(f"capacitance {capacitance} F and frequency {frequency} Hz must be finite and positive")
+    admittance = 1 / complex(z_node) - 2j * math.pi * frequency * capacitance
+    if abs(admittance) == 0 or not np.isfinite(admittance):
+        raise SwitchingError("nothing is left once the capacitance is removed")
+    return 1 / admittance
+
+
+def capacitance(admittance, frequency):
+    """C from Im(Y) at one frequency; an inductive reading means a sign slip and raises."""
+    admittance = complex(admittance)
+    if not (np.isfinite(admittance) and frequency > 0):
+        raise SwitchingError(f"admittance {admittance} S at {frequency} Hz is not usable")
+    value = admittance.imag / (2 * math.pi * frequency)
+    if value <= 0:
+        raise SwitchingError(f"Im(Y) = {admittance.imag:.4g} S is not capacitive")
+    return value
+
+
+def sample_times(start, period, count=SAMPLES):
+    """Evenly spread instants over one period, half a step in from its start."""
+    if count < 1 or period <= 0:
+        raise SwitchingError("need one sample or more over a positive period")
+    return start + (np.arange(count) + 0.5) * period / count
+
+
+def gate_states(time, gates, instants):
+    """Gate voltages at each instant, interpolated; instants outside the record raise."""
+    time = np.asarray(time, dtype=float)
+    gates = np.asarray(gates, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if gates.ndim != 2 or gates.shape[0] != time.size or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise SwitchingError("need rising times and one row of gate voltages for each")
+    if np.any(instants < time[0]) or np.any(instants > time[-1]):
+        raise SwitchingError("sample instants lie outside the record")
+    return np.column_stack([np.interp(instants, time, gates[:, k]) for k in range(gates.shape[1])])
+
+
+# decks
+
+def static_deck(conditions):
+    return f"""* switch on, static: R_on
+{conditions.preamble()}
+vgate gate 0 {{vdd}}
+vrf rf_sw 0 {V_CM + 0.005}
+vbb0 bb0 0 {V_CM - 0.005}
+vbb bb 0 {V_CM}
+xsw rf_sw bb0 bb bb bb gate 0 0 0 0 switch_bank
+.control
+op
+let r_sw_static_ohm = 0.01 / -i(vrf)
+print r_sw_static_ohm
+.endc
+.end
+"""
+
+
+def switching_deck(conditions):
+    stop = SETTLE + WINDOW
+    return f"""* switches clocked by the real LO and drivers, baseband shorted to V_cm, test current at rf_sw
+{conditions.preamble("rfcore")}
+vdd_lo vdd_lo 0 {{vdd}}
+{blocks.lo_sources(F_LO)}
+
+vbb0 bb0 0 {V_CM}
+vbb1 bb1 0 {V_CM}
+vbb2 bb2 0 {V_CM}
+vbb3 bb3 0 {V_CM}
+itest 0 test sin(0 {TEST_CURRENT:.6g} {F_TEST:.6g})
+vsense test rf_sw 0
+xcore rf_sw bb0 bb1 bb2 bb3 lo_ip lo_in lo_qp lo_qn vdd_lo 0 rfcore
+
+.options method=gear reltol=1e-4
+.control
+save v(rf_sw) i(vsense) i(vdd_lo) v(xcore.g0) v(xcore.g1) v(xcore.g2) v(xcore.g3)
+tran {STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}
+linearize v(rf_sw) i(vsense) i(vdd_lo) v(xcore.g0) v(xcore.g1) v(xcore.g2) v(xcore.g3)
+set wr_singlescale
+wrdata switching.dat v(rf_sw) i(vsense) i(vdd_lo) v(xcore.g0) v(xcore.g1) v(xcore.g2) v(xcore.g3)
+.endc
+.end
+"""
+
+
+def capacitance_deck(conditions, states):
+    """C_rf and C_bb in .ac with the gates frozen at each sampled instant."""
+    lines = []
+    for index, state in enumerate(states):
+        lines += [f"alter vg{k} dc = {value:.6f}" for k, value in enumerate(state)]
+        lines += ["alter vrf ac = 1", "alter vbb0 ac = 0",
+                  f"ac lin 1 {F_TEST:.6g} {F_TEST:.6g}",
+                  f"let y_rf_{index} = -i(vrf)",
+                  f"print real(y_rf_{index}) imag(y_rf_{index})",
+                  "alter vrf ac = 0", "alter vbb0 ac = 1",
+                  f"ac lin 1 {F_BASEBAND:.6g} {F_BASEBAND:.6g}",
+                  f"let y_bb_{index} = -i(vbb0)",
+                  f"print real(y_bb_{index}) imag(y_bb_{index})"]
+    gates = "\n".join(f"vg{k} g{k} 0 0" for k in range(4))
+    return f"""* switch bank with frozen gates: RF-side and baseband-side capacitance
+{conditions.preamble()}
+{gates}
+vrf rf_sw 0 dc {V_CM} ac 0
+vbb0 bb0 0 dc {V_CM} ac 0
+vbb1 bb1 0 {V_CM}
+vbb2 bb2 0 {V_CM}
+vbb3 bb3 0 {V_CM}
+xsw rf_sw bb0 bb1 bb2 bb3 g0 g1 g2 g3 0 switch_bank
+.control
+{chr(10).join(lines)}
+.endc
+.end
+"""
+
+
+def common_mode_deck(conditions):
+    runs = "\n".join(f"ac lin 1 {f:.6g} {f:.6g}\nlet zcm_{f / 1e6:.0f}_ohm = abs(1 / -i(vxp))\nprint zcm_{f / 1e6:.0f}_ohm"
+                     for f in COMMON_MODE)
+    return f"""* common-mode impedance of an x node: switch bank (off) and res_caps, both x nodes driven together
+{conditions.preamble()}
+vrf rf_sw 0 {V_CM}
+vxp bb0 0 dc {V_CM} ac 1
+vxn bb2 0 dc {V_CM} ac 1
+vbb1 bb1 0 {V_CM}
+vbb3 bb3 0 {V_CM}
+xsw rf_sw bb0 bb1 bb2 bb3 0 0 0 0 0 switch_bank
+xres bb0 bb2 yp yn 0 res_caps
+* y nodes have no DC path of their own here
+ryp yp 0 1g
+ryn yn 0 1g
+.control
+{runs}
+.endc
+.end
+"""
+
+
+# figures
+
+def figures(conditions):
+    folder = conditions.folder
+    result = {}
+
+    log = spice.run(static_deck(conditions), "switch_static", folder)
+    result["r_sw_static_ohm"] = spice.measured(log, "r_sw_static_ohm")
+
+    # real LO; one coherent window holds the test tone and the LO
+    spice.run(switching_deck(conditions), "switching", folder)
+    data = spice.read_columns(folder / "switching.dat", 8)
+    time, v_rf, i_rf, i_lo = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    start, stop = SETTLE, SETTLE + WINDOW
+    tones.check_coherent((F_TEST, F_LO), start, stop)
+    z_node = impedance(tones.phasor(time, v_rf, F_TEST, start, stop), tones.phasor(time, i_rf, F_TEST, start, stop))
+    result["power_lo_mw"] = power.average_power(time, i_lo, conditions.vdd, start, stop) * 1e3
+
+    # capacitances averaged over one LO period
+    states = gate_states(time, data[:, 4:8], sample_times(start, 1 / F_LO))
+    log = spice.run(capacitance_deck(conditions, states), "switch_capacitance", folder)
+    c_rf = np.mean([capacitance(complex(spice.measured(log, f"real(y_rf_{index})"),
+                                        spice.measured(log, f"imag(y_rf_{index})")), F_TEST)
+                    for index in range(len(states))])
+    c_bb = np.mean([capacitance(complex(spice.measured(log, f"real(y_bb_{index})"),
+                                        spice.measured(log, f"imag(y_bb_{index})")), F_BASEBAND)
+                    for index in range(len(states))])
+    result["c_rf_pf"] = c_rf * 1e12
+    result["c_bb_pf"] = c_bb * 1e12
+
+    z_switch = without_capacitance(z_node, c_rf, F_TEST)
+    result["r_sw_eff_ohm"] = z_switch.real
+    result["x_sw_eff_ohm"] = z_switch.imag
+
+    log = spice.run(common_mode_deck(conditions), "switch_common_mode", folder)
+    for f in COMMON_MODE:
+        name = f"zcm_{f / 1e6:.0f}_ohm"
+        result[name] = spice.measured(log, name)
+    return result
