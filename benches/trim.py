@@ -1,0 +1,92 @@
+"""Trim bench: one resonator in .ac at every cap code, judged at the table's code."""
+
+import sys
+
+import numpy as np
+
+from nampath import codes, resonance, spice
+
+IREF = 20e-6
+V_CM = 0.2
+START, STOP, PER_DECADE = 4e6, 80e6, 300
+
+
+def deck(conditions):
+    runs = []
+    for code in range(16):
+        bits = codes.bits(code)
+        runs.append("\n".join(f"alterparam bit{3 - index}={bit}" for index, bit in enumerate(bits)))
+        runs.append(f"reset\nac dec {PER_DECADE} {START:.6g} {STOP:.6g}\n"
+                    f"let zr = real(v(xp) - v(xn))\nlet zi = imag(v(xp) - v(xn))\nwrdata trim_{code}.dat zr zi")
+    sweeps = "\n".join(runs)
+    return f"""* trim, one resonator at every code
+{conditions.preamble("resonator")}
+.param bit3=0 bit2=0 bit1=0 bit0=0
+
+* supply, reference current, code pins
+vdd_a vdd_a 0 {{vdd}}
+vref_supply ref_supply 0 {{vdd}}
+iref ref_supply iref {IREF}
+vcode3 code3 0 {{bit3*vdd}}
+vcode2 code2 0 {{bit2*vdd}}
+vcode1 code1 0 {{bit1*vdd}}
+vcode0 code0 0 {{bit0*vdd}}
+
+* switch bank off as the x-node load, rf side and unused paths at V_cm
+vsw rf_sw 0 {V_CM}
+xsw rf_sw xp rf_sw xn rf_sw 0 0 0 0 0 switch_bank
+
+xbias iref vbp vcm vdd_a 0 bias
+xres xp xn code3 code2 code1 code0 vbp vcm vdd_a 0 resonator
+
+* differential test current: v(xp) - v(xn) is half the differential impedance
+ip 0 xp dc 0 ac 0.5
+in 0 xn dc 0 ac -0.5
+
+.control
+set wr_singlescale
+op
+print v(xp) v(xn) v(xres.yp) v(xres.yn) v(vcm) i(vdd_a)
+{sweeps}
+.endc
+.end
+"""
+
+
+def main():
+    conditions = spice.Conditions()
+    committed = codes.lookup(conditions.process, conditions.temp)
+    log = spice.run(deck(conditions), "trim", conditions.folder)
+
+    # centre, Q and peak at every code
+    figures = {}
+    for code in range(16):
+        data = spice.read_columns(conditions.folder / f"trim_{code}.dat", 3)
+        figures[code] = resonance.peak(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    f0, q, peak = figures[committed]
+    spice.report("f0_mhz", f0 / 1e6)
+    spice.report("q", q)
+    spice.report("rp_ohm", peak)
+    for code in range(16):
+        spice.report(f"f0_code{code}_mhz", figures[code][0] / 1e6)
+    spice.report("best_code", resonance.best_code({code: value[0] for code, value in figures.items()}))
+    spice.report("code", committed)
+
+    # operating point
+    x = [spice.measured(log, "v(xp)"), spice.measured(log, "v(xn)")]
+    y = [spice.measured(log, "v(xres.yp)"), spice.measured(log, "v(xres.yn)")]
+    spice.report("vcm_x_v", float(np.mean(x)))
+    spice.report("vcm_y_v", float(np.mean(y)))
+    spice.report("vcm_ref_v", spice.measured(log, "v(vcm)"))
+    spice.report("power_mw", -spice.measured(log, "i(vdd_a)") * conditions.vdd * 1e3)
+    for code in (0, 15):
+        spice.report(f"q_code{code}", figures[code][1])
+        spice.report(f"rp_code{code}_ohm", figures[code][2])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, codes.CodeError, resonance.ResonanceError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
