@@ -1,0 +1,118 @@
+"""Whole-filter bench: five tones through the transistor circuit at one corner."""
+
+import sys
+
+import numpy as np
+
+from nampath import baseband, blocks, codes, power, spice, switching, tones, zin
+from nampath import filter as figures
+
+TONES = (1780e6, 1860e6, 1900e6, 1940e6, 1980e6)
+F_LO = 1960e6
+SETTLE = 60e-9
+WINDOW = 50e-9
+STEP = 1e-12
+MAX_STEP = 2e-12
+AMPLITUDE = figures.source_amplitude(-30.0)
+IREF = 20e-6
+
+
+def deck(conditions, code):
+    bits = codes.bits(code)
+    stop = SETTLE + WINDOW
+    sources = "\n".join(
+        f"vtone{index} tone{index} tone{index + 1} sin(0 {AMPLITUDE:.6g} {frequency:.6g})"
+        for index, frequency in enumerate(TONES))
+    return f"""* whole filter, five tones
+{conditions.preamble("rfcore", "resonator", "twinband")}
+
+* supplies, reference current, cap code
+vdd_lo vdd_lo 0 {{vdd}}
+vdd_a vdd_a 0 {{vdd}}
+vref_supply ref_supply 0 {{vdd}}
+iref ref_supply iref {IREF}
+{blocks.code_sources(bits)}
+
+* quadrature LO through 50 ohm, 30 ps edges
+{blocks.lo_sources(F_LO)}
+
+* antenna: five tones in series behind 50 ohm
+{sources}
+vtone{len(TONES)} tone{len(TONES)} 0 0
+rsource tone0 rf 50
+
+* LNA input
+rlna rf 0 50
+clna rf 0 0.2p
+
+* the IP, with its rf current sensed
+vsense rf rf_ip 0
+xdut rf_ip lo_ip lo_in lo_qp lo_qn code3 code2 code1 code0 iref vdd_lo vdd_a 0 twinband
+
+.options method=gear reltol=1e-4
+.control
+save v(rf) i(vsense) i(vdd_lo) i(vdd_a) i(vref_supply)
+tran {STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}
+linearize v(rf) i(vsense) i(vdd_lo) i(vdd_a) i(vref_supply)
+set wr_singlescale
+wrdata filter.dat v(rf) i(vsense) i(vdd_lo) i(vdd_a) i(vref_supply)
+.endc
+.end
+"""
+
+
+def main():
+    conditions = spice.Conditions()
+    code = codes.lookup(conditions.process, conditions.temp)
+
+    # block runs for the equation
+    switch = switching.figures(conditions)
+    node = baseband.impedances(conditions, code)
+
+    # whole filter
+    spice.run(deck(conditions, code), "filter", conditions.folder)
+    data = spice.read_columns(conditions.folder / "filter.dat", 6)
+    time, v_rf, i_rf, i_lo, i_a, i_ref = data.T
+    start, stop = SETTLE, SETTLE + WINDOW
+    tones.check_coherent((*TONES, F_LO), start, stop)
+
+    v = np.array([tones.phasor(time, v_rf, frequency, start, stop) for frequency in TONES])
+    # vsense carries the current into the IP
+    i = np.array([tones.phasor(time, i_rf, frequency, start, stop) for frequency in TONES])
+    gains = figures.gains_db(v, AMPLITUDE, TONES)
+    result = figures.figures(dict(zip(TONES, gains)))
+
+    measured = figures.zin(v, i)
+    predicted = zin.equation(np.array(TONES), F_LO, switch["r_sw_eff_ohm"], node.z_bb, node.z_cm,
+                             switch["c_rf_pf"] * 1e-12, node.c_dc_f, figures.R_THEVENIN)
+    result["zin_err_pct"] = zin.error_pct(measured, predicted)
+
+    lo_mw = power.average_power(time, i_lo, conditions.vdd, start, stop) * 1e3
+    analog_mw = power.average_power(time, i_a, conditions.vdd, start, stop) * 1e3
+    reference_mw = power.average_power(time, i_ref, conditions.vdd, start, stop) * 1e3
+    result["power_mw"] = power.total_mw([lo_mw, analog_mw, reference_mw])
+    result["power_lo_mw"] = lo_mw
+    result["power_a_mw"] = analog_mw
+    result["lo_leak_dbm"] = tones.dbm(abs(tones.phasor(time, v_rf, F_LO, start, stop)))
+
+    # figures, then the detail behind them
+    for name, value in result.items():
+        spice.report(name, value)
+    spice.report("code", code)
+    for frequency, gain, z_meas, z_pred in zip(TONES, gains, measured, predicted):
+        tag = f"{frequency / 1e6:.0f}"
+        spice.report(f"gain_{tag}_db", gain)
+        spice.report(f"zin_{tag}_ohm", abs(z_meas))
+        spice.report(f"zeq_{tag}_ohm", abs(z_pred))
+    spice.report("r_sw_eff_ohm", switch["r_sw_eff_ohm"])
+    spice.report("c_rf_pf", switch["c_rf_pf"])
+    spice.report("zbb_peak_ohm", node.peak_ohm)
+    spice.report("c_dc_pf", node.c_dc_f * 1e12)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, codes.CodeError, ValueError) as error:
+        print(f"filter bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,99 @@
+"""Start-up bench: supply ramp from 0 V in three cases, common-mode error at 10 us."""
+
+import sys
+
+from nampath import blocks, codes, commonmode, spice
+
+F_LO = 1960e6
+TARGET = 0.20
+RAMP = 1e-6
+STOP = 10e-6
+LO_START = 9.8e-6
+IREF_LATE = 5e-6
+IREF = 20e-6
+# 49 LO periods, so the average holds no LO ripple
+AVERAGE = 49 / F_LO
+# Each pair is averaged first: a resonator still ringing after the LO starts moves its two nodes
+# apart, which is no common-mode error.
+PAIRS = (("xdut.bb0", "xdut.bb2"), ("xdut.bb1", "xdut.bb3"),
+         ("xdut.xres_i.yp", "xdut.xres_i.yn"), ("xdut.xres_q.yp", "xdut.xres_q.yn"))
+
+
+def ramp(level, start=0.0):
+    return f"pwl(0 0 {start:.6g} 0 {start + RAMP:.6g} {level})"
+
+
+def legal_lo():
+    """I high and Q low, held: one phase high, one switch on. High pins follow the supply."""
+    levels = {"lo_ip": "{vdd}", "lo_in": "0", "lo_qp": "0", "lo_qn": "{vdd}"}
+    lines = []
+    for pin, level in levels.items():
+        lines.append(f"v{pin} {pin}_source 0 {ramp(level) if level != '0' else '0'}")
+        lines.append(f"r{pin} {pin}_source {pin} 50")
+    return "\n".join(lines)
+
+
+def deck(conditions, code, case):
+    lo = blocks.lo_sources(F_LO, start=LO_START) if case == "lo" else legal_lo()
+    reference_start = IREF_LATE if case == "iref" else 0.0
+    bits = codes.bits(code)
+    code_lines = "\n".join(f"vcode{3 - index} code{3 - index} 0 {ramp('{vdd}') if bit else '0'}"
+                           for index, bit in enumerate(bits))
+    saved = " ".join(f"v({node})" for pair in PAIRS for node in pair)
+    means = "\n".join(f"let cm{index} = (v({p}) + v({n})) / 2\n"
+                      f"meas tran mean{index} avg cm{index} from={STOP - AVERAGE:.6g} to={STOP:.6g}"
+                      for index, (p, n) in enumerate(PAIRS))
+    return f"""* start-up, case {case}
+{conditions.preamble("rfcore", "resonator", "twinband")}
+
+* supplies ramp from 0 V
+vdd_lo vdd_lo 0 {ramp('{vdd}')}
+vdd_a vdd_a 0 {ramp('{vdd}')}
+vref_supply ref_supply 0 {ramp('{vdd}')}
+iref ref_supply iref {ramp(IREF, reference_start)}
+{code_lines}
+
+* LO pins
+{lo}
+
+* antenna and LNA
+rsource rf 0 50
+rlna rf 0 50
+clna rf 0 0.2p
+
+xdut rf lo_ip lo_in lo_qp lo_qn code3 code2 code1 code0 iref vdd_lo vdd_a 0 twinband
+
+.options method=gear reltol=1e-4
+.control
+save {saved}
+tran 1n {STOP:.6g}
+{means}
+.endc
+.end
+"""
+
+
+def cm_error(log):
+    return commonmode.worst_error([spice.measured(log, f"mean{index}") for index in range(len(PAIRS))], TARGET)
+
+
+def main():
+    conditions = spice.Conditions()
+    code = codes.lookup(conditions.process, conditions.temp)
+    errors = {}
+    for case in ("legal", "lo", "iref"):
+        folder = conditions.folder / case
+        folder.mkdir(exist_ok=True)
+        log = spice.run(deck(conditions, code, case), "startup", folder)
+        errors[case] = cm_error(log) * 1e3
+    spice.report("cm_error_mv", commonmode.worst_error(list(errors.values()), 0.0))
+    for case, value in errors.items():
+        spice.report(f"cm_error_{case}_mv", value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, codes.CodeError, commonmode.CommonModeError) as error:
+        print(f"startup bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
