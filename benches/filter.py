@@ -1,7 +1,5 @@
 """Whole-filter bench: five tones through the transistor circuit at one corner."""
 
-import sys
-
 import numpy as np
 
 from nampath import baseband, blocks, codes, power, spice, switching, tones, zin
@@ -111,8 +109,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, codes.CodeError, ValueError) as error:
-        print(f"filter bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench("filter", main, codes.CodeError, ValueError)

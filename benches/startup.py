@@ -1,7 +1,5 @@
 """Start-up bench: supply ramp from 0 V in three cases, common-mode error at 10 us."""
 
-import sys
-
 from nampath import blocks, codes, commonmode, spice
 
 F_LO = 1960e6
@@ -92,8 +90,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, codes.CodeError, commonmode.CommonModeError) as error:
-        print(f"startup bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench("startup", main, codes.CodeError, commonmode.CommonModeError)

@@ -1,7 +1,5 @@
 """Trim bench: one resonator in .ac at every cap code, judged at the table's code."""
 
-import sys
-
 import numpy as np
 
 from nampath import codes, resonance, spice
@@ -85,8 +83,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, codes.CodeError, resonance.ResonanceError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench("trim", main, codes.CodeError, resonance.ResonanceError)

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -97,3 +98,12 @@ def report(name, value, digits=4):
     if not math.isfinite(value):
         raise SimulationError(f"{name} is not a number")
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def bench(name, main, *errors):
+    """Run a command bench's main; a failed simulation or measurement exits 1 with its reason."""
+    try:
+        main()
+    except (SimulationError, *errors) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

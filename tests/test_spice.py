@@ -90,3 +90,19 @@ def test_unset_variable_raises(key):
     environment[key] = ""
     with pytest.raises(spice.SimulationError, match=key):
         spice.Conditions(environment)
+
+
+def test_bench_exits_1_on_a_failed_simulation(capsys):
+    def main():
+        raise spice.SimulationError("no data file")
+    with pytest.raises(SystemExit) as stop:
+        spice.bench("trial", main)
+    assert stop.value.code == 1
+    assert "trial bench failed: no data file" in capsys.readouterr().err
+
+
+def test_bench_passes_other_errors_on():
+    def main():
+        raise KeyError("slip")
+    with pytest.raises(KeyError):
+        spice.bench("trial", main, ValueError)
