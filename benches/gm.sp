@@ -36,6 +36,11 @@ let vsd_input_v = v(xopen.tail) - v(op)
 let vdsat_input_v = @n.xopen.xm2.nsg13_lv_pmos[vdss]
 let cell_ma = (abs(@n.xopen.xm1.nsg13_lv_pmos[ids]) + abs(@n.xopen.xm8.nsg13_lv_pmos[ids])) * 1e3
 print vds_tail_v vdsat_tail_v vds_load_v vdsat_load_v vsd_input_v vdsat_input_v vcm_out_v cell_ma
+
+* distance from the edge of saturation
+let tail_margin_mv = (vds_tail_v - vdsat_tail_v) * 1000
+let load_margin_mv = (vds_load_v - vdsat_load_v) * 1000
+print tail_margin_mv load_margin_mv
 ac lin 1 20meg 20meg
 let gm_ms = abs(i(vsp) - i(vsn)) * 1e3
 let gm_phase_deg = 180 / pi * cph(i(vsp) - i(vsn))

@@ -62,6 +62,7 @@ layout, because the core is not drawn yet, and none is from the model, which is 
 | ring-down over 1 us | 52.9 dB | at least 20 dB | kick |
 | R_SW effective at 1780 MHz, C_rf | 3.66 ohm, 0.85 pF | | switch |
 | conduction window at V_cm + V_th | 25.4 % | 24 to 26 % | phases |
+| gm_cell load and tail above saturation | 72 mV, 373 mV | at least 25 mV | gm |
 
 The binding rows across the corners, from the same run:
 
