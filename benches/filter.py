@@ -6,13 +6,11 @@ from nampath import baseband, blocks, codes, power, spice, switching, tones, zin
 from nampath import filter as figures
 
 TONES = (1780e6, 1860e6, 1900e6, 1940e6, 1980e6)
-F_LO = 1960e6
 SETTLE = 60e-9
 WINDOW = 50e-9
 STEP = 1e-12
 MAX_STEP = 2e-12
 AMPLITUDE = figures.source_amplitude(-30.0)
-IREF = 20e-6
 
 
 def deck(conditions, code):
@@ -28,11 +26,11 @@ def deck(conditions, code):
 vdd_lo vdd_lo 0 {{vdd}}
 vdd_a vdd_a 0 {{vdd}}
 vref_supply ref_supply 0 {{vdd}}
-iref ref_supply iref {IREF}
+iref ref_supply iref {blocks.IREF}
 {blocks.code_sources(bits)}
 
 * quadrature LO through 50 ohm, 30 ps edges
-{blocks.lo_sources(F_LO)}
+{blocks.lo_sources(blocks.F_LO)}
 
 * antenna: five tones in series behind 50 ohm
 {sources}
@@ -72,7 +70,7 @@ def main():
     data = spice.read_columns(conditions.folder / "filter.dat", 6)
     time, v_rf, i_rf, i_lo, i_a, i_ref = data.T
     start, stop = SETTLE, SETTLE + WINDOW
-    tones.check_coherent((*TONES, F_LO), start, stop)
+    tones.check_coherent((*TONES, blocks.F_LO), start, stop)
 
     v = np.array([tones.phasor(time, v_rf, frequency, start, stop) for frequency in TONES])
     # vsense carries the current into the IP
@@ -81,7 +79,7 @@ def main():
     result = figures.figures(dict(zip(TONES, gains)))
 
     measured = figures.zin(v, i)
-    predicted = zin.equation(np.array(TONES), F_LO, switch["r_sw_eff_ohm"], node.z_bb, node.z_cm,
+    predicted = zin.equation(np.array(TONES), blocks.F_LO, switch["r_sw_eff_ohm"], node.z_bb, node.z_cm,
                              switch["c_rf_pf"] * 1e-12, node.c_dc_f, figures.R_THEVENIN)
     result["zin_err_pct"] = zin.error_pct(measured, predicted)
 
@@ -91,7 +89,7 @@ def main():
     result["power_mw"] = power.total_mw([lo_mw, analog_mw, reference_mw])
     result["power_lo_mw"] = lo_mw
     result["power_a_mw"] = analog_mw
-    result["lo_leak_dbm"] = tones.dbm(abs(tones.phasor(time, v_rf, F_LO, start, stop)))
+    result["lo_leak_dbm"] = tones.dbm(abs(tones.phasor(time, v_rf, blocks.F_LO, start, stop)))
 
     # figures, then the detail behind them
     for name, value in result.items():

@@ -2,15 +2,12 @@
 
 from nampath import blocks, codes, commonmode, spice
 
-F_LO = 1960e6
-TARGET = 0.20
 RAMP = 1e-6
 STOP = 10e-6
 LO_START = 9.8e-6
 IREF_LATE = 5e-6
-IREF = 20e-6
 # 49 LO periods, so the average holds no LO ripple
-AVERAGE = 49 / F_LO
+AVERAGE = 49 / blocks.F_LO
 # Each pair is averaged first: a resonator still ringing after the LO starts moves its two nodes
 # apart, which is no common-mode error.
 PAIRS = (("xdut.bb0", "xdut.bb2"), ("xdut.bb1", "xdut.bb3"),
@@ -32,11 +29,9 @@ def legal_lo():
 
 
 def deck(conditions, code, case):
-    lo = blocks.lo_sources(F_LO, start=LO_START) if case == "lo" else legal_lo()
+    lo = blocks.lo_sources(blocks.F_LO, start=LO_START) if case == "lo" else legal_lo()
     reference_start = IREF_LATE if case == "iref" else 0.0
     bits = codes.bits(code)
-    code_lines = "\n".join(f"vcode{3 - index} code{3 - index} 0 {ramp('{vdd}') if bit else '0'}"
-                           for index, bit in enumerate(bits))
     saved = " ".join(f"v({node})" for pair in PAIRS for node in pair)
     means = "\n".join(f"let cm{index} = (v({p}) + v({n})) / 2\n"
                       f"meas tran mean{index} avg cm{index} from={STOP - AVERAGE:.6g} to={STOP:.6g}"
@@ -48,8 +43,8 @@ def deck(conditions, code, case):
 vdd_lo vdd_lo 0 {ramp('{vdd}')}
 vdd_a vdd_a 0 {ramp('{vdd}')}
 vref_supply ref_supply 0 {ramp('{vdd}')}
-iref ref_supply iref {ramp(IREF, reference_start)}
-{code_lines}
+iref ref_supply iref {ramp(blocks.IREF, reference_start)}
+{blocks.code_sources(bits, high=ramp('{vdd}'))}
 
 * LO pins
 {lo}
@@ -72,7 +67,7 @@ tran 1n {STOP:.6g}
 
 
 def cm_error(log):
-    return commonmode.worst_error([spice.measured(log, f"mean{index}") for index in range(len(PAIRS))], TARGET)
+    return commonmode.worst_error([spice.measured(log, f"mean{index}") for index in range(len(PAIRS))], blocks.V_CM)
 
 
 def main():

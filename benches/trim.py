@@ -2,10 +2,8 @@
 
 import numpy as np
 
-from nampath import codes, resonance, spice
+from nampath import blocks, codes, resonance, spice
 
-IREF = 20e-6
-V_CM = 0.2
 START, STOP, PER_DECADE = 4e6, 80e6, 300
 
 
@@ -24,14 +22,14 @@ def deck(conditions):
 * supply, reference current, code pins
 vdd_a vdd_a 0 {{vdd}}
 vref_supply ref_supply 0 {{vdd}}
-iref ref_supply iref {IREF}
+iref ref_supply iref {blocks.IREF}
 vcode3 code3 0 {{bit3*vdd}}
 vcode2 code2 0 {{bit2*vdd}}
 vcode1 code1 0 {{bit1*vdd}}
 vcode0 code0 0 {{bit0*vdd}}
 
 * switch bank off as the x-node load, rf side and unused paths at V_cm
-vsw rf_sw 0 {V_CM}
+vsw rf_sw 0 {blocks.V_CM}
 xsw rf_sw xp rf_sw xn rf_sw 0 0 0 0 0 switch_bank
 
 xbias iref vbp vcm vdd_a 0 bias

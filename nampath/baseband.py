@@ -8,8 +8,6 @@ import numpy as np
 
 from nampath import blocks, codes, resonance, spice, zin
 
-IREF = 20e-6
-V_CM = 0.2
 START, STOP, PER_DECADE = 1e6, 2.5e9, 400
 Z_BB_BAND = (20e6, 180e6)
 Z_CM_BAND = (1.78e9, 2.14e9)
@@ -38,12 +36,12 @@ def deck(conditions, code):
 
 vdd_a vdd_a 0 {{vdd}}
 vref_supply ref_supply 0 {{vdd}}
-iref ref_supply iref {IREF}
+iref ref_supply iref {blocks.IREF}
 xbias iref vbp vcm vdd_a 0 bias
 {blocks.code_sources(bits)}
 
 * switch banks off, rf side and unused paths at V_cm
-vsw rf_sw 0 {V_CM}
+vsw rf_sw 0 {blocks.V_CM}
 xsw_dm rf_sw dp rf_sw dn rf_sw 0 0 0 0 0 switch_bank
 xsw_cm rf_sw cp rf_sw cn rf_sw 0 0 0 0 0 switch_bank
 

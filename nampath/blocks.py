@@ -1,5 +1,8 @@
 """Pieces of decks that several benches share: bench sources, and the block runs behind the Z_in equation."""
 
+F_LO = 1960e6
+IREF = 20e-6
+V_CM = 0.20
 EDGE_10_90 = 30e-12
 LO_PINS = (("lo_ip", 0.0), ("lo_qp", 0.25), ("lo_in", 0.5), ("lo_qn", 0.75))
 
@@ -20,7 +23,7 @@ def lo_sources(frequency, start=0.0):
     return "\n".join(lines)
 
 
-def code_sources(bits):
-    """Static code pins, most significant first, at vdd or 0."""
-    return "\n".join(f"vcode{3 - index} code{3 - index} 0 {'{vdd}' if bit else '0'}"
+def code_sources(bits, high="{vdd}"):
+    """Code pins, most significant first, at high (a level or a waveform) or 0."""
+    return "\n".join(f"vcode{3 - index} code{3 - index} 0 {high if bit else '0'}"
                      for index, bit in enumerate(bits))

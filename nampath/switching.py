@@ -6,14 +6,12 @@ import numpy as np
 
 from nampath import blocks, power, spice, tones
 
-F_LO = 1960e6
 F_TEST = 1780e6
 F_BASEBAND = 20e6
 COMMON_MODE = (1860e6, 3920e6, 5800e6)
-V_CM = 0.2
 STEP = 1e-12
 MAX_STEP = 2e-12
-SETTLE = 10 / F_LO
+SETTLE = 10 / blocks.F_LO
 WINDOW = 50e-9
 TEST_CURRENT = 1e-3
 SAMPLES = 16
@@ -77,9 +75,9 @@ def static_deck(conditions):
     return f"""* switch on, static: R_on
 {conditions.preamble()}
 vgate gate 0 {{vdd}}
-vrf rf_sw 0 {V_CM + 0.005}
-vbb0 bb0 0 {V_CM - 0.005}
-vbb bb 0 {V_CM}
+vrf rf_sw 0 {blocks.V_CM + 0.005}
+vbb0 bb0 0 {blocks.V_CM - 0.005}
+vbb bb 0 {blocks.V_CM}
 xsw rf_sw bb0 bb bb bb gate 0 0 0 0 switch_bank
 .control
 op
@@ -95,12 +93,12 @@ def switching_deck(conditions):
     return f"""* switches clocked by the real LO and drivers, baseband shorted to V_cm, test current at rf_sw
 {conditions.preamble("rfcore")}
 vdd_lo vdd_lo 0 {{vdd}}
-{blocks.lo_sources(F_LO)}
+{blocks.lo_sources(blocks.F_LO)}
 
-vbb0 bb0 0 {V_CM}
-vbb1 bb1 0 {V_CM}
-vbb2 bb2 0 {V_CM}
-vbb3 bb3 0 {V_CM}
+vbb0 bb0 0 {blocks.V_CM}
+vbb1 bb1 0 {blocks.V_CM}
+vbb2 bb2 0 {blocks.V_CM}
+vbb3 bb3 0 {blocks.V_CM}
 itest 0 test sin(0 {TEST_CURRENT:.6g} {F_TEST:.6g})
 vsense test rf_sw 0
 xcore rf_sw bb0 bb1 bb2 bb3 lo_ip lo_in lo_qp lo_qn vdd_lo 0 rfcore
@@ -134,11 +132,11 @@ def capacitance_deck(conditions, states):
     return f"""* switch bank with frozen gates: RF-side and baseband-side capacitance
 {conditions.preamble()}
 {gates}
-vrf rf_sw 0 dc {V_CM} ac 0
-vbb0 bb0 0 dc {V_CM} ac 0
-vbb1 bb1 0 {V_CM}
-vbb2 bb2 0 {V_CM}
-vbb3 bb3 0 {V_CM}
+vrf rf_sw 0 dc {blocks.V_CM} ac 0
+vbb0 bb0 0 dc {blocks.V_CM} ac 0
+vbb1 bb1 0 {blocks.V_CM}
+vbb2 bb2 0 {blocks.V_CM}
+vbb3 bb3 0 {blocks.V_CM}
 xsw rf_sw bb0 bb1 bb2 bb3 g0 g1 g2 g3 0 switch_bank
 .control
 {chr(10).join(lines)}
@@ -152,11 +150,11 @@ def common_mode_deck(conditions):
                      for f in COMMON_MODE)
     return f"""* common-mode impedance of an x node: switch bank (off) and res_caps, both x nodes driven together
 {conditions.preamble()}
-vrf rf_sw 0 {V_CM}
-vxp bb0 0 dc {V_CM} ac 1
-vxn bb2 0 dc {V_CM} ac 1
-vbb1 bb1 0 {V_CM}
-vbb3 bb3 0 {V_CM}
+vrf rf_sw 0 {blocks.V_CM}
+vxp bb0 0 dc {blocks.V_CM} ac 1
+vxn bb2 0 dc {blocks.V_CM} ac 1
+vbb1 bb1 0 {blocks.V_CM}
+vbb3 bb3 0 {blocks.V_CM}
 xsw rf_sw bb0 bb1 bb2 bb3 0 0 0 0 0 switch_bank
 xres bb0 bb2 yp yn 0 res_caps
 * y nodes have no DC path of their own here
@@ -183,12 +181,12 @@ def figures(conditions):
     data = spice.read_columns(folder / "switching.dat", 8)
     time, v_rf, i_rf, i_lo = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     start, stop = SETTLE, SETTLE + WINDOW
-    tones.check_coherent((F_TEST, F_LO), start, stop)
+    tones.check_coherent((F_TEST, blocks.F_LO), start, stop)
     z_node = impedance(tones.phasor(time, v_rf, F_TEST, start, stop), tones.phasor(time, i_rf, F_TEST, start, stop))
     result["power_lo_mw"] = power.average_power(time, i_lo, conditions.vdd, start, stop) * 1e3
 
     # capacitances averaged over one LO period
-    states = gate_states(time, data[:, 4:8], sample_times(start, 1 / F_LO))
+    states = gate_states(time, data[:, 4:8], sample_times(start, 1 / blocks.F_LO))
     log = spice.run(capacitance_deck(conditions, states), "switch_capacitance", folder)
     c_rf = np.mean([capacitance(complex(spice.measured(log, f"real(y_rf_{index})"),
                                         spice.measured(log, f"imag(y_rf_{index})")), F_TEST)
