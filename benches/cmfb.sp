@@ -6,7 +6,7 @@
 vdd_a vdd_a 0 {vdd}
 vref_supply ref_supply 0 {vdd}
 iref ref_supply iref 20u
-xbias iref vbp vcm vdd_a 0 bias
+xbias iref vbp vcm vdd_a vdd_a 0 bias
 
 * loop closed
 xclosed xcp xcn 0 0 0 0 vbp vcm vdd_a 0 resonator

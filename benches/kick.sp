@@ -7,7 +7,7 @@ vdd_a vdd_a 0 {vdd}
 vdd_b vdd_b 0 {vdd}
 vref_supply ref_supply 0 {vdd}
 iref ref_supply iref 20u
-xbias iref vbp vcm vdd_a 0 bias
+xbias iref vbp vcm vdd_a vdd_a 0 bias
 
 * I and Q resonators at code 0 on vdd_a, as in the IP; a second pair at code 15 on vdd_b
 vlow low 0 0

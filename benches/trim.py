@@ -32,7 +32,7 @@ vcode0 code0 0 {{bit0*vdd}}
 vsw rf_sw 0 {blocks.V_CM}
 xsw rf_sw xp rf_sw xn rf_sw 0 0 0 0 0 switch_bank
 
-xbias iref vbp vcm vdd_a 0 bias
+xbias iref vbp vcm vdd_a vdd_a 0 bias
 xres xp xn code3 code2 code1 code0 vbp vcm vdd_a 0 resonator
 
 * differential test current: v(xp) - v(xn) is half the differential impedance

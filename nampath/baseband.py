@@ -37,7 +37,7 @@ def deck(conditions, code):
 vdd_a vdd_a 0 {{vdd}}
 vref_supply ref_supply 0 {{vdd}}
 iref ref_supply iref {blocks.IREF}
-xbias iref vbp vcm vdd_a 0 bias
+xbias iref vbp vcm vdd_a vdd_a 0 bias
 {blocks.code_sources(bits)}
 
 * switch banks off, rf side and unused paths at V_cm

@@ -13,6 +13,6 @@ xres_i bb0 bb2 code3 code2 code1 code0 vbp vcm vdd_a vss resonator
 xres_q bb1 bb3 code3 code2 code1 code0 vbp vcm vdd_a vss resonator
 
 * tail bias and common-mode reference
-xbias iref vbp vcm vdd_a vss bias
+xbias iref vbp vcm vdd_a vdd_a vss bias
 
 .ends twinband

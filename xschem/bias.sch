@@ -7,8 +7,9 @@ E {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=iref}
 C {opin.sym} -200 40 0 0 {name=p2 lab=vbp}
 C {opin.sym} -200 80 0 0 {name=p3 lab=vcm}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=vss}
+C {opin.sym} -200 120 0 0 {name=p6 lab=ibg}
+C {iopin.sym} -200 160 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -200 200 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1
 l=2u
 w=10u
@@ -42,6 +43,23 @@ C {lab_pin.sym} 480 -30 0 1 {name=l5 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 480 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 200 0 0 {name=M5
+l=2u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=3.4000e-12
+ad=1.9000e-12
+ps=2.1360e-05
+pd=1.0760e-05
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 480 170 0 1 {name=l23 sig_type=std_logic lab=ibg}
+C {lab_pin.sym} 440 200 0 0 {name=l24 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 480 230 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 200 0 1 {name=l26 sig_type=std_logic lab=vss}
+T {20 uA sunk from gate_bias} 440 245 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=M3
 l=1u
 w=10u

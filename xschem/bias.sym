@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 100 60 100 {}
-L 4 -60 -20 -60 100 {}
-L 4 60 -20 60 100 {}
+L 4 -60 120 60 120 {}
+L 4 -60 -20 -60 120 {}
+L 4 60 -20 60 120 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=iref dir=in sim_pinnumber=1}
 L 7 -80 0 -60 0 {}
 T {iref} -55 -6 0 0 0.2 0.2 {}
@@ -20,11 +20,14 @@ T {vbp} -55 14 0 0 0.2 0.2 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=vcm dir=out sim_pinnumber=3}
 L 7 -80 40 -60 40 {}
 T {vcm} -55 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=vdd dir=inout sim_pinnumber=4}
+B 5 -82.5 57.5 -77.5 62.5 {name=ibg dir=out sim_pinnumber=4}
 L 7 -80 60 -60 60 {}
-T {vdd} -55 54 0 0 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=vss dir=inout sim_pinnumber=5}
+T {ibg} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vdd dir=inout sim_pinnumber=5}
 L 7 -80 80 -60 80 {}
-T {vss} -55 74 0 0 0.2 0.2 {}
-T {@symname} -50 105 0 0 0.25 0.25 {}
+T {vdd} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=vss dir=inout sim_pinnumber=6}
+L 7 -80 100 -60 100 {}
+T {vss} -55 94 0 0 0.2 0.2 {}
+T {@symname} -50 125 0 0 0.25 0.25 {}
 T {@name} -50 -40 0 0 0.25 0.25 {}
