@@ -55,7 +55,7 @@ icn 0 cn dc 0 ac 1
 
 * series capacitor
 vdc dc_in 0 dc 0 ac 1
-xdc dc_in dc_out dc_block
+xdc dc_in dc_out 0 dc_block
 vdc_sense dc_out 0 0
 
 .control

@@ -3,7 +3,7 @@
 .subckt twinband rf lo_ip lo_in lo_qp lo_qn code3 code2 code1 code0 iref vdd_lo vdd_a vss
 
 * RF node and DC block
-xdc rf rf_sw dc_block
+xdc rf rf_sw vss dc_block
 
 * switches, phases and drivers
 xcore rf_sw bb0 bb1 bb2 bb3 lo_ip lo_in lo_qp lo_qn vdd_lo vss rfcore
