@@ -63,7 +63,9 @@ def main():
 
     # block runs for the equation
     switch = switching.figures(conditions)
-    node = baseband.impedances(conditions, code)
+    node, block = baseband.impedances(conditions, code)
+    equation = zin.Blocks(r_sw=switch["r_sw_eff_ohm"], z_bb=node.z_bb, z_cm=node.z_cm, c_rf=switch["c_rf_pf"] * 1e-12,
+                          z_dc=block.z_dc, y_plate=block.y_plate, r_th=figures.R_THEVENIN, c_load=figures.C_LOAD)
 
     # whole filter
     spice.run(deck(conditions, code), "filter", conditions.folder)
@@ -79,8 +81,7 @@ def main():
     result = figures.figures(dict(zip(TONES, gains)))
 
     measured = figures.zin(v, i)
-    predicted = zin.equation(np.array(TONES), blocks.F_LO, switch["r_sw_eff_ohm"], node.z_bb, node.z_cm,
-                             switch["c_rf_pf"] * 1e-12, node.c_dc_f, figures.R_THEVENIN)
+    predicted = zin.equation(np.array(TONES), blocks.F_LO, equation)
     result["zin_err_pct"] = zin.error_pct(measured, predicted)
 
     lo_mw = power.average_power(time, i_lo, conditions.vdd, start, stop) * 1e3
@@ -104,6 +105,10 @@ def main():
     spice.report("c_rf_pf", switch["c_rf_pf"])
     spice.report("zbb_peak_ohm", node.peak_ohm)
     spice.report("c_dc_pf", node.c_dc_f * 1e12)
+    spice.report("c_plate_pf", block.c_plate_f * 1e12)
+    passband = np.array(figures.PASSBAND)
+    for frequency, value in zip(passband, zin.harmonic_shunt(passband, blocks.F_LO, equation)):
+        spice.report(f"rsh_{frequency / 1e6:.0f}_ohm", abs(value))
 
 
 if __name__ == "__main__":

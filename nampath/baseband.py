@@ -13,6 +13,10 @@ Z_BB_BAND = (20e6, 180e6)
 Z_CM_BAND = (1.78e9, 2.14e9)
 C_DC_AT = 1.96e9
 
+# DC block from the lowest tone to the highest harmonic that the R_sh sum takes
+BLOCK_START, BLOCK_PER_DECADE = 1e9, 200
+BLOCK_STOP = (4 * zin.HARMONICS + 2) * blocks.F_LO
+
 
 class BasebandError(ValueError):
     pass
@@ -26,6 +30,13 @@ class Baseband:
     c_dc_f: float
     f0_hz: float
     q: float
+
+
+@dataclass
+class DcBlock:
+    z_dc: Callable
+    y_plate: Callable
+    c_plate_f: float
 
 
 def deck(conditions, code):
@@ -53,7 +64,7 @@ xres_cm cp cn code3 code2 code1 code0 vbp vcm vdd_a 0 resonator
 icp 0 cp dc 0 ac 1
 icn 0 cn dc 0 ac 1
 
-* series capacitor
+* series capacitor, rf side driven and rf_sw held
 vdc dc_in 0 dc 0 ac 1
 xdc dc_in dc_out 0 dc_block
 vdc_sense dc_out 0 0
@@ -68,6 +79,14 @@ let zcm_r = real(v(cp))
 let zcm_i = imag(v(cp))
 let ydc_i = imag(i(vdc_sense))
 wrdata baseband.dat zbb_r zbb_i zcm_r zcm_i ydc_i
+ac dec {BLOCK_PER_DECADE} {BLOCK_START:.6g} {BLOCK_STOP:.6g}
+let zdc = 1 / i(vdc_sense)
+let yplate = -i(vdc) - i(vdc_sense)
+let zdc_r = real(zdc)
+let zdc_i = imag(zdc)
+let yplate_r = real(yplate)
+let yplate_i = imag(yplate)
+wrdata dc_block.dat zdc_r zdc_i yplate_r yplate_i
 .endc
 .end
 """
@@ -98,7 +117,36 @@ def figures(data):
                     peak_ohm=peak, c_dc_f=float(c_dc), f0_hz=f0, q=q)
 
 
+def dc_block(data, low=BLOCK_START, high=BLOCK_STOP):
+    """Series impedance and rf-side plate admittance of the DC block, and the plate's C near the LO.
+
+    Columns: frequency, Z_dc (re, im), Y_plate (re, im).
+    """
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 5 or data.shape[0] < 5:
+        raise BasebandError(f"expected five columns of five rows or more, found shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise BasebandError("the DC block table holds a value that is not finite")
+    frequency = data[:, 0]
+    if frequency[0] > low or frequency[-1] < high:
+        raise BasebandError(f"the DC block sweep, {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                            f"misses {low:.4g} to {high:.4g} Hz")
+    z_dc = data[:, 1] + 1j * data[:, 2]
+    y_plate = data[:, 3] + 1j * data[:, 4]
+
+    # near the LO the plate network is a lossy capacitance; anything else is a sign slip
+    conductance = float(np.interp(C_DC_AT, frequency, y_plate.real))
+    c_plate = float(np.interp(C_DC_AT, frequency, y_plate.imag) / (2 * math.pi * C_DC_AT))
+    if not (c_plate > 0 and conductance >= 0):
+        raise BasebandError(f"the plate network near the LO, {c_plate:.4g} F and {conductance:.4g} S, "
+                            "is not a lossy capacitance")
+    return DcBlock(z_dc=zin.interpolate(frequency, z_dc), y_plate=zin.interpolate(frequency, y_plate),
+                   c_plate_f=c_plate)
+
+
 def impedances(conditions, code):
-    """Z_BB, Z_cm, the Z_BB peak and C_dc from one .ac run at this corner and code."""
+    """Baseband impedances and the DC block from one run at this corner and code."""
     spice.run(deck(conditions, code), "baseband", conditions.folder)
-    return figures(spice.read_columns(conditions.folder / "baseband.dat", 6))
+    node = figures(spice.read_columns(conditions.folder / "baseband.dat", 6))
+    block = dc_block(spice.read_columns(conditions.folder / "dc_block.dat", 5))
+    return node, block

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nampath import baseband, resonance, spice
+from nampath import baseband, resonance, spice, zin
 
 CASES = Path(__file__).parent / "cases"
 ENVIRONMENT = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
@@ -95,3 +95,50 @@ def test_deck_drives_half_the_differential_impedance():
     text = baseband.deck(spice.Conditions(ENVIRONMENT), 0)
     assert "idp 0 dp dc 0 ac 0.5" in text and "idn 0 dn dc 0 ac -0.5" in text
     assert "icp 0 cp dc 0 ac 1" in text and "icn 0 cn dc 0 ac 1" in text
+
+
+# DC block: 30 pF with 0.12 ohm and 8.6 pH in series, plate 0.15 pF with 0.3 mS
+
+def test_dc_block_known_answers():
+    block = baseband.dc_block(table("dc_block_good.dat"))
+    assert block.c_plate_f == pytest.approx(0.15e-12, rel=1e-6)
+    for f in (1.94e9, 9.78e9, 250e9):
+        omega = 2 * np.pi * f
+        assert block.z_dc(f) == pytest.approx(0.12 + 1j * (omega * 8.6e-12 - 1 / (omega * 30e-12)), rel=1e-3, abs=1e-3)
+        assert block.y_plate(f) == pytest.approx(3e-4 + 1j * omega * 0.15e-12, rel=1e-6)
+
+
+def test_dc_block_sweep_must_reach_the_last_harmonic():
+    data = table("dc_block_good.dat")
+    with pytest.raises(baseband.BasebandError, match="misses"):
+        baseband.dc_block(data[data[:, 0] < 0.9 * baseband.BLOCK_STOP])
+    with pytest.raises(baseband.BasebandError, match="misses"):
+        baseband.dc_block(data[data[:, 0] > 1.5e9])
+
+
+def test_garbled_dc_block_raises():
+    data = table("dc_block_good.dat")
+    with pytest.raises(baseband.BasebandError):
+        baseband.dc_block(data[:, :4])
+    with pytest.raises(baseband.BasebandError):
+        baseband.dc_block(data[:3])
+    broken = data.copy()
+    broken[10, 2] = np.nan
+    with pytest.raises(baseband.BasebandError, match="finite"):
+        baseband.dc_block(broken)
+
+
+def test_plate_of_the_wrong_sign_raises():
+    data = table("dc_block_good.dat")
+    for column in (3, 4):
+        flipped = data.copy()
+        flipped[:, column] = -flipped[:, column]
+        with pytest.raises(baseband.BasebandError, match="plate"):
+            baseband.dc_block(flipped)
+
+
+def test_deck_sweeps_the_dc_block_to_the_last_harmonic():
+    text = baseband.deck(spice.Conditions(ENVIRONMENT), 0)
+    assert "xdc dc_in dc_out 0 dc_block" in text
+    assert f"ac dec {baseband.BLOCK_PER_DECADE} 1e+09 {baseband.BLOCK_STOP:.6g}" in text
+    assert baseband.BLOCK_STOP >= (4 * zin.HARMONICS + 1) * 1960e6 + 20e6
