@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from nampath import baseband, blocks, codes, power, spice, switching, tones, zin
+from nampath import baseband, blocks, codes, power, spice, split, switching, tones, zin
 from nampath import filter as figures
 
 TONES = (1780e6, 1860e6, 1900e6, 1940e6, 1980e6)
@@ -84,6 +84,13 @@ def main():
     predicted = zin.equation(np.array(TONES), blocks.F_LO, equation)
     result["zin_err_pct"] = zin.error_pct(measured, predicted)
 
+    # passband loss, term by term
+    passband = np.array(figures.PASSBAND)
+    losses = [result[f"loss_{frequency / 1e6:.0f}_db"] for frequency in passband]
+    for step, added in split.steps(passband, blocks.F_LO, equation, losses).items():
+        for frequency, value in zip(passband, added):
+            result[f"split_{step}_{frequency / 1e6:.0f}_db"] = value
+
     lo_mw = power.average_power(time, i_lo, conditions.vdd, start, stop) * 1e3
     analog_mw = power.average_power(time, i_a, conditions.vdd, start, stop) * 1e3
     reference_mw = power.average_power(time, i_ref, conditions.vdd, start, stop) * 1e3
@@ -106,7 +113,6 @@ def main():
     spice.report("zbb_peak_ohm", node.peak_ohm)
     spice.report("c_dc_pf", node.c_dc_f * 1e12)
     spice.report("c_plate_pf", block.c_plate_f * 1e12)
-    passband = np.array(figures.PASSBAND)
     for frequency, value in zip(passband, zin.harmonic_shunt(passband, blocks.F_LO, equation)):
         spice.report(f"rsh_{frequency / 1e6:.0f}_ohm", abs(value))
 
