@@ -5,7 +5,7 @@ import numpy as np
 from nampath import filter as figures
 from nampath import zin
 
-STEPS = ("rsw", "rsh", "harmonics", "baseband", "node", "switching")
+STEPS = ("rsh", "rsw", "harmonics", "baseband", "node", "switching")
 
 
 class SplitError(ValueError):
@@ -35,12 +35,10 @@ def steps(frequencies, f_lo, blocks, measured_db, harmonics=zin.HARMONICS):
     measured_db = np.asarray(measured_db, dtype=float)
     if measured_db.shape != frequencies.shape or not np.all(np.isfinite(measured_db)):
         raise SplitError("need one finite measured loss for each frequency")
-    if blocks.r_sw <= 0:
-        raise SplitError(f"R_SW = {blocks.r_sw} leaves the first step a short")
     r_sw = np.full(frequencies.shape, blocks.r_sw, dtype=complex)
 
-    # R_SW, then R_sh's resistive part, then its harmonics
-    impedances = [r_sw * (1 + zin.SHUNT_FACTOR),
+    # R_sh of the source alone, then R_SW, then R_sh's harmonics
+    impedances = [np.full(frequencies.shape, zin.SHUNT_FACTOR * blocks.r_th, dtype=complex),
                   r_sw + zin.SHUNT_FACTOR * (blocks.r_th + r_sw)]
     r_sh = zin.harmonic_shunt(frequencies, f_lo, blocks, harmonics)
     impedances.append(r_sw + r_sh)

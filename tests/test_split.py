@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -53,19 +54,20 @@ def test_steps_make_the_measured_loss():
 
 def test_first_steps_by_hand():
     added = split.steps(PASSBAND, F_LO, corner(r_sw=4.0), [3.0, 3.0])
-    first = split.loss_db(np.full(2, 4.0 * (1 + zin.SHUNT_FACTOR)), PASSBAND)
+    first = split.loss_db(np.full(2, zin.SHUNT_FACTOR * 25.0), PASSBAND)
     second = split.loss_db(np.full(2, 4.0 + zin.SHUNT_FACTOR * 29.0), PASSBAND)
-    assert added["rsw"] == pytest.approx(first, abs=1e-9)
-    assert added["rsh"] == pytest.approx(second - first, abs=1e-9)
-    # R_th raises R_sh, so the second step gives back loss; the harmonics' capacitance takes some again
-    assert np.all(added["rsh"] < -1.0)
+    assert added["rsh"] == pytest.approx(first, abs=1e-9)
+    assert added["rsw"] == pytest.approx(second - first, abs=1e-9)
+    # 107 ohm beside the load costs about 1.7 dB; R_SW adds series and shunt resistance, which lowers it a little
+    assert np.all((added["rsh"] > 1.5) & (added["rsh"] < 2.0))
+    assert np.all((added["rsw"] < 0) & (added["rsw"] > -0.3))
     assert np.all(added["harmonics"] > 0.3)
 
 
-def test_lower_switch_resistance_costs_less_in_the_first_step():
+def test_higher_switch_resistance_takes_more_back():
     low = split.steps(PASSBAND, F_LO, corner(r_sw=3.0), [3.0, 3.0])["rsw"]
     high = split.steps(PASSBAND, F_LO, corner(r_sw=6.0), [3.0, 3.0])["rsw"]
-    assert np.all(low > high)
+    assert np.all(high < low)
 
 
 # garbled input
@@ -82,8 +84,8 @@ def test_garbled_steps_input_raises():
         split.steps(PASSBAND, F_LO, corner(), [3.0])
     with pytest.raises(split.SplitError):
         split.steps(PASSBAND, F_LO, corner(), [3.0, math.nan])
-    with pytest.raises(split.SplitError):
-        split.steps(PASSBAND, F_LO, corner(r_sw=0.0), [3.0, 3.0])
+    with pytest.raises(zin.EquationError):
+        split.steps(PASSBAND, F_LO, dataclasses.replace(corner(), r_th=0.0), [3.0, 3.0])
     with pytest.raises(zin.EquationError):
         split.steps(PASSBAND, -F_LO, corner(), [3.0, 3.0])
     with pytest.raises(zin.EquationError):
