@@ -5,11 +5,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/twinband.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists sim test pytest signoff clean
+.PHONY: all netlists layout sim test pytest signoff clean
 
 all: netlists
 
@@ -25,6 +26,20 @@ build/xschem/%.spice: xschem/%.sch
 		--tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q "^\.subckt $* " $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# drawn core: Magic writes the GDS and the strap figures, KLayout adds EXTBlock over the rppd
+layout: build/layout/rfcore.gds build/layout/rfcore_interim.spice
+
+build/layout/rfcore.gds: layout/rfcore.tcl layout/gds_fix.py
+	@mkdir -p $(@D)
+	rm -f build/layout/rfcore_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rfcore.tcl < /dev/null
+	@test -s build/layout/rfcore_magic.gds || { echo "magic wrote no build/layout/rfcore_magic.gds"; exit 1; }
+	klayout -zz -r layout/gds_fix.py -rd src=build/layout/rfcore_magic.gds -rd dst=$@
+
+build/layout/rfcore_interim.spice: layout/rfcore_interim.spice build/xschem/phase_gen.spice build/xschem/lo_driver.spice
+	@mkdir -p $(@D)
+	cat build/xschem/phase_gen.spice build/xschem/lo_driver.spice layout/rfcore_interim.spice > $@
+
 # whole filter at typical
 sim: netlists
 	signoff sim $(CONFIG) filter --corner tt
@@ -32,7 +47,7 @@ sim: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: netlists pytest signoff

@@ -1,0 +1,726 @@
+# rfcore: switch bank, phase generator and LO drivers, drawn for Magic in batch
+
+# sizes
+set sw_w 4.0
+set sw_l 0.13
+set sw_nf 14
+set col_pitch 8.5
+set spine_h 8.0
+
+# lo_driver: inverter stages as {wp nfp wn nfn}, C_c as a 2 x 2 cap_cmim array, R_B
+set stages {{16 4 10 2} {28 7 20 5} {80 20 30 8} {160 40 75 20}}
+set cc_side 27.5
+set rb_w 2.0
+set rb_l 3.2
+
+# phase_gen: NOR2 with series pMOS, {w nf} of each device
+set nor_p {64 16}
+set nor_n {12 4}
+
+set out build/layout
+
+# drawing helpers
+proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc r {layer x1 y1 x2 y2} {
+    set xa [snap [expr {min($x1, $x2)}]]
+    set xb [snap [expr {max($x1, $x2)}]]
+    set ya [snap [expr {min($y1, $y2)}]]
+    set yb [snap [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# metals lo..hi over the box, with a via on every level between; the metals strictly inside
+# a stack are stretched to the minimum area
+proc vias {lo hi x1 y1 x2 y2} {
+    lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] x1 y1 x2 y2
+    for {set m $lo} {$m <= $hi} {incr m} {
+        set grow [expr {$m == 6 ? 0.32 : ($m == 7 ? 0.0 : 0.05)}]
+        set xa [expr {$x1 - $grow}]
+        set xb [expr {$x2 + $grow}]
+        set ya [expr {$y1 - $grow}]
+        set yb [expr {$y2 + $grow}]
+        set short [expr {0.16 / ($xb - $xa) - ($yb - $ya)}]
+        if {$m > $lo && $m < $hi && $m < 6 && $short > 0} {
+            set ya [expr {$ya - $short / 2.0}]
+            set yb [expr {$yb + $short / 2.0}]
+        }
+        r m$m $xa $ya $xb $yb
+    }
+    for {set m $lo} {$m < $hi} {incr m} {
+        r via$m $x1 $y1 $x2 $y2
+    }
+}
+
+proc place {name device x y orient args} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$device $name {*}$args
+    select cell $name
+    switch $orient {
+        fy  {upsidedown}
+        fx  {sideways}
+        fxy {upsidedown; sideways}
+    }
+    move to ${x}um ${y}um
+    return [box values]
+}
+
+# centre of a label inside a placed device
+proc at {name} {
+    goto $name
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    r $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+
+# strap bookkeeping: each segment adds R * share^2, share being the part of a path's current it carries
+set sheet_typ {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018 m7 0.011}
+set sheet_max {m1 0.135 m2 0.103 m3 0.103 m4 0.103 m5 0.103 m6 0.021 m7 0.0145}
+set via_typ {via1 9.0 via2 9.0 via3 9.0 via4 9.0 via5 2.2 via6 1.1}
+set via_max {via1 20.0 via2 20.0 via3 20.0 via4 20.0 via5 4.0 via6 2.2}
+set via_rule {via1 {0.005 0.19 0.22} via2 {0.005 0.19 0.22} via3 {0.005 0.19 0.22} \
+              via4 {0.005 0.19 0.22} via5 {0.1 0.42 0.42} via6 {0.5 0.9 1.06}}
+foreach corner {typ max} {
+    foreach path {0 1 2 3} { set strap($corner,$path) 0.0 }
+}
+
+# cut count of a via area, as Magic's squares-grid output rule places them
+proc cuts {via wide tall} {
+    lassign [dict get $::via_rule $via] border cut space
+    if {$via in {via1 via2 via3 via4} && min($wide, $tall) >= 1.43} { set space 0.29 }
+    set count 1
+    foreach size [list $wide $tall] {
+        set count [expr {$count * max(0, int(floor(($size - 2 * $border + $space) / ($cut + $space))))}]
+    }
+    return $count
+}
+
+# metal segment of layers in parallel, length along the current, width across it
+proc seg {paths layers length width share} {
+    foreach corner {typ max} {
+        set conductance 0.0
+        foreach layer $layers { set conductance [expr {$conductance + 1.0 / [dict get [set ::sheet_$corner] $layer]}] }
+        foreach path $paths {
+            set ::strap($corner,$path) [expr {$::strap($corner,$path) + $length / $width / $conductance * $share * $share}]
+        }
+    }
+}
+
+proc cut {paths via count share} {
+    foreach corner {typ max} {
+        foreach path $paths {
+            set ::strap($corner,$path) [expr {$::strap($corner,$path) + [dict get [set ::via_$corner] $via] / $count * $share * $share}]
+        }
+    }
+}
+
+# switch bank: paths 0..3 as ABCD DCBA in both rows, rows mirrored about the rf_sw spine
+units microns
+load switch_bank -force
+box values 0 0 0 0
+set row_paths {0 1 2 3 3 2 1 0}
+set unit_args [list w $sw_w l $sw_l nf $sw_nf guard 0 topc 1 botc 0 conn_gates 1 viagate 0]
+set half [expr {$spine_h / 2.0}]
+
+lassign [place unit_t0 sg13_lv_nmos 0 $half n {*}$unit_args] ux1 uy1 ux2 uy2
+set unit_wide [expr {$ux2 - $ux1}]
+set unit_tall [expr {$uy2 - $uy1}]
+set gap [expr {$col_pitch - $unit_wide}]
+set bank_x0 [expr {-4.0 * $col_pitch + $gap / 2.0}]
+set bank_x1 [expr {-$bank_x0}]
+
+for {set c 0} {$c < 8} {incr c} {
+    set x [expr {$bank_x0 + $c * $col_pitch}]
+    set col_x($c) [expr {$x + $unit_wide / 2.0}]
+    if {$c > 0} {
+        place unit_t$c sg13_lv_nmos $x $half n {*}$unit_args
+    } else {
+        select cell unit_t0
+        move to ${x}um ${half}um
+    }
+    place unit_b$c sg13_lv_nmos $x [expr {-$half - $unit_tall}] fy {*}$unit_args
+}
+
+# finger geometry from the generator's labels
+lassign [at unit_t0/D0] strip_x0 strip_y
+lassign [at unit_t0/S1] strip_x1
+set strip_pitch [expr {$strip_x1 - $strip_x0}]
+lassign [at unit_t0/G] - gate_y
+set strip_in [expr {$strip_x0 - $bank_x0}]
+set diff_half [expr {$sw_w / 2.0}]
+
+# offsets from the gate bar, outward: four shielded gate tracks, then the substrate tap
+set zone {}
+set y 0.35
+foreach kind {shield track shield track shield track shield track} {
+    set wide [expr {$kind eq "track" ? 0.36 : 0.2}]
+    lappend zone $kind $y [expr {$y + $wide}]
+    set y [expr {$y + $wide + 0.25}]
+}
+set tap_lo $y
+set tap_hi [expr {$y + 0.3}]
+set zone_out [expr {$tap_hi + 0.07}]
+
+# per unit: rf_sw fingers into the spine, bb fingers into a block stacked up to the path's column,
+# gate bar to a jumper in the gap beside the unit, jumper to the path's track
+set block_in [expr {$strip_y + $diff_half + 0.19}]
+set block_out [expr {$gate_y + $zone_out}]
+for {set c 0} {$c < 8} {incr c} {
+    set path [lindex $row_paths $c]
+    set x [expr {$bank_x0 + $c * $col_pitch}]
+    set jumper [expr {$c < 4 ? $x - $gap / 2.0 : $x + $unit_wide + $gap / 2.0}]
+    set track [expr {$gate_y + ([lindex $zone [expr {6 * $path + 4}]] + [lindex $zone [expr {6 * $path + 5}]]) / 2.0}]
+    foreach s {1 -1} {
+        for {set k 0} {$k <= $sw_nf} {incr k} {
+            set xk [expr {$x + $strip_in + $k * $strip_pitch}]
+            if {$k % 2} {
+                r m2 [expr {$xk - 0.1}] [expr {$s * $half}] [expr {$xk + 0.1}] [expr {$s * $strip_y}]
+            } else {
+                r m2 [expr {$xk - 0.1}] [expr {$s * $strip_y}] [expr {$xk + 0.1}] [expr {$s * $block_in}]
+            }
+        }
+        set bx0 [expr {$x + $strip_in - 0.1}]
+        set bx1 [expr {$x + $strip_in + $sw_nf * $strip_pitch + 0.1}]
+        vias 2 5 [expr {$bx0 + 0.05}] [expr {$s * ($block_in + 0.05)}] [expr {$bx1 - 0.05}] [expr {$s * ($block_out - 0.05)}]
+        r via5 [expr {$col_x($c) - 2.93}] [expr {$s * ($block_in + 0.05)}] [expr {$col_x($c) + 2.93}] [expr {$s * ($block_out - 0.05)}]
+
+        r m1 $col_x($c) [expr {$s * ($gate_y - 0.08)}] $jumper [expr {$s * ($gate_y + 0.08)}]
+        vias 1 2 [expr {$jumper - 0.1}] [expr {$s * $gate_y - 0.1}] [expr {$jumper + 0.1}] [expr {$s * $gate_y + 0.1}]
+        r m2 [expr {$jumper - 0.15}] [expr {$s * $gate_y}] [expr {$jumper + 0.15}] [expr {$s * $track}]
+        vias 1 2 [expr {$jumper - 0.1}] [expr {$s * $track - 0.1}] [expr {$jumper + 0.1}] [expr {$s * $track + 0.1}]
+    }
+
+    # strap figures of one unit, counted for all four of the path
+    set block_tall [expr {$block_out - $block_in - 0.1}]
+    set block_wide [expr {$bx1 - $bx0 - 0.1}]
+    set rf_fingers [expr {$sw_nf / 2}]
+    set bb_fingers [expr {$sw_nf / 2 + 1}]
+    foreach unit {top bottom} {
+        seg $path m2 [expr {$strip_y - $diff_half - $half}] [expr {0.2 * $rf_fingers}] 0.25
+        seg $path {m1 m2} [expr {$sw_w / 3.0}] [expr {0.2 * $rf_fingers}] 0.25
+        seg $path {m1 m2} [expr {$sw_w / 3.0}] [expr {0.2 * $bb_fingers}] 0.25
+        seg $path m2 0.22 [expr {0.2 * $bb_fingers}] 0.25
+        foreach via {via2 via3 via4} { cut $path $via [cuts $via $block_wide $block_tall] 0.25 }
+        cut $path via5 [cuts via5 5.86 $block_tall] 0.25
+    }
+}
+
+# gate zone across the bank: tracks and shields run to the risers at both ends, so all are equally long
+set west_jumper [expr {$bank_x0 - $gap / 2.0}]
+set east_jumper [expr {$bank_x1 + $gap / 2.0}]
+set riser_x(0) [expr {$west_jumper - 0.8}]
+set riser_x(2) [expr {$west_jumper - 1.6}]
+set riser_x(1) [expr {$east_jumper + 0.8}]
+set riser_x(3) [expr {$east_jumper + 1.6}]
+set shield_x(west) [expr {$west_jumper - 2.4}]
+set shield_x(east) [expr {$east_jumper + 2.4}]
+set zone_x0 [expr {$shield_x(west) - 0.35}]
+set zone_x1 [expr {$shield_x(east) + 0.35}]
+foreach s {1 -1} {
+    foreach {kind lo hi} $zone {
+        r m1 $zone_x0 [expr {$s * ($gate_y + $lo)}] $zone_x1 [expr {$s * ($gate_y + $hi)}]
+    }
+    r m1 $zone_x0 [expr {$s * ($gate_y + $tap_lo)}] $zone_x1 [expr {$s * ($gate_y + $tap_hi)}]
+    r psd $zone_x0 [expr {$s * ($gate_y + $tap_lo - 0.07)}] $zone_x1 [expr {$s * ($gate_y + $tap_hi + 0.07)}]
+    r psc [expr {$zone_x0 + 0.07}] [expr {$s * ($gate_y + $tap_lo + 0.07)}] [expr {$zone_x1 - 0.07}] [expr {$s * ($gate_y + $tap_hi - 0.07)}]
+}
+
+# shield risers: every shield and both taps to vss
+set tap_mid [expr {$gate_y + ($tap_lo + $tap_hi) / 2.0}]
+foreach side {west east} {
+    set x $shield_x($side)
+    r m2 [expr {$x - 0.15}] [expr {-$tap_mid}] [expr {$x + 0.15}] $tap_mid
+    foreach s {1 -1} {
+        foreach {kind lo hi} $zone {
+            if {$kind ne "shield"} continue
+            set y [expr {$s * ($gate_y + ($lo + $hi) / 2.0)}]
+            vias 1 2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        }
+        vias 1 2 [expr {$x - 0.1}] [expr {$s * $tap_mid - 0.1}] [expr {$x + 0.1}] [expr {$s * $tap_mid + 0.1}]
+    }
+}
+
+# gate risers: each taps its own track in both rows and ends in a feed pad beyond the zone,
+# north for g0 and g1, south for g2 and g3; every riser spans the same length
+set feed_y [expr {$block_out + 3.0}]
+foreach path {0 1 2 3} {
+    set x $riser_x($path)
+    set s [expr {$path < 2 ? 1 : -1}]
+    set track [expr {$gate_y + ([lindex $zone [expr {6 * $path + 4}]] + [lindex $zone [expr {6 * $path + 5}]]) / 2.0}]
+    set far [expr {$gate_y + ([lindex $zone 22] + [lindex $zone 23]) / 2.0}]
+    r m2 [expr {$x - 0.15}] [expr {-$s * $far}] [expr {$x + 0.15}] [expr {$s * $feed_y}]
+    foreach t {1 -1} {
+        vias 1 2 [expr {$x - 0.1}] [expr {$t * $track - 0.1}] [expr {$x + 0.1}] [expr {$t * $track + 0.1}]
+    }
+    set feed($path) [list $x [expr {$s * $feed_y}]]
+    vias 2 6 [expr {$x - 0.55}] [expr {$s * $feed_y - 0.55}] [expr {$x + 0.55}] [expr {$s * $feed_y + 0.55}]
+}
+
+# rf_sw spine: M2 takes the fingers, M3 to M5 run on west over the risers to the exit stack
+set exit_x1 [expr {$zone_x0 - 1.0}]
+set exit_x0 [expr {$exit_x1 - 12.0}]
+set exit_half 12.0
+r m2 $bank_x0 [expr {-$half}] $bank_x1 $half
+vias 2 5 [expr {$bank_x0 + 0.05}] [expr {-$half + 0.05}] [expr {$bank_x1 - 0.05}] [expr {$half - 0.05}]
+vias 3 5 [expr {$exit_x1 - 0.05}] [expr {-$half + 0.05}] [expr {$bank_x0 + 0.05}] [expr {$half - 0.05}]
+r m5 $exit_x0 [expr {-$exit_half}] $exit_x1 $exit_half
+vias 5 7 [expr {$exit_x0 + 0.4}] [expr {-$exit_half + 0.4}] [expr {$exit_x1 - 0.4}] [expr {$exit_half - 0.4}]
+set spine_layers {m2 m3 m4 m5}
+foreach path {0 1 2 3} {
+    set near $col_x($path)
+    set far $col_x([expr {7 - $path}])
+    seg $path {m3 m4 m5} [expr {$bank_x0 - $exit_x1}] $spine_h 1.0
+    seg $path m5 [expr {($exit_x1 - $exit_x0) / 2.0}] [expr {2 * $exit_half}] 1.0
+    seg $path $spine_layers [expr {$near - $bank_x0}] $spine_h 1.0
+    seg $path $spine_layers [expr {$far - $near}] $spine_h 0.5
+}
+set exit_via [expr {$exit_x1 - $exit_x0 - 0.8}]
+cut {0 1 2 3} via5 [cuts via5 $exit_via [expr {2 * $exit_half - 0.8}]] 1.0
+cut {0 1 2 3} via6 [cuts via6 $exit_via [expr {2 * $exit_half - 0.8}]] 1.0
+
+# bb: TopMetal1 columns over both units of a column, TopMetal2 joins south of the bank,
+# the nearest join for path 0; below its join a path's own column doubles in TopMetal2 to its pin
+set col_half 3.25
+set join_wide 8.0
+set join_pitch [expr {$join_wide + 2.0}]
+set column_top [expr {$block_out + 0.27}]
+set join_top [expr {-$column_top - 2.0}]
+set pin_y [expr {$join_top - 4 * $join_pitch}]
+foreach path {0 1 2 3} {
+    set near $path
+    set far [expr {7 - $path}]
+    set jy1 [expr {$join_top - $path * $join_pitch}]
+    set jy0 [expr {$jy1 - $join_wide}]
+    set nx0 [expr {$col_x($near) - $col_half}]
+    set nx1 [expr {$col_x($near) + $col_half}]
+    r m6 $nx0 $column_top $nx1 $pin_y
+    r m6 [expr {$col_x($far) - $col_half}] $column_top [expr {$col_x($far) + $col_half}] $jy0
+    r m7 $nx0 $jy0 [expr {$col_x($far) + $col_half}] $jy1
+    r m7 $nx0 $pin_y $nx1 $jy1
+    foreach c [list $near $far] {
+        r via6 [expr {$col_x($c) - $col_half}] $jy0 [expr {$col_x($c) + $col_half}] $jy1
+    }
+    set bb_pin($path) [list $nx0 $pin_y $nx1 [expr {$pin_y + 2.0}]]
+
+    set unit_y [expr {($block_in + $block_out) / 2.0}]
+    set join_y [expr {($jy0 + $jy1) / 2.0}]
+    set column_wide [expr {2 * $col_half}]
+    foreach c [list $near $far] {
+        seg $path m6 [expr {2 * $unit_y}] $column_wide 0.25
+        seg $path m6 [expr {-$unit_y - $join_y}] $column_wide 0.5
+        cut $path via6 [cuts via6 $column_wide $join_wide] 0.5
+    }
+    seg $path m7 [expr {$col_x($far) - $col_x($near)}] $join_wide 0.5
+    seg $path {m6 m7} [expr {$join_y - $pin_y}] $column_wide 1.0
+}
+
+# lo_chain: four inverters, input at the west end, drv pad at the east end;
+# nMOS below, pMOS above, vss rail at y = 0 and vdd rail on top
+load lo_chain -force
+box values 0 0 0 0
+set n_top 7.0
+set out_lo 7.7
+set out_hi 8.5
+set p_bottom 9.0
+set vdd_lo_y 13.7
+set vdd_hi_y 14.5
+
+set x 0.0
+set chain_in [list $x [expr {($out_lo + $out_hi) / 2.0}]]
+set i 0
+foreach stage $stages {
+    lassign $stage wp nfp wn nfn
+    set fp [expr {double($wp) / $nfp}]
+    set fn [expr {double($wn) / $nfn}]
+    set mos_p [list w $fp l 0.13 nf $nfp guard 0 topc 0 botc 1 conn_gates 1 viagate 0]
+    set mos_n [list w $fn l 0.13 nf $nfn guard 0 topc 1 botc 0 conn_gates 1 viagate 0]
+    set link $x
+    set x0 [expr {$link + 0.6}]
+    set last $x0
+    foreach {name device args centre} [list mp$i sg13_lv_pmos $mos_p [expr {$p_bottom + $fp / 2.0}] \
+                                            mn$i sg13_lv_nmos $mos_n [expr {$n_top - $fn / 2.0}]] {
+        lassign [place $name $device $link 20 n {*}$args] bx0 by0
+        lassign [at $name/D0] sx sy
+        select cell $name
+        move to [snap [expr {$bx0 + $x0 - $sx}]]um [snap [expr {$by0 + $centre - $sy}]]um
+        lassign [at $name/S1] sx1
+        set pitch [expr {$sx1 - $x0}]
+        lassign [at $name/G] - gy
+        set nf [expr {$device eq "sg13_lv_pmos" ? $nfp : $nfn}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xk [expr {$x0 + $k * $pitch}]
+            if {$k % 2 == 0 && $device eq "sg13_lv_pmos"} { r m1 [expr {$xk - 0.15}] $centre [expr {$xk + 0.15}] $vdd_lo_y }
+            if {$k % 2 == 0 && $device eq "sg13_lv_nmos"} { r m1 [expr {$xk - 0.15}] $centre [expr {$xk + 0.15}] 0.8 }
+            if {$k % 2 == 1 && $device eq "sg13_lv_pmos"} { r m2 [expr {$xk - 0.1}] $centre [expr {$xk + 0.1}] $out_hi }
+            if {$k % 2 == 1 && $device eq "sg13_lv_nmos"} { r m2 [expr {$xk - 0.1}] $centre [expr {$xk + 0.1}] $out_lo }
+        }
+        r m1 [expr {$link - 0.15}] [expr {$gy - 0.08}] $x0 [expr {$gy + 0.08}]
+        set gate($device) $gy
+        set last [expr {max($last, $x0 + $nf * $pitch)}]
+    }
+    r m1 [expr {$link - 0.15}] [expr {$gate(sg13_lv_nmos) - 0.08}] [expr {$link + 0.15}] [expr {$gate(sg13_lv_pmos) + 0.08}]
+    set x [expr {$last + 0.6}]
+    r m2 [expr {$x0 - 0.1}] $out_lo [expr {$x + 0.15}] $out_hi
+    if {$i < [llength $stages] - 1} {
+        vias 1 2 [expr {$x - 0.1}] [expr {$out_lo + 0.1}] [expr {$x + 0.1}] [expr {$out_hi - 0.1}]
+    }
+    incr i
+}
+
+# drv pad, rails, taps and well
+r m2 $x $out_lo [expr {$x + 0.5}] $out_hi
+vias 2 5 [expr {$x + 0.2}] 6.0 [expr {$x + 1.6}] 10.0
+set chain_x1 [expr {$x + 1.65}]
+set chain_drv [list [expr {$x + 0.9}] 8.0]
+r m1 -0.5 0 $chain_x1 0.8
+r psd -0.4 0.15 [expr {$chain_x1 - 0.1}] 0.65
+r psc -0.3 0.3 [expr {$chain_x1 - 0.2}] 0.5
+r m1 -0.5 $vdd_lo_y $chain_x1 $vdd_hi_y
+r nsd -0.4 13.85 [expr {$chain_x1 - 0.1}] 14.35
+r nsc -0.3 14.0 [expr {$chain_x1 - 0.2}] 14.2
+r nwell -0.8 8.4 [expr {$chain_x1 + 0.3}] 14.9
+
+# lo_driver tile, drawn as the north-west one: gate feed at the origin, which lands on the
+# bank's feed pad; R_B just above it, chain to the west, C_c over the chain
+load lo_driver -force
+set chain_dx [expr {-4.5 - $chain_x1}]
+set chain_dy -2.0
+box values 0 0 0 0
+getcell lo_chain child 0 0 parent ${chain_dx}um ${chain_dy}um
+set tile_in [list [expr {[lindex $chain_in 0] + $chain_dx}] [expr {[lindex $chain_in 1] + $chain_dy}]]
+set tile_vss [list [expr {$chain_dx - 0.5}] $chain_dy [expr {$chain_dy + 0.8}]]
+set tile_vdd [list [expr {$chain_dx - 0.5}] [expr {$chain_dy + $vdd_lo_y}] [expr {$chain_dy + $vdd_hi_y}]]
+
+# R_B: R2 to the feed pad, R1 to vgb
+set rb_x -2.5
+set rb_y 4.0
+place rb rppd 0 30 n w $rb_w l $rb_l bar 0 guard 0
+lassign [at rb/R1] r1x r1y
+lassign [at rb/R2] r2x r2y
+select cell rb
+lassign [box values] bx0 by0
+move to [snap [expr {$bx0 + $rb_x - $r1x}]]um [snap [expr {$by0 + $rb_y - ($r1y + $r2y) / 2.0}]]um
+lassign [at rb/R1] r1x r1y
+lassign [at rb/R2] r2x r2y
+r m2 [expr {$r2x - 0.15}] [expr {$r2y - 0.15}] 0.15 [expr {$r2y + 0.15}]
+r m2 -0.15 0 0.15 [expr {$r2y + 0.15}]
+vias 2 4 [expr {$r1x - 0.4}] [expr {$r1y - 0.1}] [expr {$r1x + 0.4}] [expr {$r1y + 0.1}]
+set tile_vgb [list $r1x $r1y]
+
+# C_c: both columns' plates joined along the bottom edge, top plate to the feed, bottom plate to drv
+set cap_y 24.0
+lassign [place cc cap_cmim 0 40 n w $cc_side l $cc_side nx 2 ny 2] cx0 cy0 cx1 cy1
+set cap_wide [expr {$cx1 - $cx0}]
+set cap_tall [expr {$cy1 - $cy0}]
+select cell cc
+move to [snap [expr {-1.0 - $cap_wide}]]um ${cap_y}um
+set cap_x0 [expr {-1.0 - $cap_wide}]
+r m6 [expr {$cap_x0 + 0.8}] [expr {$cap_y - 3.0}] 0.82 [expr {$cap_y - 1.0}]
+r m6 -0.82 0 0.82 [expr {$cap_y - 1.0}]
+foreach plate {C1_0 C1_1} {
+    lassign [at cc/$plate] tab
+    r m6 [expr {$tab - 0.82}] [expr {$cap_y - 1.0}] [expr {$tab + 0.82}] $cap_y
+}
+r m5 $cap_x0 [expr {$cap_y - 1.0}] -1.0 [expr {$cap_y + 0.6}]
+set drv_x [expr {[lindex $chain_drv 0] + $chain_dx}]
+r m5 [expr {$drv_x - 0.7}] [expr {[lindex $chain_drv 1] + $chain_dy}] [expr {$drv_x + 0.7}] $cap_y
+
+# nor2: nMOS A and B side by side at the bottom, pMOS A under pMOS B; link A on the west side,
+# link B on the east side, each with a stack up to M4; the output stack sits between the nMOS
+load nor2 -force
+box values 0 0 0 0
+lassign $nor_p wp nfp
+lassign $nor_n wn nfn
+set fp [expr {double($wp) / $nfp}]
+set fn [expr {double($wn) / $nfn}]
+set mos_p [list w $fp l 0.13 nf $nfp guard 0 topc 0 botc 1 conn_gates 1 viagate 0]
+set mos_n [list w $fn l 0.13 nf $nfn guard 0 topc 1 botc 0 conn_gates 1 viagate 0]
+set n_top 5.0
+set nor_out_lo 5.8
+set nor_out_hi 6.6
+set pa_bottom 7.2
+set stack_lo [expr {$pa_bottom + $fp + 0.4}]
+set stack_hi [expr {$stack_lo + 0.8}]
+set pb_bottom [expr {$stack_hi + 0.8}]
+set nor_vdd_lo [expr {$pb_bottom + $fp + 0.7}]
+set nor_vdd_hi [expr {$nor_vdd_lo + 0.8}]
+set x0 0.9
+set nor_a_x 0.3
+
+# devices: name, kind, strip 0, diffusion centre, where even and odd strips go
+set devices [list \
+    mpb sg13_lv_pmos $x0 [expr {$pb_bottom + $fp / 2.0}] {m1 vdd} {m2 stack_top} \
+    mpa sg13_lv_pmos $x0 [expr {$pa_bottom + $fp / 2.0}] {m2 stack_bottom} {m2 out_top} \
+    mna sg13_lv_nmos $x0 [expr {$n_top - $fn / 2.0}] {m1 vss} {m2 out_bottom} \
+    mnb sg13_lv_nmos [expr {$x0 + $nfn * 0.51 + 0.9}] [expr {$n_top - $fn / 2.0}] {m1 vss} {m2 out_bottom}]
+set ends [dict create vdd $nor_vdd_lo stack_top $stack_hi stack_bottom $stack_lo out_top $nor_out_hi out_bottom $nor_out_lo vss 0.8]
+set right 0.0
+foreach {name device sx0 centre even odd} $devices {
+    set args [expr {$device eq "sg13_lv_pmos" ? $mos_p : $mos_n}]
+    set nf [expr {$device eq "sg13_lv_pmos" ? $nfp : $nfn}]
+    lassign [place $name $device $sx0 30 n {*}$args] bx0 by0
+    lassign [at $name/D0] sx sy
+    select cell $name
+    move to [snap [expr {$bx0 + $sx0 - $sx}]]um [snap [expr {$by0 + $centre - $sy}]]um
+    lassign [at $name/S1] sx1
+    set pitch [expr {$sx1 - $sx0}]
+    lassign [at $name/G] - gy
+    set nor_gy($name) $gy
+    set nor_gx($name) [list $sx0 [expr {$sx0 + $nf * $pitch}]]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xk [expr {$sx0 + $k * $pitch}]
+        lassign [expr {$k % 2 ? $odd : $even}] layer end
+        set half_w [expr {$layer eq "m1" ? 0.15 : 0.1}]
+        r $layer [expr {$xk - $half_w}] $centre [expr {$xk + $half_w}] [dict get $ends $end]
+    }
+    set right [expr {max($right, $sx0 + $nf * $pitch)}]
+}
+set nor_b_x [expr {$right + 0.65}]
+set nor_out_x [expr {([lindex $nor_gx(mna) 1] + [lindex $nor_gx(mnb) 0]) / 2.0}]
+
+# gate bars to the links
+r m1 [expr {$nor_a_x - 0.15}] [expr {$nor_gy(mpa) - 0.08}] [lindex $nor_gx(mpa) 0] [expr {$nor_gy(mpa) + 0.08}]
+r m1 [expr {$nor_a_x - 0.15}] [expr {$nor_gy(mna) - 0.08}] [lindex $nor_gx(mna) 0] [expr {$nor_gy(mna) + 0.08}]
+r m1 [lindex $nor_gx(mpb) 1] [expr {$nor_gy(mpb) - 0.08}] [expr {$nor_b_x + 0.15}] [expr {$nor_gy(mpb) + 0.08}]
+r m1 [lindex $nor_gx(mnb) 1] [expr {$nor_gy(mnb) - 0.08}] [expr {$nor_b_x + 0.15}] [expr {$nor_gy(mnb) + 0.08}]
+r m1 [expr {$nor_a_x - 0.15}] [expr {$nor_gy(mna) - 0.08}] [expr {$nor_a_x + 0.15}] [expr {$nor_gy(mpa) + 0.08}]
+r m1 [expr {$nor_b_x - 0.15}] [expr {$nor_gy(mnb) - 0.08}] [expr {$nor_b_x + 0.15}] [expr {$nor_gy(mpb) + 0.08}]
+set nor_a_y [expr {($nor_gy(mna) + $nor_gy(mpa)) / 2.0}]
+set nor_b_y [expr {$pa_bottom + $fp / 2.0}]
+vias 1 4 [expr {$nor_a_x - 0.1}] [expr {$nor_a_y - 0.1}] [expr {$nor_a_x + 0.1}] [expr {$nor_a_y + 0.1}]
+vias 1 4 [expr {$nor_b_x - 0.1}] [expr {$nor_b_y - 0.1}] [expr {$nor_b_x + 0.1}] [expr {$nor_b_y + 0.1}]
+
+# output and stack bars, output stack, rails, taps and well
+r m2 [expr {$x0 - 0.1}] $nor_out_lo [expr {$right + 0.1}] $nor_out_hi
+r m2 [expr {$x0 - 0.1}] $stack_lo [expr {$right + 0.1}] $stack_hi
+vias 2 4 [expr {$nor_out_x - 0.15}] [expr {$nor_out_lo + 0.1}] [expr {$nor_out_x + 0.15}] [expr {$nor_out_hi - 0.1}]
+set nor_wide [expr {$nor_b_x + 0.6}]
+r m1 0 0 $nor_wide 0.8
+r psd 0 0.15 $nor_wide 0.65
+r psc 0.2 0.3 [expr {$nor_wide - 0.2}] 0.5
+r m1 0 $nor_vdd_lo $nor_wide $nor_vdd_hi
+r nsd 0 [expr {$nor_vdd_lo + 0.15}] $nor_wide [expr {$nor_vdd_hi - 0.15}]
+r nsc 0.2 [expr {$nor_vdd_lo + 0.3}] [expr {$nor_wide - 0.2}] [expr {$nor_vdd_hi - 0.3}]
+r nwell -0.3 [expr {$nor_out_hi + 0.1}] [expr {$nor_wide + 0.3}] [expr {$nor_vdd_hi + 0.4}]
+
+# phase_gen: NOR2, NOR0 | NOR1, NOR3, the east pair mirrored; shielded LO lines on M3 above them,
+# and from each line one drop to an A input and one to a B input
+load phase_gen -force
+box values 0 0 0 0
+set nor_wide [snap $nor_wide]
+set nor_inputs {0 {lo_in lo_qp} 1 {lo_qn lo_in} 2 {lo_ip lo_qn} 3 {lo_qp lo_ip}}
+set nor_at {2 {-2 {}} 0 {-1 {}} 1 {1 h} 3 {2 h}}
+foreach {nor spot} $nor_at {
+    lassign $spot slot orient
+    set sign [expr {$orient eq "" ? 1 : -1}]
+    set ox [expr {$slot * $nor_wide}]
+    box values 0 0 0 0
+    getcell nor2 {*}$orient child 0 0 parent ${ox}um 0um
+    set link_x($nor,A) [expr {$ox + $sign * $nor_a_x}]
+    set link_x($nor,B) [expr {$ox + $sign * $nor_b_x}]
+    set pg_out_x($nor) [expr {$ox + $sign * $nor_out_x}]
+}
+set pg_x0 [expr {-2 * $nor_wide}]
+set pg_x1 [expr {2 * $nor_wide}]
+
+set lo_order {lo_qn lo_qp lo_in lo_ip}
+set y [expr {$nor_vdd_hi + 0.9}]
+set lo_zone_lo $y
+foreach name [concat $lo_order shield] {
+    r m3 [expr {$pg_x0 - 1.5}] $y [expr {$pg_x1 + 0.6}] [expr {$y + 0.5}]
+    vias 2 3 [expr {$pg_x1 + 0.2}] [expr {$y + 0.1}] [expr {$pg_x1 + 0.4}] [expr {$y + 0.4}]
+    set y [expr {$y + 1.0}]
+    if {$name eq "shield"} break
+    r m3 [expr {$pg_x0 - 1.5}] $y [expr {$pg_x1 + 0.5}] [expr {$y + 1.0}]
+    set lo_line($name) [list $y [expr {$y + 1.0}]]
+    set y [expr {$y + 1.5}]
+}
+set lo_zone_hi [expr {$y - 0.5}]
+r m2 [expr {$pg_x1 + 0.15}] 0 [expr {$pg_x1 + 0.45}] $lo_zone_hi
+vias 1 2 [expr {$pg_x1 + 0.2}] 0.3 [expr {$pg_x1 + 0.4}] 0.5
+r m1 [expr {$pg_x1 - 0.2}] 0 [expr {$pg_x1 + 0.5}] 0.8
+
+foreach {nor inputs} $nor_inputs {
+    foreach pin {A B} name $inputs {
+        set x $link_x($nor,$pin)
+        set stop [expr {$pin eq "A" ? $nor_a_y : $nor_b_y}]
+        r m4 [expr {$x - 0.15}] $stop [expr {$x + 0.15}] $lo_zone_hi
+        lassign $lo_line($name) y0 y1
+        r via3 [expr {$x - 0.1}] [expr {$y0 + 0.1}] [expr {$x + 0.1}] [expr {$y1 - 0.1}]
+    }
+}
+
+# gate_bias: its place beside the bank's east end, drawn later
+load gate_bias_reserved -force
+box values 0 0 0 0
+set reserved {39.0 -12.0 62.0 12.0}
+lassign $reserved rx0 ry0 rx1 ry1
+box values ${rx0}um ${ry0}um ${rx1}um ${ry1}um
+units internal
+property FIXED_BBOX [box values]
+units microns
+
+# rfcore: bank in the middle, the four drivers mirrored about both axes, phase_gen north
+load rfcore -force
+box values 0 0 0 0
+getcell switch_bank child 0 0 parent 0um 0um
+getcell gate_bias_reserved child 0 0 parent 0um 0um
+set tile_orient {0 {1 1 {}} 1 {-1 1 h} 2 {1 -1 v} 3 {-1 -1 180}}
+foreach {path how} $tile_orient {
+    lassign $how sx sy orient
+    lassign $feed($path) fx fy
+    set flip($path) [list $sx $sy $fx $fy]
+    box values 0 0 0 0
+    getcell lo_driver {*}$orient child 0 0 parent ${fx}um ${fy}um
+}
+proc tile_xy {path x y} {
+    lassign $::flip($path) sx sy fx fy
+    return [list [expr {$fx + $sx * $x}] [expr {$fy + $sy * $y}]]
+}
+set pg_y 36.5
+box values 0 0 0 0
+getcell phase_gen child 0 0 parent 0um ${pg_y}um
+
+# vss: each driver's rail to the bank's shield riser beside it, phase_gen's rail down a strap
+# between columns 3 and 4 into the bank's top tap row
+set tap_y [expr {$gate_y + ($tap_lo + $tap_hi) / 2.0}]
+foreach path {0 1 2 3} {
+    lassign $flip($path) sx sy fx fy
+    set side [expr {$sx > 0 ? "west" : "east"}]
+    set x $shield_x($side)
+    lassign [tile_xy $path -4.5 [lindex $tile_vss 1]] ex y0
+    lassign [tile_xy $path -4.5 [lindex $tile_vss 2]] - y1
+    r m1 $ex $y0 [expr {$x - $sx * 0.15}] $y1
+    set mid [expr {($y0 + $y1) / 2.0}]
+    r m2 [expr {$x - 0.15}] [expr {$sy * $tap_mid}] [expr {$x + 0.15}] [expr {$mid + $sy * 0.15}]
+    vias 1 2 [expr {$x - 0.1}] [expr {$mid - 0.1}] [expr {$x + 0.1}] [expr {$mid + 0.1}]
+}
+r m2 -0.15 $tap_y 0.15 [expr {$pg_y + 0.4}]
+vias 1 2 -0.1 [expr {$tap_y - 0.1}] 0.1 [expr {$tap_y + 0.1}]
+vias 1 2 -0.1 [expr {$pg_y + 0.3}] 0.1 [expr {$pg_y + 0.5}]
+
+# vdd_lo: driver rails west and east to TopMetal-free trunks on M5, joined over the caps;
+# phase_gen's rail up its east end
+lassign [tile_xy 2 $cap_x0 [expr {$cap_y + $cap_tall}]] cap_west -
+lassign [tile_xy 0 $cap_x0 [expr {$cap_y + $cap_tall}]] - cap_top
+set trunk_x [expr {$cap_west - 3.2}]
+set bar_y [expr {$cap_top + 2.0}]
+foreach s {1 -1} {
+    r m5 [expr {$s * $trunk_x - 1.0}] [expr {-$bar_y}] [expr {$s * $trunk_x + 1.0}] [expr {$bar_y + 2.0}]
+}
+r m5 [expr {$trunk_x - 1.0}] $bar_y [expr {-$trunk_x + 1.0}] [expr {$bar_y + 2.0}]
+foreach path {0 1 2 3} {
+    lassign $flip($path) sx sy
+    set west_end [expr {[lindex $tile_vdd 0]}]
+    lassign [tile_xy $path $west_end [lindex $tile_vdd 1]] ex y0
+    lassign [tile_xy $path $west_end [lindex $tile_vdd 2]] - y1
+    set tx [expr {$sx * $trunk_x}]
+    r m1 $ex $y0 $tx $y1
+    vias 1 5 [expr {$tx - 0.6}] [expr {$y0 + 0.1}] [expr {$tx + 0.6}] [expr {$y1 - 0.1}]
+}
+set pv_x [expr {$pg_x1 + 1.5}]
+r m1 [expr {$pg_x1 - 0.2}] [expr {$pg_y + $nor_vdd_lo}] [expr {$pv_x + 0.5}] [expr {$pg_y + $nor_vdd_hi}]
+vias 1 5 [expr {$pv_x - 0.4}] [expr {$pg_y + $nor_vdd_lo + 0.1}] [expr {$pv_x + 0.4}] [expr {$pg_y + $nor_vdd_hi - 0.1}]
+r m5 [expr {$pv_x - 0.5}] [expr {$pg_y + $nor_vdd_lo}] [expr {$pv_x + 0.5}] [expr {$bar_y + 2.0}]
+
+# vgb: R_B tops joined north and south of the bank and down the east end, past gate_bias
+lassign [tile_xy 0 {*}$tile_vgb] nx ny
+lassign [tile_xy 2 {*}$tile_vgb] wx wy
+set vgb_x [expr {($rx0 + [lindex $shield_x(east)]) / 2.0 + 0.8}]
+r m4 $nx [expr {$ny - 0.25}] [expr {$vgb_x + 0.25}] [expr {$ny + 0.25}]
+r m4 $wx [expr {$wy - 0.25}] [expr {$vgb_x + 0.25}] [expr {$wy + 0.25}]
+r m4 [expr {$vgb_x - 0.25}] $wy [expr {$vgb_x + 0.25}] $ny
+
+# p bus: phase_gen's outputs drop onto shielded M3 lines under it, which run out west (p0, p2)
+# and east (p1, p3) and down the outer edge past both drivers of that side; p0 and p1 run on
+# below their taps, so that all four lines are as long as the one to a south driver
+set bus_y0 31.0
+set out_y [expr {$pg_y + ($nor_out_lo + $nor_out_hi) / 2.0}]
+set drop [expr {$out_y - $bus_y0}]
+set corner [expr {min([lindex [tile_xy 0 {*}$tile_in] 0], [lindex [tile_xy 2 {*}$tile_in] 0]) - 7.0}]
+foreach s {1 -1} {
+    set signals [expr {$s > 0 ? {0 2} : {1 3}}]
+    foreach path $signals j {1 3} {
+        set y [expr {$bus_y0 + $j}]
+        set x [expr {$s * ($corner + 4 - $j)}]
+        set xc [expr {$x + $s * 0.25}]
+        lassign [tile_xy $path {*}$tile_in] ix iy
+        set run($path) [list $y $x $xc $ix $iy [expr {$drop + abs($xc) - 0.3 + abs($ix - $xc)}]]
+    }
+    lassign $run([lindex $signals 1]) y x xc ix iy flat
+    set p_len [expr {$flat + $y + 0.25 - ($iy - 0.5)}]
+    set lowest 0.0
+    foreach path $signals {
+        lassign $run($path) y x xc ix iy flat
+        set end [expr {$y + 0.25 - ($p_len - $flat)}]
+        set lowest [expr {min($lowest, $end)}]
+        set x_out $pg_out_x($path)
+        r m4 [expr {$x_out - 0.15}] $bus_y0 [expr {$x_out + 0.15}] $out_y
+        r via3 [expr {$x_out - 0.1}] [expr {$y + 0.1}] [expr {$x_out + 0.1}] [expr {$y + 0.4}]
+        r m3 [expr {-$s * 0.3}] $y [expr {$x + $s * 0.5}] [expr {$y + 0.5}]
+        r m3 $x [expr {$y + 0.5}] [expr {$x + $s * 0.5}] $end
+        vias 2 3 [expr {$xc - 0.1}] [expr {$iy - 0.1}] [expr {$xc + 0.1}] [expr {$iy + 0.1}]
+        r m2 $xc [expr {$iy - 0.15}] $ix [expr {$iy + 0.15}]
+        vias 1 2 [expr {$ix - 0.1}] [expr {$iy - 0.1}] [expr {$ix + 0.1}] [expr {$iy + 0.1}]
+        set p_line($path) [expr {$flat + $y + 0.25 - $end}]
+    }
+    foreach j {0 2 4} {
+        set y [expr {$bus_y0 + $j}]
+        set x [expr {$s * ($corner + 4 - $j)}]
+        r m3 [expr {$s * 0.15}] $y $x [expr {$y + 0.5}]
+        r m3 $x [expr {$y + 0.5}] [expr {$x + $s * 0.5}] [expr {$lowest - 0.5}]
+        vias 2 3 -0.1 [expr {$y + 0.1}] 0.1 [expr {$y + 0.4}]
+    }
+}
+
+# ports
+pin rf_sw m7 [expr {$exit_x0 + 0.4}] -2.0 [expr {$exit_x0 + 2.4}] 2.0
+foreach path {0 1 2 3} { pin bb$path m7 {*}$bb_pin($path) }
+foreach name $lo_order {
+    lassign $lo_line($name) y0 y1
+    pin $name m3 [expr {$pg_x0 - 1.5}] [expr {$pg_y + $y0}] [expr {$pg_x0 - 0.5}] [expr {$pg_y + $y1}]
+}
+pin vcm m3 [expr {$rx1 - 2.0}] 3.0 [expr {$rx1 - 0.5}] 4.5
+pin ibg m3 [expr {$rx1 - 2.0}] -4.5 [expr {$rx1 - 0.5}] -3.0
+pin vdd_lo m5 -1.0 $bar_y 1.0 [expr {$bar_y + 2.0}]
+pin vss m2 -0.15 [expr {$bus_y0 - 4.0}] 0.15 [expr {$bus_y0 - 2.0}]
+
+# gate lines: cap feed to the feed pad, feed pad down the riser, both tracks; all four alike
+foreach path {0 1 2 3} {
+    lassign $feed($path) x y
+    set far [expr {$gate_y + ([lindex $zone 22] + [lindex $zone 23]) / 2.0}]
+    set gate_line($path) [expr {($cap_y - 2.0) + $feed_y + $far + 2 * ($zone_x1 - $zone_x0)}]
+}
+
+# report
+set report [open $out/rfcore_straps.txt w]
+puts $report "# metal between the rf_sw and bb pins of each path, ohm, four units in parallel"
+puts $report "# sheet and via resistances of the kit's Magic extraction rules: typical, and the high corner"
+set worst 0.0
+set worst_max 0.0
+foreach path {0 1 2 3} {
+    puts $report [format "strap_ohm_path%d = %.3f" $path $strap(typ,$path)]
+    set worst [expr {max($worst, $strap(typ,$path))}]
+    set worst_max [expr {max($worst_max, $strap(max,$path))}]
+}
+puts $report [format "strap_ohm = %.3f" $worst]
+foreach path {0 1 2 3} {
+    puts $report [format "strap_ohm_high_path%d = %.3f" $path $strap(max,$path)]
+}
+puts $report [format "strap_ohm_high = %.3f" $worst_max]
+foreach path {0 1 2 3} { puts $report [format "gate_line_um_g%d = %.2f" $path $gate_line($path)] }
+foreach path {0 1 2 3} { puts $report [format "p_line_um_p%d = %.2f" $path $p_line($path)] }
+close $report
+
+select top cell
+lassign [box values] x0 y0 x1 y1
+puts [format "rfcore: %.1f x %.1f um" [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+gds write $out/rfcore_magic.gds
+quit -noprompt
