@@ -35,6 +35,7 @@ build/layout/rfcore.gds: layout/rfcore.tcl layout/gds_fix.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rfcore.tcl < /dev/null
 	@test -s build/layout/rfcore_magic.gds || { echo "magic wrote no build/layout/rfcore_magic.gds"; exit 1; }
 	klayout -zz -r layout/gds_fix.py -rd src=build/layout/rfcore_magic.gds -rd dst=$@
+	@grep -v '^#' build/layout/rfcore_straps.txt
 
 build/layout/rfcore_interim.spice: layout/rfcore_interim.spice build/xschem/phase_gen.spice build/xschem/lo_driver.spice
 	@mkdir -p $(@D)

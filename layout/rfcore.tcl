@@ -6,6 +6,8 @@ set sw_l 0.13
 set sw_nf 14
 set col_pitch 8.5
 set spine_h 8.0
+set block_extra 2.0
+set join_wide 10.0
 
 # lo_driver: inverter stages as {wp nfp wn nfn}, C_c as a 2 x 2 cap_cmim array, R_B
 set stages {{16 4 10 2} {28 7 20 5} {80 20 30 8} {160 40 75 20}}
@@ -171,7 +173,7 @@ set zone_out [expr {$tap_hi + 0.07}]
 # per unit: rf_sw fingers into the spine, bb fingers into a block stacked up to the path's column,
 # gate bar to a jumper in the gap beside the unit, jumper to the path's track
 set block_in [expr {$strip_y + $diff_half + 0.19}]
-set block_out [expr {$gate_y + $zone_out}]
+set block_out [expr {$gate_y + $zone_out + $block_extra}]
 for {set c 0} {$c < 8} {incr c} {
     set path [lindex $row_paths $c]
     set x [expr {$bank_x0 + $c * $col_pitch}]
@@ -288,7 +290,6 @@ cut {0 1 2 3} via6 [cuts via6 $exit_via [expr {2 * $exit_half - 0.8}]] 1.0
 # bb: TopMetal1 columns over both units of a column, TopMetal2 joins south of the bank,
 # the nearest join for path 0; below its join a path's own column doubles in TopMetal2 to its pin
 set col_half 3.25
-set join_wide 8.0
 set join_pitch [expr {$join_wide + 2.0}]
 set column_top [expr {$block_out + 0.27}]
 set join_top [expr {-$column_top - 2.0}]
@@ -584,7 +585,8 @@ proc tile_xy {path x y} {
     lassign $::flip($path) sx sy fx fy
     return [list [expr {$fx + $sx * $x}] [expr {$fy + $sy * $y}]]
 }
-set pg_y 36.5
+set bus_y0 [expr {$feed_y + 14.6}]
+set pg_y [expr {$bus_y0 + 5.5}]
 box values 0 0 0 0
 getcell phase_gen child 0 0 parent 0um ${pg_y}um
 
@@ -641,7 +643,6 @@ r m4 [expr {$vgb_x - 0.25}] $wy [expr {$vgb_x + 0.25}] $ny
 # p bus: phase_gen's outputs drop onto shielded M3 lines under it, which run out west (p0, p2)
 # and east (p1, p3) and down the outer edge past both drivers of that side; p0 and p1 run on
 # below their taps, so that all four lines are as long as the one to a south driver
-set bus_y0 31.0
 set out_y [expr {$pg_y + ($nor_out_lo + $nor_out_hi) / 2.0}]
 set drop [expr {$out_y - $bus_y0}]
 set corner [expr {min([lindex [tile_xy 0 {*}$tile_in] 0], [lindex [tile_xy 2 {*}$tile_in] 0]) - 7.0}]
