@@ -10,7 +10,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout sim test pytest signoff clean
+.PHONY: all netlists layout layout-png sim test pytest signoff clean
 
 all: netlists
 
@@ -40,6 +40,10 @@ build/layout/rfcore.gds: layout/rfcore.tcl layout/gds_fix.py
 build/layout/rfcore_interim.spice: layout/rfcore_interim.spice build/xschem/phase_gen.spice build/xschem/lo_driver.spice
 	@mkdir -p $(@D)
 	cat build/xschem/phase_gen.spice build/xschem/lo_driver.spice layout/rfcore_interim.spice > $@
+
+# the committed picture of the layout
+layout-png: build/layout/rfcore.gds layout/rfcore_png.py
+	klayout -zz -r layout/rfcore_png.py -rd gds=build/layout/rfcore.gds -rd png=doc/rfcore_layout.png
 
 # whole filter at typical
 sim: netlists

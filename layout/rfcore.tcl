@@ -608,8 +608,7 @@ r m2 -0.15 $tap_y 0.15 [expr {$pg_y + 0.4}]
 vias 1 2 -0.1 [expr {$tap_y - 0.1}] 0.1 [expr {$tap_y + 0.1}]
 vias 1 2 -0.1 [expr {$pg_y + 0.3}] 0.1 [expr {$pg_y + 0.5}]
 
-# vdd_lo: driver rails west and east to TopMetal-free trunks on M5, joined over the caps;
-# phase_gen's rail up its east end
+# vdd_lo: M5 trunks at both edges, joined over the caps
 lassign [tile_xy 2 $cap_x0 [expr {$cap_y + $cap_tall}]] cap_west -
 lassign [tile_xy 0 $cap_x0 [expr {$cap_y + $cap_tall}]] - cap_top
 set trunk_x [expr {$cap_west - 3.2}]
@@ -620,7 +619,7 @@ foreach s {1 -1} {
 r m5 [expr {$trunk_x - 1.0}] $bar_y [expr {-$trunk_x + 1.0}] [expr {$bar_y + 2.0}]
 foreach path {0 1 2 3} {
     lassign $flip($path) sx sy
-    set west_end [expr {[lindex $tile_vdd 0]}]
+    set west_end [lindex $tile_vdd 0]
     lassign [tile_xy $path $west_end [lindex $tile_vdd 1]] ex y0
     lassign [tile_xy $path $west_end [lindex $tile_vdd 2]] - y1
     set tx [expr {$sx * $trunk_x}]
@@ -635,7 +634,7 @@ r m5 [expr {$pv_x - 0.5}] [expr {$pg_y + $nor_vdd_lo}] [expr {$pv_x + 0.5}] [exp
 # vgb: R_B tops joined north and south of the bank and down the east end, past gate_bias
 lassign [tile_xy 0 {*}$tile_vgb] nx ny
 lassign [tile_xy 2 {*}$tile_vgb] wx wy
-set vgb_x [expr {($rx0 + [lindex $shield_x(east)]) / 2.0 + 0.8}]
+set vgb_x [expr {$rx0 - 0.5}]
 r m4 $nx [expr {$ny - 0.25}] [expr {$vgb_x + 0.25}] [expr {$ny + 0.25}]
 r m4 $wx [expr {$wy - 0.25}] [expr {$vgb_x + 0.25}] [expr {$wy + 0.25}]
 r m4 [expr {$vgb_x - 0.25}] $wy [expr {$vgb_x + 0.25}] $ny
@@ -693,11 +692,11 @@ pin ibg m3 [expr {$rx1 - 2.0}] -4.5 [expr {$rx1 - 0.5}] -3.0
 pin vdd_lo m5 -1.0 $bar_y 1.0 [expr {$bar_y + 2.0}]
 pin vss m2 -0.15 [expr {$bus_y0 - 4.0}] 0.15 [expr {$bus_y0 - 2.0}]
 
-# gate lines: cap feed to the feed pad, feed pad down the riser, both tracks; all four alike
+# gate line lengths: cap bar to feed pad, riser, both tracks
+set far [expr {$gate_y + ([lindex $zone 22] + [lindex $zone 23]) / 2.0}]
 foreach path {0 1 2 3} {
     lassign $feed($path) x y
-    set far [expr {$gate_y + ([lindex $zone 22] + [lindex $zone 23]) / 2.0}]
-    set gate_line($path) [expr {($cap_y - 2.0) + $feed_y + $far + 2 * ($zone_x1 - $zone_x0)}]
+    set gate_line($path) [expr {($cap_y - 2.0) + abs($y) + $far + 2 * ($zone_x1 - $zone_x0)}]
 }
 
 # report
