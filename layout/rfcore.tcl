@@ -5,7 +5,7 @@ set sw_w 4.0
 set sw_l 0.13
 set sw_nf 14
 set col_pitch 8.5
-set spine_h 8.0
+set spine_h 10.0
 set block_extra 2.0
 set join_wide 10.0
 
@@ -128,7 +128,7 @@ units microns
 load switch_bank -force
 box values 0 0 0 0
 set row_paths {0 1 2 3 3 2 1 0}
-set unit_args [list w $sw_w l $sw_l nf $sw_nf guard 0 topc 1 botc 0 conn_gates 1 viagate 0]
+set unit_args [list w $sw_w l $sw_l nf $sw_nf guard 0 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 100]
 set half [expr {$spine_h / 2.0}]
 
 lassign [place unit_t0 sg13_lv_nmos 0 $half n {*}$unit_args] ux1 uy1 ux2 uy2
@@ -170,7 +170,8 @@ set tap_lo $y
 set tap_hi [expr {$y + 0.3}]
 set zone_out [expr {$tap_hi + 0.07}]
 
-# per unit: rf_sw fingers into the spine, bb fingers into a block stacked up to the path's column,
+# per unit: rf_sw fingers on M1 alone, which halves their coupling to the bb fingers, run on
+# under the spine and via up into it; bb fingers up to a block stacked to the path's column;
 # gate bar to a jumper in the gap beside the unit, jumper to the path's track
 set block_in [expr {$strip_y + $diff_half + 0.19}]
 set block_out [expr {$gate_y + $zone_out + $block_extra}]
@@ -183,7 +184,8 @@ for {set c 0} {$c < 8} {incr c} {
         for {set k 0} {$k <= $sw_nf} {incr k} {
             set xk [expr {$x + $strip_in + $k * $strip_pitch}]
             if {$k % 2} {
-                r m2 [expr {$xk - 0.1}] [expr {$s * $half}] [expr {$xk + 0.1}] [expr {$s * $strip_y}]
+                r m1 [expr {$xk - 0.15}] 0 [expr {$xk + 0.15}] [expr {$s * $strip_y}]
+                r via1 [expr {$xk - 0.1}] [expr {$s * 0.1}] [expr {$xk + 0.1}] [expr {$s * ($half - 0.1)}]
             } else {
                 r m2 [expr {$xk - 0.1}] [expr {$s * $strip_y}] [expr {$xk + 0.1}] [expr {$s * $block_in}]
             }
@@ -204,9 +206,12 @@ for {set c 0} {$c < 8} {incr c} {
     set block_wide [expr {$bx1 - $bx0 - 0.1}]
     set rf_fingers [expr {$sw_nf / 2}]
     set bb_fingers [expr {$sw_nf / 2 + 1}]
+    set rf_cuts [expr {$rf_fingers * [cuts via1 0.2 [expr {$half - 0.2}]]}]
+    set bb_cuts [expr {$bb_fingers * [cuts via1 0.2 [expr {$sw_w - 0.22}]]}]
     foreach unit {top bottom} {
-        seg $path m2 [expr {$strip_y - $diff_half - $half}] [expr {0.2 * $rf_fingers}] 0.25
-        seg $path {m1 m2} [expr {$sw_w / 3.0}] [expr {0.2 * $rf_fingers}] 0.25
+        seg $path m1 [expr {$sw_w / 3.0 + ($strip_y - $diff_half - $half) + $half / 3.0}] [expr {0.3 * $rf_fingers}] 0.25
+        cut $path via1 $rf_cuts 0.25
+        cut $path via1 $bb_cuts 0.25
         seg $path {m1 m2} [expr {$sw_w / 3.0}] [expr {0.2 * $bb_fingers}] 0.25
         seg $path m2 0.22 [expr {0.2 * $bb_fingers}] 0.25
         foreach via {via2 via3 via4} { cut $path $via [cuts $via $block_wide $block_tall] 0.25 }
