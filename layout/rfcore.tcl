@@ -9,13 +9,13 @@ set spine_h 10.0
 set block_extra 2.0
 set join_wide 10.0
 
-# lo_driver: inverter stages as {wp nfp wn nfn}, C_c as a 2 x 2 cap_cmim array, R_B
+# lo_driver: stages {wp nfp wn nfn}, C_c side, R_B
 set stages {{16 4 10 2} {28 7 20 5} {80 20 30 8} {160 40 75 20}}
 set cc_side 27.5
 set rb_w 2.0
 set rb_l 3.2
 
-# phase_gen: NOR2 with series pMOS, {w nf} of each device
+# phase_gen NOR2: {w nf}
 set nor_p {64 16}
 set nor_n {12 4}
 
@@ -33,8 +33,7 @@ proc r {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# metals lo..hi over the box, with a via on every level between; the metals strictly inside
-# a stack are stretched to the minimum area
+# via stack; inner metals stretched to the minimum area
 proc vias {lo hi x1 y1 x2 y2} {
     lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] x1 y1 x2 y2
     for {set m $lo} {$m <= $hi} {incr m} {
@@ -68,7 +67,7 @@ proc place {name device x y orient args} {
     return [box values]
 }
 
-# centre of a label inside a placed device
+# label centre
 proc at {name} {
     goto $name
     lassign [box values] x1 y1 x2 y2
@@ -81,19 +80,22 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-
-# strap bookkeeping: each segment adds R * share^2, share being the part of a path's current it carries
+# strap resistance
+# With the channel dominant the four units share a path's current equally, so a segment that
+# carries a share of it adds R * share^2; this is the units-in-parallel sum, written per segment.
+# sheet and cut resistance of the kit's Magic extraction rules, typical and high corner
 set sheet_typ {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018 m7 0.011}
 set sheet_max {m1 0.135 m2 0.103 m3 0.103 m4 0.103 m5 0.103 m6 0.021 m7 0.0145}
 set via_typ {via1 9.0 via2 9.0 via3 9.0 via4 9.0 via5 2.2 via6 1.1}
 set via_max {via1 20.0 via2 20.0 via3 20.0 via4 20.0 via5 4.0 via6 2.2}
+# border, cut and space of Magic's GDS output; via1 to via4 arrays 1.43 um wide space by 0.29
 set via_rule {via1 {0.005 0.19 0.22} via2 {0.005 0.19 0.22} via3 {0.005 0.19 0.22} \
               via4 {0.005 0.19 0.22} via5 {0.1 0.42 0.42} via6 {0.5 0.9 1.06}}
 foreach corner {typ max} {
     foreach path {0 1 2 3} { set strap($corner,$path) 0.0 }
 }
 
-# cut count of a via area, as Magic's squares-grid output rule places them
+# cuts as Magic's GDS output places them
 proc cuts {via wide tall} {
     lassign [dict get $::via_rule $via] border cut space
     if {$via in {via1 via2 via3 via4} && min($wide, $tall) >= 1.43} { set space 0.29 }
@@ -104,7 +106,7 @@ proc cuts {via wide tall} {
     return $count
 }
 
-# metal segment of layers in parallel, length along the current, width across it
+# metal segment, layers in parallel
 proc seg {paths layers length width share} {
     foreach corner {typ max} {
         set conductance 0.0
@@ -123,7 +125,7 @@ proc cut {paths via count share} {
     }
 }
 
-# switch bank: paths 0..3 as ABCD DCBA in both rows, rows mirrored about the rf_sw spine
+# switch_bank: ABCD DCBA above and below the rf_sw spine
 units microns
 load switch_bank -force
 box values 0 0 0 0
@@ -150,7 +152,7 @@ for {set c 0} {$c < 8} {incr c} {
     place unit_b$c sg13_lv_nmos $x [expr {-$half - $unit_tall}] fy {*}$unit_args
 }
 
-# finger geometry from the generator's labels
+# finger geometry
 lassign [at unit_t0/D0] strip_x0 strip_y
 lassign [at unit_t0/S1] strip_x1
 set strip_pitch [expr {$strip_x1 - $strip_x0}]
@@ -158,7 +160,7 @@ lassign [at unit_t0/G] - gate_y
 set strip_in [expr {$strip_x0 - $bank_x0}]
 set diff_half [expr {$sw_w / 2.0}]
 
-# offsets from the gate bar, outward: four shielded gate tracks, then the substrate tap
+# gate zone: shielded tracks, then the substrate tap
 set zone {}
 set y 0.35
 foreach kind {shield track shield track shield track shield track} {
@@ -170,9 +172,9 @@ set tap_lo $y
 set tap_hi [expr {$y + 0.3}]
 set zone_out [expr {$tap_hi + 0.07}]
 
-# per unit: rf_sw fingers on M1 alone, which halves their coupling to the bb fingers, run on
-# under the spine and via up into it; bb fingers up to a block stacked to the path's column;
-# gate bar to a jumper in the gap beside the unit, jumper to the path's track
+# unit wiring
+# The rf_sw fingers carry Metal1 only and via up under the spine: Metal2 on both sets of
+# fingers doubles their coupling to bb (1.30 against 0.68 fF a gap), which adds to C_rf.
 set block_in [expr {$strip_y + $diff_half + 0.19}]
 set block_out [expr {$gate_y + $zone_out + $block_extra}]
 for {set c 0} {$c < 8} {incr c} {
@@ -201,7 +203,7 @@ for {set c 0} {$c < 8} {incr c} {
         vias 1 2 [expr {$jumper - 0.1}] [expr {$s * $track - 0.1}] [expr {$jumper + 0.1}] [expr {$s * $track + 0.1}]
     }
 
-    # strap figures of one unit, counted for all four of the path
+    # strap figures, both units
     set block_tall [expr {$block_out - $block_in - 0.1}]
     set block_wide [expr {$bx1 - $bx0 - 0.1}]
     set rf_fingers [expr {$sw_nf / 2}]
@@ -219,7 +221,8 @@ for {set c 0} {$c < 8} {incr c} {
     }
 }
 
-# gate zone across the bank: tracks and shields run to the risers at both ends, so all are equally long
+# tracks, shields and taps
+# Every track runs the bank's full width, so the four gate lines stay equally long.
 set west_jumper [expr {$bank_x0 - $gap / 2.0}]
 set east_jumper [expr {$bank_x1 + $gap / 2.0}]
 set riser_x(0) [expr {$west_jumper - 0.8}]
@@ -239,7 +242,7 @@ foreach s {1 -1} {
     r psc [expr {$zone_x0 + 0.07}] [expr {$s * ($gate_y + $tap_lo + 0.07)}] [expr {$zone_x1 - 0.07}] [expr {$s * ($gate_y + $tap_hi - 0.07)}]
 }
 
-# shield risers: every shield and both taps to vss
+# shield risers
 set tap_mid [expr {$gate_y + ($tap_lo + $tap_hi) / 2.0}]
 foreach side {west east} {
     set x $shield_x($side)
@@ -254,8 +257,7 @@ foreach side {west east} {
     }
 }
 
-# gate risers: each taps its own track in both rows and ends in a feed pad beyond the zone,
-# north for g0 and g1, south for g2 and g3; every riser spans the same length
+# gate risers and feed pads
 set feed_y [expr {$block_out + 3.0}]
 foreach path {0 1 2 3} {
     set x $riser_x($path)
@@ -270,7 +272,7 @@ foreach path {0 1 2 3} {
     vias 2 6 [expr {$x - 0.55}] [expr {$s * $feed_y - 0.55}] [expr {$x + 0.55}] [expr {$s * $feed_y + 0.55}]
 }
 
-# rf_sw spine: M2 takes the fingers, M3 to M5 run on west over the risers to the exit stack
+# rf_sw spine and exit stack
 set exit_x1 [expr {$zone_x0 - 1.0}]
 set exit_x0 [expr {$exit_x1 - 12.0}]
 set exit_half 12.0
@@ -292,8 +294,7 @@ set exit_via [expr {$exit_x1 - $exit_x0 - 0.8}]
 cut {0 1 2 3} via5 [cuts via5 $exit_via [expr {2 * $exit_half - 0.8}]] 1.0
 cut {0 1 2 3} via6 [cuts via6 $exit_via [expr {2 * $exit_half - 0.8}]] 1.0
 
-# bb: TopMetal1 columns over both units of a column, TopMetal2 joins south of the bank,
-# the nearest join for path 0; below its join a path's own column doubles in TopMetal2 to its pin
+# bb columns, joins and pin drops
 set col_half 3.25
 set join_pitch [expr {$join_wide + 2.0}]
 set column_top [expr {$block_out + 0.27}]
@@ -327,8 +328,7 @@ foreach path {0 1 2 3} {
     seg $path {m6 m7} [expr {$join_y - $pin_y}] $column_wide 1.0
 }
 
-# lo_chain: four inverters, input at the west end, drv pad at the east end;
-# nMOS below, pMOS above, vss rail at y = 0 and vdd rail on top
+# lo_chain: input west, drv east
 load lo_chain -force
 box values 0 0 0 0
 set n_top 7.0
@@ -380,7 +380,7 @@ foreach stage $stages {
     incr i
 }
 
-# drv pad, rails, taps and well
+# drv pad, rails, taps, well
 r m2 $x $out_lo [expr {$x + 0.5}] $out_hi
 vias 2 5 [expr {$x + 0.2}] 6.0 [expr {$x + 1.6}] 10.0
 set chain_x1 [expr {$x + 1.65}]
@@ -393,8 +393,7 @@ r nsd -0.4 13.85 [expr {$chain_x1 - 0.1}] 14.35
 r nsc -0.3 14.0 [expr {$chain_x1 - 0.2}] 14.2
 r nwell -0.8 8.4 [expr {$chain_x1 + 0.3}] 14.9
 
-# lo_driver tile, drawn as the north-west one: gate feed at the origin, which lands on the
-# bank's feed pad; R_B just above it, chain to the west, C_c over the chain
+# lo_driver tile, north-west copy, gate feed at the origin
 load lo_driver -force
 set chain_dx [expr {-4.5 - $chain_x1}]
 set chain_dy -2.0
@@ -404,7 +403,7 @@ set tile_in [list [expr {[lindex $chain_in 0] + $chain_dx}] [expr {[lindex $chai
 set tile_vss [list [expr {$chain_dx - 0.5}] $chain_dy [expr {$chain_dy + 0.8}]]
 set tile_vdd [list [expr {$chain_dx - 0.5}] [expr {$chain_dy + $vdd_lo_y}] [expr {$chain_dy + $vdd_hi_y}]]
 
-# R_B: R2 to the feed pad, R1 to vgb
+# R_B
 set rb_x -2.5
 set rb_y 4.0
 place rb rppd 0 30 n w $rb_w l $rb_l bar 0 guard 0
@@ -420,7 +419,9 @@ r m2 -0.15 0 0.15 [expr {$r2y + 0.15}]
 vias 2 4 [expr {$r1x - 0.4}] [expr {$r1y - 0.1}] [expr {$r1x + 0.4}] [expr {$r1y + 0.1}]
 set tile_vgb [list $r1x $r1y]
 
-# C_c: both columns' plates joined along the bottom edge, top plate to the feed, bottom plate to drv
+# C_c
+# Magic's generator stops at 30 um, hence the 2 x 2 array. The top plates are joined through
+# their tabs, since a bar touching the plates leaves a TopMetal1 notch under 1.64 um.
 set cap_y 24.0
 lassign [place cc cap_cmim 0 40 n w $cc_side l $cc_side nx 2 ny 2] cx0 cy0 cx1 cy1
 set cap_wide [expr {$cx1 - $cx0}]
@@ -438,8 +439,7 @@ r m5 $cap_x0 [expr {$cap_y - 1.0}] -1.0 [expr {$cap_y + 0.6}]
 set drv_x [expr {[lindex $chain_drv 0] + $chain_dx}]
 r m5 [expr {$drv_x - 0.7}] [expr {[lindex $chain_drv 1] + $chain_dy}] [expr {$drv_x + 0.7}] $cap_y
 
-# nor2: nMOS A and B side by side at the bottom, pMOS A under pMOS B; link A on the west side,
-# link B on the east side, each with a stack up to M4; the output stack sits between the nMOS
+# nor2: link A west, link B east
 load nor2 -force
 box values 0 0 0 0
 lassign $nor_p wp nfp
@@ -460,7 +460,7 @@ set nor_vdd_hi [expr {$nor_vdd_lo + 0.8}]
 set x0 0.9
 set nor_a_x 0.3
 
-# devices: name, kind, strip 0, diffusion centre, where even and odd strips go
+# devices: strip 0, centre, even and odd strips
 set devices [list \
     mpb sg13_lv_pmos $x0 [expr {$pb_bottom + $fp / 2.0}] {m1 vdd} {m2 stack_top} \
     mpa sg13_lv_pmos $x0 [expr {$pa_bottom + $fp / 2.0}] {m2 stack_bottom} {m2 out_top} \
@@ -491,7 +491,7 @@ foreach {name device sx0 centre even odd} $devices {
 set nor_b_x [expr {$right + 0.65}]
 set nor_out_x [expr {([lindex $nor_gx(mna) 1] + [lindex $nor_gx(mnb) 0]) / 2.0}]
 
-# gate bars to the links
+# gate links
 r m1 [expr {$nor_a_x - 0.15}] [expr {$nor_gy(mpa) - 0.08}] [lindex $nor_gx(mpa) 0] [expr {$nor_gy(mpa) + 0.08}]
 r m1 [expr {$nor_a_x - 0.15}] [expr {$nor_gy(mna) - 0.08}] [lindex $nor_gx(mna) 0] [expr {$nor_gy(mna) + 0.08}]
 r m1 [lindex $nor_gx(mpb) 1] [expr {$nor_gy(mpb) - 0.08}] [expr {$nor_b_x + 0.15}] [expr {$nor_gy(mpb) + 0.08}]
@@ -503,7 +503,7 @@ set nor_b_y [expr {$pa_bottom + $fp / 2.0}]
 vias 1 4 [expr {$nor_a_x - 0.1}] [expr {$nor_a_y - 0.1}] [expr {$nor_a_x + 0.1}] [expr {$nor_a_y + 0.1}]
 vias 1 4 [expr {$nor_b_x - 0.1}] [expr {$nor_b_y - 0.1}] [expr {$nor_b_x + 0.1}] [expr {$nor_b_y + 0.1}]
 
-# output and stack bars, output stack, rails, taps and well
+# bars, rails, taps, well
 r m2 [expr {$x0 - 0.1}] $nor_out_lo [expr {$right + 0.1}] $nor_out_hi
 r m2 [expr {$x0 - 0.1}] $stack_lo [expr {$right + 0.1}] $stack_hi
 vias 2 4 [expr {$nor_out_x - 0.15}] [expr {$nor_out_lo + 0.1}] [expr {$nor_out_x + 0.15}] [expr {$nor_out_hi - 0.1}]
@@ -516,8 +516,7 @@ r nsd 0 [expr {$nor_vdd_lo + 0.15}] $nor_wide [expr {$nor_vdd_hi - 0.15}]
 r nsc 0.2 [expr {$nor_vdd_lo + 0.3}] [expr {$nor_wide - 0.2}] [expr {$nor_vdd_hi - 0.3}]
 r nwell -0.3 [expr {$nor_out_hi + 0.1}] [expr {$nor_wide + 0.3}] [expr {$nor_vdd_hi + 0.4}]
 
-# phase_gen: NOR2, NOR0 | NOR1, NOR3, the east pair mirrored; shielded LO lines on M3 above them,
-# and from each line one drop to an A input and one to a B input
+# phase_gen: NOR2 NOR0 | NOR1 NOR3
 load phase_gen -force
 box values 0 0 0 0
 set nor_wide [snap $nor_wide]
@@ -563,17 +562,19 @@ foreach {nor inputs} $nor_inputs {
     }
 }
 
-# gate_bias: its place beside the bank's east end, drawn later
+# gate_bias, reserved
 load gate_bias_reserved -force
 box values 0 0 0 0
-set reserved {39.0 -12.0 62.0 12.0}
-lassign $reserved rx0 ry0 rx1 ry1
+set rx0 [expr {$zone_x1 + 1.6}]
+set rx1 [expr {$rx0 + 30.0}]
+set ry1 [expr {$feed_y - 4.0}]
+set ry0 [expr {-$ry1}]
 box values ${rx0}um ${ry0}um ${rx1}um ${ry1}um
 units internal
 property FIXED_BBOX [box values]
 units microns
 
-# rfcore: bank in the middle, the four drivers mirrored about both axes, phase_gen north
+# rfcore: drivers mirrored about both axes
 load rfcore -force
 box values 0 0 0 0
 getcell switch_bank child 0 0 parent 0um 0um
@@ -595,8 +596,7 @@ set pg_y [expr {$bus_y0 + 5.5}]
 box values 0 0 0 0
 getcell phase_gen child 0 0 parent 0um ${pg_y}um
 
-# vss: each driver's rail to the bank's shield riser beside it, phase_gen's rail down a strap
-# between columns 3 and 4 into the bank's top tap row
+# vss
 set tap_y [expr {$gate_y + ($tap_lo + $tap_hi) / 2.0}]
 foreach path {0 1 2 3} {
     lassign $flip($path) sx sy fx fy
@@ -613,7 +613,7 @@ r m2 -0.15 $tap_y 0.15 [expr {$pg_y + 0.4}]
 vias 1 2 -0.1 [expr {$tap_y - 0.1}] 0.1 [expr {$tap_y + 0.1}]
 vias 1 2 -0.1 [expr {$pg_y + 0.3}] 0.1 [expr {$pg_y + 0.5}]
 
-# vdd_lo: M5 trunks at both edges, joined over the caps
+# vdd_lo trunks
 lassign [tile_xy 2 $cap_x0 [expr {$cap_y + $cap_tall}]] cap_west -
 lassign [tile_xy 0 $cap_x0 [expr {$cap_y + $cap_tall}]] - cap_top
 set trunk_x [expr {$cap_west - 3.2}]
@@ -636,7 +636,7 @@ r m1 [expr {$pg_x1 - 0.2}] [expr {$pg_y + $nor_vdd_lo}] [expr {$pv_x + 0.5}] [ex
 vias 1 5 [expr {$pv_x - 0.4}] [expr {$pg_y + $nor_vdd_lo + 0.1}] [expr {$pv_x + 0.4}] [expr {$pg_y + $nor_vdd_hi - 0.1}]
 r m5 [expr {$pv_x - 0.5}] [expr {$pg_y + $nor_vdd_lo}] [expr {$pv_x + 0.5}] [expr {$bar_y + 2.0}]
 
-# vgb: R_B tops joined north and south of the bank and down the east end, past gate_bias
+# vgb
 lassign [tile_xy 0 {*}$tile_vgb] nx ny
 lassign [tile_xy 2 {*}$tile_vgb] wx wy
 set vgb_x [expr {$rx0 - 0.5}]
@@ -644,9 +644,8 @@ r m4 $nx [expr {$ny - 0.25}] [expr {$vgb_x + 0.25}] [expr {$ny + 0.25}]
 r m4 $wx [expr {$wy - 0.25}] [expr {$vgb_x + 0.25}] [expr {$wy + 0.25}]
 r m4 [expr {$vgb_x - 0.25}] $wy [expr {$vgb_x + 0.25}] $ny
 
-# p bus: phase_gen's outputs drop onto shielded M3 lines under it, which run out west (p0, p2)
-# and east (p1, p3) and down the outer edge past both drivers of that side; p0 and p1 run on
-# below their taps, so that all four lines are as long as the one to a south driver
+# p bus
+# We run p0 and p1 on below their taps, so that all four lines are as long as a south one.
 set out_y [expr {$pg_y + ($nor_out_lo + $nor_out_hi) / 2.0}]
 set drop [expr {$out_y - $bus_y0}]
 set corner [expr {min([lindex [tile_xy 0 {*}$tile_in] 0], [lindex [tile_xy 2 {*}$tile_in] 0]) - 7.0}]
@@ -697,7 +696,7 @@ pin ibg m3 [expr {$rx1 - 2.0}] -4.5 [expr {$rx1 - 0.5}] -3.0
 pin vdd_lo m5 -1.0 $bar_y 1.0 [expr {$bar_y + 2.0}]
 pin vss m2 -0.15 [expr {$bus_y0 - 4.0}] 0.15 [expr {$bus_y0 - 2.0}]
 
-# gate line lengths: cap bar to feed pad, riser, both tracks
+# gate line lengths
 set far [expr {$gate_y + ([lindex $zone 22] + [lindex $zone 23]) / 2.0}]
 foreach path {0 1 2 3} {
     lassign $feed($path) x y
