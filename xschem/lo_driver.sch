@@ -1,14 +1,14 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=in}
-C {devices/opin.sym} -400 -270 0 0 {name=p2 lab=out}
-C {devices/iopin.sym} -400 -240 0 0 {name=p3 lab=vdd}
-C {devices/iopin.sym} -400 -210 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -100 0 0 {name=MP0
+C {ipin.sym} -120 0 0 0 {name=p1 lab=in}
+N -120 0 -60 0 {lab=in}
+C {iopin.sym} -120 -260 0 1 {name=p2 lab=vdd}
+C {iopin.sym} -120 260 0 1 {name=p3 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -110 0 0 {name=MP0
 l=0.13u
 w=16u
 ng=4
@@ -21,36 +21,36 @@ ps=26.12u
 pd=17.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N -180 -130 -180 -150 {lab=vdd}
-C {devices/lab_pin.sym} -180 -150 0 1 {name=l5 sig_type=std_logic lab=vdd}
-N -180 -70 -180 -50 {lab=stage1}
-C {devices/lab_pin.sym} -180 -50 0 1 {name=l6 sig_type=std_logic lab=stage1}
-N -220 -100 -240 -100 {lab=in}
-C {devices/lab_pin.sym} -240 -100 0 0 {name=l7 sig_type=std_logic lab=in}
-N -180 -100 -150 -100 {lab=vdd}
-C {devices/lab_pin.sym} -150 -100 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=MN0
+T {16 um} 35 -155 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 110 0 0 {name=MN0
 l=0.13u
-w=10u
-ng=2
+w=12u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.4p
-ad=1.9p
-ps=21.36u
-pd=10.76u
+as=2.88p
+ad=2.88p
+ps=17.44u
+pd=17.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N -180 70 -180 50 {lab=stage1}
-C {devices/lab_pin.sym} -180 50 0 1 {name=l9 sig_type=std_logic lab=stage1}
-N -180 130 -180 150 {lab=vss}
-C {devices/lab_pin.sym} -180 150 0 1 {name=l10 sig_type=std_logic lab=vss}
-N -220 100 -240 100 {lab=in}
-C {devices/lab_pin.sym} -240 100 0 0 {name=l11 sig_type=std_logic lab=in}
-N -180 100 -150 100 {lab=vss}
-C {devices/lab_pin.sym} -150 100 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MP1
+T {12 um: leans N, so the NOR's slow rising edge is caught at ss_cold} 35 65 0 0 0.15 0.15 {}
+N -20 -110 -20 0 {lab=in}
+N -20 0 -20 110 {lab=in}
+N -60 0 -20 0 {lab=in}
+N 20 -140 20 -260 {lab=vdd}
+N 20 -110 60 -110 {lab=vdd}
+N 60 -110 60 -260 {lab=vdd}
+N 20 140 20 260 {lab=vss}
+N 20 110 60 110 {lab=vss}
+N 60 110 60 260 {lab=vss}
+N 20 -80 20 0 {lab=stage1}
+N 20 80 20 0 {lab=stage1}
+N 20 0 100 0 {lab=stage1}
+N 100 0 180 0 {lab=stage1}
+C {lab_wire.sym} 100 0 0 0 {name=l1 sig_type=std_logic lab=stage1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -110 0 0 {name=MP1
 l=0.13u
 w=28u
 ng=7
@@ -63,36 +63,36 @@ ps=34.96u
 pd=34.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 120 -130 120 -150 {lab=vdd}
-C {devices/lab_pin.sym} 120 -150 0 1 {name=l13 sig_type=std_logic lab=vdd}
-N 120 -70 120 -50 {lab=stage2}
-C {devices/lab_pin.sym} 120 -50 0 1 {name=l14 sig_type=std_logic lab=stage2}
-N 80 -100 60 -100 {lab=stage1}
-C {devices/lab_pin.sym} 60 -100 0 0 {name=l15 sig_type=std_logic lab=stage1}
-N 120 -100 150 -100 {lab=vdd}
-C {devices/lab_pin.sym} 150 -100 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MN1
+T {28 um, taper about 3} 275 -155 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 110 0 0 {name=MN1
 l=0.13u
-w=20u
-ng=5
+w=24u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=4.4p
-ad=4.4p
-ps=26.2u
-pd=26.2u
+as=5.76p
+ad=4.56p
+ps=34.88u
+pd=26.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 120 70 120 50 {lab=stage2}
-C {devices/lab_pin.sym} 120 50 0 1 {name=l17 sig_type=std_logic lab=stage2}
-N 120 130 120 150 {lab=vss}
-C {devices/lab_pin.sym} 120 150 0 1 {name=l18 sig_type=std_logic lab=vss}
-N 80 100 60 100 {lab=stage1}
-C {devices/lab_pin.sym} 60 100 0 0 {name=l19 sig_type=std_logic lab=stage1}
-N 120 100 150 100 {lab=vss}
-C {devices/lab_pin.sym} 150 100 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MP2
+T {24 um} 275 65 0 0 0.15 0.15 {}
+N 220 -110 220 0 {lab=stage1}
+N 220 0 220 110 {lab=stage1}
+N 180 0 220 0 {lab=stage1}
+N 260 -140 260 -260 {lab=vdd}
+N 260 -110 300 -110 {lab=vdd}
+N 300 -110 300 -260 {lab=vdd}
+N 260 140 260 260 {lab=vss}
+N 260 110 300 110 {lab=vss}
+N 300 110 300 260 {lab=vss}
+N 260 -80 260 0 {lab=stage2}
+N 260 80 260 0 {lab=stage2}
+N 260 0 340 0 {lab=stage2}
+N 340 0 420 0 {lab=stage2}
+C {lab_wire.sym} 340 0 0 0 {name=l2 sig_type=std_logic lab=stage2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -110 0 0 {name=MP2
 l=0.13u
 w=80u
 ng=20
@@ -105,81 +105,154 @@ ps=96.2u
 pd=87.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 420 -130 420 -150 {lab=vdd}
-C {devices/lab_pin.sym} 420 -150 0 1 {name=l21 sig_type=std_logic lab=vdd}
-N 420 -70 420 -50 {lab=stage3}
-C {devices/lab_pin.sym} 420 -50 0 1 {name=l22 sig_type=std_logic lab=stage3}
-N 380 -100 360 -100 {lab=stage2}
-C {devices/lab_pin.sym} 360 -100 0 0 {name=l23 sig_type=std_logic lab=stage2}
-N 420 -100 450 -100 {lab=vdd}
-C {devices/lab_pin.sym} 450 -100 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MN2
+T {80 um: leans P, narrows the pulse from the NOR's 28 % towards 25 %} 515 -155 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 170 0 0 {name=MN2
 l=0.13u
-w=30u
+w=32u
 ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=6.825p
-ad=5.7p
-ps=41.14u
-pd=33.04u
+as=7.28p
+ad=6.08p
+ps=43.64u
+pd=35.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 420 70 420 50 {lab=stage3}
-C {devices/lab_pin.sym} 420 50 0 1 {name=l25 sig_type=std_logic lab=stage3}
-N 420 130 420 150 {lab=vss}
-C {devices/lab_pin.sym} 420 150 0 1 {name=l26 sig_type=std_logic lab=vss}
-N 380 100 360 100 {lab=stage2}
-C {devices/lab_pin.sym} 360 100 0 0 {name=l27 sig_type=std_logic lab=stage2}
-N 420 100 450 100 {lab=vss}
-C {devices/lab_pin.sym} 450 100 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MP3
+T {32 um} 515 125 0 0 0.15 0.15 {}
+N 460 -110 460 0 {lab=stage2}
+N 460 0 460 170 {lab=stage2}
+N 420 0 460 0 {lab=stage2}
+N 500 -140 500 -260 {lab=vdd}
+N 500 -110 540 -110 {lab=vdd}
+N 540 -110 540 -260 {lab=vdd}
+N 500 200 500 260 {lab=vss}
+N 500 170 540 170 {lab=vss}
+N 540 170 540 260 {lab=vss}
+N 500 -80 500 0 {lab=stage3}
+C {sg13g2_pr/rsil.sym} 500 80 0 0 {name=RN2
+w=4e-6
+l=10e-6
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {rsil 4 x 10 um, 23 ohm: a nearly fixed delay on the leading edge, which narrows every corner alike} 515 115 0 0 0.15 0.15 {}
+N 500 140 500 110 {lab=stage3_n}
+C {lab_wire.sym} 500 140 0 0 {name=l3 sig_type=std_logic lab=stage3_n}
+N 500 50 500 0 {lab=stage3}
+N 500 0 580 0 {lab=stage3}
+N 580 0 660 0 {lab=stage3}
+C {lab_wire.sym} 580 0 0 0 {name=l4 sig_type=std_logic lab=stage3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -170 0 0 {name=MP3
 l=0.13u
-w=160u
-ng=40
+w=88u
+ng=22
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=31.6p
-ad=30.4p
-ps=183.8u
-pd=175.2u
+as=17.92p
+ad=16.72p
+ps=105.0u
+pd=96.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 720 -130 720 -150 {lab=vdd}
-C {devices/lab_pin.sym} 720 -150 0 1 {name=l29 sig_type=std_logic lab=vdd}
-N 720 -70 720 -50 {lab=out}
-C {devices/lab_pin.sym} 720 -50 0 1 {name=l30 sig_type=std_logic lab=out}
-N 680 -100 660 -100 {lab=stage3}
-C {devices/lab_pin.sym} 660 -100 0 0 {name=l31 sig_type=std_logic lab=stage3}
-N 720 -100 750 -100 {lab=vdd}
-C {devices/lab_pin.sym} 750 -100 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MN3
+T {88 um} 755 -215 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 110 0 0 {name=MN3
 l=0.13u
-w=75u
-ng=20
+w=56u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=15.37p
-ad=14.25p
-ps=90.7u
-pd=82.6u
+as=11.84p
+ad=10.64p
+ps=69.92u
+pd=61.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 720 70 720 50 {lab=out}
-C {devices/lab_pin.sym} 720 50 0 1 {name=l33 sig_type=std_logic lab=out}
-N 720 130 720 150 {lab=vss}
-C {devices/lab_pin.sym} 720 150 0 1 {name=l34 sig_type=std_logic lab=vss}
-N 680 100 660 100 {lab=stage3}
-C {devices/lab_pin.sym} 660 100 0 0 {name=l35 sig_type=std_logic lab=stage3}
-N 720 100 750 100 {lab=vss}
-C {devices/lab_pin.sym} 750 100 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {small first load on the NOR} -240 -175 0 0 0.15 0.15 {}
-T {N-strong: low threshold catches the NOR pulse at ss_cold} -240 145 0 0 0.15 0.15 {}
-T {N-leaning: takes width off} 60 -175 0 0 0.15 0.15 {}
-T {P-strong: trims the window to 25 % at tt} 360 -175 0 0 0.15 0.15 {}
-T {last stage: 22 ps edge at tt into the 300 um gate} 660 -175 0 0 0.15 0.15 {}
-T {sized at ss_cold against LO power} 660 145 0 0 0.15 0.15 {}
-T {four stages keep the NOR's polarity; stage ratios set the pulse width} -400 -380 0 0 0.3 0.3 {}
+T {56 um: C_c in series with the 224 um switch gate, about 0.5 pF} 755 65 0 0 0.15 0.15 {}
+N 700 -170 700 0 {lab=stage3}
+N 700 0 700 110 {lab=stage3}
+N 660 0 700 0 {lab=stage3}
+N 740 -200 740 -260 {lab=vdd}
+N 740 -170 780 -170 {lab=vdd}
+N 780 -170 780 -260 {lab=vdd}
+N 740 140 740 260 {lab=vss}
+N 740 110 780 110 {lab=vss}
+N 780 110 780 260 {lab=vss}
+C {sg13g2_pr/rsil.sym} 740 -80 0 0 {name=RP3
+w=12e-6
+l=25e-6
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {rsil 12 x 25 um, 15 ohm: trims the width most at the fast corner} 755 -45 0 0 0.15 0.15 {}
+N 740 -140 740 -110 {lab=drv_p}
+C {lab_wire.sym} 740 -140 0 0 {name=l5 sig_type=std_logic lab=drv_p}
+N 740 -50 740 0 {lab=drv}
+N 740 80 740 0 {lab=drv}
+N 740 0 820 0 {lab=drv}
+N 820 0 900 0 {lab=drv}
+C {lab_wire.sym} 820 0 0 0 {name=l6 sig_type=std_logic lab=drv}
+N -120 -260 1220 -260 {lab=vdd}
+N -120 260 1220 260 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 1 0 {name=CC1
+model=cap_cmim
+w=27.5e-6
+l=27.5e-6
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1000 120 1 0 {name=CC2
+model=cap_cmim
+w=27.5e-6
+l=27.5e-6
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1000 240 1 0 {name=CC3
+model=cap_cmim
+w=27.5e-6
+l=27.5e-6
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1000 360 1 0 {name=CC4
+model=cap_cmim
+w=27.5e-6
+l=27.5e-6
+m=1
+spiceprefix=X
+}
+N 900 0 970 0 {lab=drv}
+N 970 0 970 120 {lab=drv}
+N 1030 0 1030 120 {lab=gate}
+N 970 120 970 240 {lab=drv}
+N 1030 120 1030 240 {lab=gate}
+N 970 240 970 360 {lab=drv}
+N 1030 240 1030 360 {lab=gate}
+N 1030 0 1140 0 {lab=gate}
+C {sg13g2_pr/rppd.sym} 1100 -100 0 0 {name=RB
+w=2e-6
+l=3.2e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1100 -70 1100 0 {lab=gate}
+N 1100 -130 1100 -180 {lab=vgb}
+N 1100 -180 1220 -180 {lab=vgb}
+C {ipin.sym} 1220 -180 0 1 {name=p4 lab=vgb}
+C {opin.sym} 1140 0 0 0 {name=p5 lab=gate}
+T {C_c: four 27.5 um squares, 4.5 pF, about 9 times the switch gate, so the gate keeps 90 % of the swing} 940 470 0 0 0.15 0.15 {}
+T {bottom plate (MINUS) on drv, so its substrate capacitance loads the driver, not the gate} 940 490 0 0 0.15 0.15 {}
+T {R_B about 450 ohm: with C_c and the gate, 2.5 ns to settle from vgb} 1120 -130 0 0 0.15 0.15 {}
+T {tapered chain, even stage count: the gate pulse follows the phase's polarity} -120 -340 0 0 0.3 0.3 {}

@@ -1,22 +1,16 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -500 -300 0 0 {name=p1 lab=lo_ip}
-C {devices/ipin.sym} -500 -270 0 0 {name=p2 lab=lo_in}
-C {devices/ipin.sym} -500 -240 0 0 {name=p3 lab=lo_qp}
-C {devices/ipin.sym} -500 -210 0 0 {name=p4 lab=lo_qn}
-C {devices/opin.sym} -500 -180 0 0 {name=p5 lab=p0}
-C {devices/opin.sym} -500 -150 0 0 {name=p6 lab=p1}
-C {devices/opin.sym} -500 -120 0 0 {name=p7 lab=p2}
-C {devices/opin.sym} -500 -90 0 0 {name=p8 lab=p3}
-C {devices/iopin.sym} -500 -60 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -500 -30 0 0 {name=p10 lab=vss}
-T {input A starts every pulse, B ends it} -300 -450 0 0 0.3 0.3 {}
-T {p0 = NOR(lo_in, lo_qp)} -300 -380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -250 0 0 {name=MPB0
+C {ipin.sym} -200 -120 0 0 {name=p1 lab=lo_ip}
+C {ipin.sym} -200 -80 0 0 {name=p2 lab=lo_in}
+C {ipin.sym} -200 -40 0 0 {name=p3 lab=lo_qp}
+C {ipin.sym} -200 0 0 0 {name=p4 lab=lo_qn}
+C {iopin.sym} -200 -300 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -200 300 0 1 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -170 0 0 {name=MPB0
 l=0.13u
 w=64u
 ng=16
@@ -29,15 +23,8 @@ ps=78.68u
 pd=70.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N -280 -280 -280 -300 {lab=vdd}
-C {devices/lab_pin.sym} -280 -300 0 1 {name=l11 sig_type=std_logic lab=vdd}
-N -280 -220 -280 -200 {lab=stack0}
-C {devices/lab_pin.sym} -280 -200 0 1 {name=l12 sig_type=std_logic lab=stack0}
-N -320 -250 -340 -250 {lab=lo_qp}
-C {devices/lab_pin.sym} -340 -250 0 0 {name=l13 sig_type=std_logic lab=lo_qp}
-N -280 -250 -250 -250 {lab=vdd}
-C {devices/lab_pin.sym} -250 -250 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -100 0 0 {name=MPA0
+T {64 um: the series pair pulls p0 up as fast as one nMOS pulls it down} 135 -215 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=MPA0
 l=0.13u
 w=64u
 ng=16
@@ -50,59 +37,65 @@ ps=78.68u
 pd=70.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N -280 -130 -280 -150 {lab=stack0}
-C {devices/lab_pin.sym} -280 -150 0 1 {name=l15 sig_type=std_logic lab=stack0}
-N -280 -70 -280 -50 {lab=p0}
-C {devices/lab_pin.sym} -280 -50 0 1 {name=l16 sig_type=std_logic lab=p0}
-N -320 -100 -340 -100 {lab=lo_in}
-C {devices/lab_pin.sym} -340 -100 0 0 {name=l17 sig_type=std_logic lab=lo_in}
-N -280 -100 -250 -100 {lab=vdd}
-C {devices/lab_pin.sym} -250 -100 0 1 {name=l18 sig_type=std_logic lab=vdd}
-T {A next to the output, it switches last} -240 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 100 0 0 {name=MNA0
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 110 0 0 {name=MNA0
 l=0.13u
 w=12u
-ng=4
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.18p
-ad=2.28p
-ps=20.12u
-pd=13.52u
+as=2.88p
+ad=2.88p
+ps=17.44u
+pd=17.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N -280 70 -280 50 {lab=p0}
-C {devices/lab_pin.sym} -280 50 0 1 {name=l19 sig_type=std_logic lab=p0}
-N -280 130 -280 150 {lab=vss}
-C {devices/lab_pin.sym} -280 150 0 1 {name=l20 sig_type=std_logic lab=vss}
-N -320 100 -340 100 {lab=lo_in}
-C {devices/lab_pin.sym} -340 100 0 0 {name=l21 sig_type=std_logic lab=lo_in}
-N -280 100 -250 100 {lab=vss}
-C {devices/lab_pin.sym} -250 100 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=MNB0
+T {12 um, sets where the pulse ends} 135 65 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 110 0 0 {name=MNB0
 l=0.13u
 w=12u
-ng=4
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.18p
-ad=2.28p
-ps=20.12u
-pd=13.52u
+as=2.88p
+ad=2.88p
+ps=17.44u
+pd=17.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N -80 70 -80 50 {lab=p0}
-C {devices/lab_pin.sym} -80 50 0 1 {name=l23 sig_type=std_logic lab=p0}
-N -80 130 -80 150 {lab=vss}
-C {devices/lab_pin.sym} -80 150 0 1 {name=l24 sig_type=std_logic lab=vss}
-N -120 100 -140 100 {lab=lo_qp}
-C {devices/lab_pin.sym} -140 100 0 0 {name=l25 sig_type=std_logic lab=lo_qp}
-N -80 100 -50 100 {lab=vss}
-C {devices/lab_pin.sym} -50 100 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {p1 = NOR(lo_qn, lo_in)} 150 -380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 -250 0 0 {name=MPB1
+N 120 -200 120 -300 {lab=vdd}
+N 120 -170 160 -170 {lab=vdd}
+N 160 -170 160 -300 {lab=vdd}
+N 120 -60 160 -60 {lab=vdd}
+N 160 -60 160 -170 {lab=vdd}
+N 120 -140 120 -90 {lab=stack0}
+C {lab_wire.sym} 120 -140 0 0 {name=l1 sig_type=std_logic lab=stack0}
+N 120 -30 120 40 {lab=p0}
+N 120 40 120 80 {lab=p0}
+N 120 40 260 40 {lab=p0}
+N 260 40 260 80 {lab=p0}
+N 260 40 400 40 {lab=p0}
+C {opin.sym} 400 40 0 0 {name=p7 lab=p0}
+N 120 140 120 300 {lab=vss}
+N 260 140 260 300 {lab=vss}
+N 120 110 150 110 {lab=vss}
+N 150 110 150 200 {lab=vss}
+N 150 200 290 200 {lab=vss}
+N 260 110 290 110 {lab=vss}
+N 290 110 290 200 {lab=vss}
+N 290 200 290 300 {lab=vss}
+N 80 -60 80 110 {lab=lo_in}
+N 20 -60 80 -60 {lab=lo_in}
+C {lab_pin.sym} 20 -60 0 0 {name=l2 sig_type=std_logic lab=lo_in}
+N 80 -170 40 -170 {lab=lo_qp}
+N 40 -170 40 230 {lab=lo_qp}
+N 40 230 220 230 {lab=lo_qp}
+N 220 230 220 110 {lab=lo_qp}
+N 20 -170 40 -170 {lab=lo_qp}
+C {lab_pin.sym} 20 -170 0 0 {name=l3 sig_type=std_logic lab=lo_qp}
+T {p0 = NOR(lo_in, lo_qp)} 60 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -170 0 0 {name=MPB1
 l=0.13u
 w=64u
 ng=16
@@ -115,15 +108,7 @@ ps=78.68u
 pd=70.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 170 -280 170 -300 {lab=vdd}
-C {devices/lab_pin.sym} 170 -300 0 1 {name=l27 sig_type=std_logic lab=vdd}
-N 170 -220 170 -200 {lab=stack1}
-C {devices/lab_pin.sym} 170 -200 0 1 {name=l28 sig_type=std_logic lab=stack1}
-N 130 -250 110 -250 {lab=lo_in}
-C {devices/lab_pin.sym} 110 -250 0 0 {name=l29 sig_type=std_logic lab=lo_in}
-N 170 -250 200 -250 {lab=vdd}
-C {devices/lab_pin.sym} 200 -250 0 1 {name=l30 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 -100 0 0 {name=MPA1
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=MPA1
 l=0.13u
 w=64u
 ng=16
@@ -136,58 +121,64 @@ ps=78.68u
 pd=70.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 170 -130 170 -150 {lab=stack1}
-C {devices/lab_pin.sym} 170 -150 0 1 {name=l31 sig_type=std_logic lab=stack1}
-N 170 -70 170 -50 {lab=p1}
-C {devices/lab_pin.sym} 170 -50 0 1 {name=l32 sig_type=std_logic lab=p1}
-N 130 -100 110 -100 {lab=lo_qn}
-C {devices/lab_pin.sym} 110 -100 0 0 {name=l33 sig_type=std_logic lab=lo_qn}
-N 170 -100 200 -100 {lab=vdd}
-C {devices/lab_pin.sym} 200 -100 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 100 0 0 {name=MNA1
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 110 0 0 {name=MNA1
 l=0.13u
 w=12u
-ng=4
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.18p
-ad=2.28p
-ps=20.12u
-pd=13.52u
+as=2.88p
+ad=2.88p
+ps=17.44u
+pd=17.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 170 70 170 50 {lab=p1}
-C {devices/lab_pin.sym} 170 50 0 1 {name=l35 sig_type=std_logic lab=p1}
-N 170 130 170 150 {lab=vss}
-C {devices/lab_pin.sym} 170 150 0 1 {name=l36 sig_type=std_logic lab=vss}
-N 130 100 110 100 {lab=lo_qn}
-C {devices/lab_pin.sym} 110 100 0 0 {name=l37 sig_type=std_logic lab=lo_qn}
-N 170 100 200 100 {lab=vss}
-C {devices/lab_pin.sym} 200 100 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 100 0 0 {name=MNB1
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 110 0 0 {name=MNB1
 l=0.13u
 w=12u
-ng=4
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.18p
-ad=2.28p
-ps=20.12u
-pd=13.52u
+as=2.88p
+ad=2.88p
+ps=17.44u
+pd=17.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 370 70 370 50 {lab=p1}
-C {devices/lab_pin.sym} 370 50 0 1 {name=l39 sig_type=std_logic lab=p1}
-N 370 130 370 150 {lab=vss}
-C {devices/lab_pin.sym} 370 150 0 1 {name=l40 sig_type=std_logic lab=vss}
-N 330 100 310 100 {lab=lo_in}
-C {devices/lab_pin.sym} 310 100 0 0 {name=l41 sig_type=std_logic lab=lo_in}
-N 370 100 400 100 {lab=vss}
-C {devices/lab_pin.sym} 400 100 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {p2 = NOR(lo_ip, lo_qn)} 600 -380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -250 0 0 {name=MPB2
+N 620 -200 620 -300 {lab=vdd}
+N 620 -170 660 -170 {lab=vdd}
+N 660 -170 660 -300 {lab=vdd}
+N 620 -60 660 -60 {lab=vdd}
+N 660 -60 660 -170 {lab=vdd}
+N 620 -140 620 -90 {lab=stack1}
+C {lab_wire.sym} 620 -140 0 0 {name=l4 sig_type=std_logic lab=stack1}
+N 620 -30 620 40 {lab=p1}
+N 620 40 620 80 {lab=p1}
+N 620 40 760 40 {lab=p1}
+N 760 40 760 80 {lab=p1}
+N 760 40 900 40 {lab=p1}
+C {opin.sym} 900 40 0 0 {name=p8 lab=p1}
+N 620 140 620 300 {lab=vss}
+N 760 140 760 300 {lab=vss}
+N 620 110 650 110 {lab=vss}
+N 650 110 650 200 {lab=vss}
+N 650 200 790 200 {lab=vss}
+N 760 110 790 110 {lab=vss}
+N 790 110 790 200 {lab=vss}
+N 790 200 790 300 {lab=vss}
+N 580 -60 580 110 {lab=lo_qn}
+N 520 -60 580 -60 {lab=lo_qn}
+C {lab_pin.sym} 520 -60 0 0 {name=l5 sig_type=std_logic lab=lo_qn}
+N 580 -170 540 -170 {lab=lo_in}
+N 540 -170 540 230 {lab=lo_in}
+N 540 230 720 230 {lab=lo_in}
+N 720 230 720 110 {lab=lo_in}
+N 520 -170 540 -170 {lab=lo_in}
+C {lab_pin.sym} 520 -170 0 0 {name=l6 sig_type=std_logic lab=lo_in}
+T {p1 = NOR(lo_qn, lo_in)} 560 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -170 0 0 {name=MPB2
 l=0.13u
 w=64u
 ng=16
@@ -200,15 +191,7 @@ ps=78.68u
 pd=70.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 620 -280 620 -300 {lab=vdd}
-C {devices/lab_pin.sym} 620 -300 0 1 {name=l43 sig_type=std_logic lab=vdd}
-N 620 -220 620 -200 {lab=stack2}
-C {devices/lab_pin.sym} 620 -200 0 1 {name=l44 sig_type=std_logic lab=stack2}
-N 580 -250 560 -250 {lab=lo_qn}
-C {devices/lab_pin.sym} 560 -250 0 0 {name=l45 sig_type=std_logic lab=lo_qn}
-N 620 -250 650 -250 {lab=vdd}
-C {devices/lab_pin.sym} 650 -250 0 1 {name=l46 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MPA2
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -60 0 0 {name=MPA2
 l=0.13u
 w=64u
 ng=16
@@ -221,58 +204,64 @@ ps=78.68u
 pd=70.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 620 -130 620 -150 {lab=stack2}
-C {devices/lab_pin.sym} 620 -150 0 1 {name=l47 sig_type=std_logic lab=stack2}
-N 620 -70 620 -50 {lab=p2}
-C {devices/lab_pin.sym} 620 -50 0 1 {name=l48 sig_type=std_logic lab=p2}
-N 580 -100 560 -100 {lab=lo_ip}
-C {devices/lab_pin.sym} 560 -100 0 0 {name=l49 sig_type=std_logic lab=lo_ip}
-N 620 -100 650 -100 {lab=vdd}
-C {devices/lab_pin.sym} 650 -100 0 1 {name=l50 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MNA2
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 110 0 0 {name=MNA2
 l=0.13u
 w=12u
-ng=4
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.18p
-ad=2.28p
-ps=20.12u
-pd=13.52u
+as=2.88p
+ad=2.88p
+ps=17.44u
+pd=17.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 620 70 620 50 {lab=p2}
-C {devices/lab_pin.sym} 620 50 0 1 {name=l51 sig_type=std_logic lab=p2}
-N 620 130 620 150 {lab=vss}
-C {devices/lab_pin.sym} 620 150 0 1 {name=l52 sig_type=std_logic lab=vss}
-N 580 100 560 100 {lab=lo_ip}
-C {devices/lab_pin.sym} 560 100 0 0 {name=l53 sig_type=std_logic lab=lo_ip}
-N 620 100 650 100 {lab=vss}
-C {devices/lab_pin.sym} 650 100 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MNB2
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 110 0 0 {name=MNB2
 l=0.13u
 w=12u
-ng=4
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.18p
-ad=2.28p
-ps=20.12u
-pd=13.52u
+as=2.88p
+ad=2.88p
+ps=17.44u
+pd=17.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 820 70 820 50 {lab=p2}
-C {devices/lab_pin.sym} 820 50 0 1 {name=l55 sig_type=std_logic lab=p2}
-N 820 130 820 150 {lab=vss}
-C {devices/lab_pin.sym} 820 150 0 1 {name=l56 sig_type=std_logic lab=vss}
-N 780 100 760 100 {lab=lo_qn}
-C {devices/lab_pin.sym} 760 100 0 0 {name=l57 sig_type=std_logic lab=lo_qn}
-N 820 100 850 100 {lab=vss}
-C {devices/lab_pin.sym} 850 100 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {p3 = NOR(lo_qp, lo_ip)} 1050 -380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -250 0 0 {name=MPB3
+N 1120 -200 1120 -300 {lab=vdd}
+N 1120 -170 1160 -170 {lab=vdd}
+N 1160 -170 1160 -300 {lab=vdd}
+N 1120 -60 1160 -60 {lab=vdd}
+N 1160 -60 1160 -170 {lab=vdd}
+N 1120 -140 1120 -90 {lab=stack2}
+C {lab_wire.sym} 1120 -140 0 0 {name=l7 sig_type=std_logic lab=stack2}
+N 1120 -30 1120 40 {lab=p2}
+N 1120 40 1120 80 {lab=p2}
+N 1120 40 1260 40 {lab=p2}
+N 1260 40 1260 80 {lab=p2}
+N 1260 40 1400 40 {lab=p2}
+C {opin.sym} 1400 40 0 0 {name=p9 lab=p2}
+N 1120 140 1120 300 {lab=vss}
+N 1260 140 1260 300 {lab=vss}
+N 1120 110 1150 110 {lab=vss}
+N 1150 110 1150 200 {lab=vss}
+N 1150 200 1290 200 {lab=vss}
+N 1260 110 1290 110 {lab=vss}
+N 1290 110 1290 200 {lab=vss}
+N 1290 200 1290 300 {lab=vss}
+N 1080 -60 1080 110 {lab=lo_ip}
+N 1020 -60 1080 -60 {lab=lo_ip}
+C {lab_pin.sym} 1020 -60 0 0 {name=l8 sig_type=std_logic lab=lo_ip}
+N 1080 -170 1040 -170 {lab=lo_qn}
+N 1040 -170 1040 230 {lab=lo_qn}
+N 1040 230 1220 230 {lab=lo_qn}
+N 1220 230 1220 110 {lab=lo_qn}
+N 1020 -170 1040 -170 {lab=lo_qn}
+C {lab_pin.sym} 1020 -170 0 0 {name=l9 sig_type=std_logic lab=lo_qn}
+T {p2 = NOR(lo_ip, lo_qn)} 1060 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -170 0 0 {name=MPB3
 l=0.13u
 w=64u
 ng=16
@@ -285,15 +274,7 @@ ps=78.68u
 pd=70.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 1070 -280 1070 -300 {lab=vdd}
-C {devices/lab_pin.sym} 1070 -300 0 1 {name=l59 sig_type=std_logic lab=vdd}
-N 1070 -220 1070 -200 {lab=stack3}
-C {devices/lab_pin.sym} 1070 -200 0 1 {name=l60 sig_type=std_logic lab=stack3}
-N 1030 -250 1010 -250 {lab=lo_ip}
-C {devices/lab_pin.sym} 1010 -250 0 0 {name=l61 sig_type=std_logic lab=lo_ip}
-N 1070 -250 1100 -250 {lab=vdd}
-C {devices/lab_pin.sym} 1100 -250 0 1 {name=l62 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -100 0 0 {name=MPA3
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -60 0 0 {name=MPA3
 l=0.13u
 w=64u
 ng=16
@@ -306,54 +287,63 @@ ps=78.68u
 pd=70.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 1070 -130 1070 -150 {lab=stack3}
-C {devices/lab_pin.sym} 1070 -150 0 1 {name=l63 sig_type=std_logic lab=stack3}
-N 1070 -70 1070 -50 {lab=p3}
-C {devices/lab_pin.sym} 1070 -50 0 1 {name=l64 sig_type=std_logic lab=p3}
-N 1030 -100 1010 -100 {lab=lo_qp}
-C {devices/lab_pin.sym} 1010 -100 0 0 {name=l65 sig_type=std_logic lab=lo_qp}
-N 1070 -100 1100 -100 {lab=vdd}
-C {devices/lab_pin.sym} 1100 -100 0 1 {name=l66 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 100 0 0 {name=MNA3
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 110 0 0 {name=MNA3
 l=0.13u
 w=12u
-ng=4
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.18p
-ad=2.28p
-ps=20.12u
-pd=13.52u
+as=2.88p
+ad=2.88p
+ps=17.44u
+pd=17.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 1070 70 1070 50 {lab=p3}
-C {devices/lab_pin.sym} 1070 50 0 1 {name=l67 sig_type=std_logic lab=p3}
-N 1070 130 1070 150 {lab=vss}
-C {devices/lab_pin.sym} 1070 150 0 1 {name=l68 sig_type=std_logic lab=vss}
-N 1030 100 1010 100 {lab=lo_qp}
-C {devices/lab_pin.sym} 1010 100 0 0 {name=l69 sig_type=std_logic lab=lo_qp}
-N 1070 100 1100 100 {lab=vss}
-C {devices/lab_pin.sym} 1100 100 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 100 0 0 {name=MNB3
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 110 0 0 {name=MNB3
 l=0.13u
 w=12u
-ng=4
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.18p
-ad=2.28p
-ps=20.12u
-pd=13.52u
+as=2.88p
+ad=2.88p
+ps=17.44u
+pd=17.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-N 1270 70 1270 50 {lab=p3}
-C {devices/lab_pin.sym} 1270 50 0 1 {name=l71 sig_type=std_logic lab=p3}
-N 1270 130 1270 150 {lab=vss}
-C {devices/lab_pin.sym} 1270 150 0 1 {name=l72 sig_type=std_logic lab=vss}
-N 1230 100 1210 100 {lab=lo_ip}
-C {devices/lab_pin.sym} 1210 100 0 0 {name=l73 sig_type=std_logic lab=lo_ip}
-N 1270 100 1300 100 {lab=vss}
-C {devices/lab_pin.sym} 1300 100 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {series PMOS 64 um: a slow stack narrows the pulses at ss_cold} -300 -500 0 0 0.3 0.3 {}
+N 1620 -200 1620 -300 {lab=vdd}
+N 1620 -170 1660 -170 {lab=vdd}
+N 1660 -170 1660 -300 {lab=vdd}
+N 1620 -60 1660 -60 {lab=vdd}
+N 1660 -60 1660 -170 {lab=vdd}
+N 1620 -140 1620 -90 {lab=stack3}
+C {lab_wire.sym} 1620 -140 0 0 {name=l10 sig_type=std_logic lab=stack3}
+N 1620 -30 1620 40 {lab=p3}
+N 1620 40 1620 80 {lab=p3}
+N 1620 40 1760 40 {lab=p3}
+N 1760 40 1760 80 {lab=p3}
+N 1760 40 1900 40 {lab=p3}
+C {opin.sym} 1900 40 0 0 {name=p10 lab=p3}
+N 1620 140 1620 300 {lab=vss}
+N 1760 140 1760 300 {lab=vss}
+N 1620 110 1650 110 {lab=vss}
+N 1650 110 1650 200 {lab=vss}
+N 1650 200 1790 200 {lab=vss}
+N 1760 110 1790 110 {lab=vss}
+N 1790 110 1790 200 {lab=vss}
+N 1790 200 1790 300 {lab=vss}
+N 1580 -60 1580 110 {lab=lo_qp}
+N 1520 -60 1580 -60 {lab=lo_qp}
+C {lab_pin.sym} 1520 -60 0 0 {name=l11 sig_type=std_logic lab=lo_qp}
+N 1580 -170 1540 -170 {lab=lo_ip}
+N 1540 -170 1540 230 {lab=lo_ip}
+N 1540 230 1720 230 {lab=lo_ip}
+N 1720 230 1720 110 {lab=lo_ip}
+N 1520 -170 1540 -170 {lab=lo_ip}
+C {lab_pin.sym} 1520 -170 0 0 {name=l12 sig_type=std_logic lab=lo_ip}
+T {p3 = NOR(lo_qp, lo_ip)} 1560 -260 0 0 0.25 0.25 {}
+N -200 -300 2000 -300 {lab=vdd}
+N -200 300 2000 300 {lab=vss}
+T {input A rises every pulse, input B ends it, so the four pulses see the same gates} -200 -400 0 0 0.3 0.3 {}
