@@ -6,7 +6,7 @@ vdd_lo vdd_lo 0 {vdd}
 vdd_a vdd_a 0 {vdd}
 vref_supply ref_supply 0 {vdd}
 iref ref_supply iref 20u
-xbias iref vbp vcm ibg vdd_a vdd_a 0 bias
+xbias iref vbp vcm ibg vdd_a 0 bias
 
 * quadrature LO at 1960 MHz, 30 ps edges through 50 ohm, from all pins low
 vlo_ip lo_ip_source 0 pulse(0 {vdd} 0 3.75e-11 3.75e-11 2.17602e-10 5.10204e-10)
@@ -48,6 +48,8 @@ meas dc gate_at_max when slope=$&near_max rise=1
 meas dc conductance_at_max find conductance at=$&gate_at_max
 let vth_mv = (gate_at_max - conductance_at_max / slope_max - 0.2) * 1000
 print vth_mv
+let level = vth_mv / 1000
+set level = $&level
 
 * 45 LO periods from all pins low; the gates settle through R_B, and the 41st period is measured
 save v(xcore.g0) v(xcore.g1) v(xcore.g2) v(xcore.g3) v(bb0) v(bb1) v(bb2) v(bb3) v(vcm)
@@ -56,9 +58,7 @@ let period = 510.204e-12
 let start = 40 * period
 let stop = start + period
 let vcm_value = v(vcm)[length(v(vcm)) - 1]
-let target = vcm_value + vth_mv / 1000
-let level = vth_mv / 1000
-set level = $&level
+let target = vcm_value + $level
 print vcm_value
 
 * conduction: V_GS of each switch against V_th

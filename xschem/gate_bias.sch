@@ -345,7 +345,7 @@ m=1}
 T {R_f copy} 860 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 880 450 0 0 {name=R3
 w=0.5u
-l=640u
+l=748u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -442,13 +442,13 @@ C {lab_wire.sym} 1300 400 0 0 {name=l29 sig_type=std_logic lab=fb_mirror}
 T {4/0.5 diodes, 10 uA} 1160 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1440 370 0 0 {name=R6
 w=0.5u
-l=640u
+l=748u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1}
-T {R_a\n2.07M} 1448 355 0 0 0.2 0.2 {}
+T {R_a\n2.42M} 1448 355 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1480 450 0 0 {name=R7
 w=0.5u
 l=98u
@@ -641,5 +641,5 @@ spiceprefix=X}
 T {9.6 pF: a vgb droop takes\nits charge out of out_gate\nthrough M18, so M21 turns\non at once} 2110 590 0 0 0.2 0.2 {}
 T {bias mirror, replica and V_cm copy} 120 -80 0 0 0.4 0.4 {}
 T {level shift} 840 -80 0 0 0.4 0.4 {}
-T {vgb = V_rep - c vdd with c = R5 / R6 = 0.23.\nR2 to R4 copy R5 to R7 with vdd taken to vss,\nso V_rep passes with a gain of exactly 1:\nchange R6 and R3 together.} 840 -40 0 0 0.2 0.2 {}
+T {vgb = V_rep - c vdd with c = R5 / R6.\nR2 to R4 copy R5 to R7 with vdd taken to vss,\nso V_rep passes with a gain of exactly 1:\nchange R6 and R3 together.\nc = 0.197 puts the pulse mid-swing at V_cm + V_th:\nthe replica sits about 40 mV under V_th.} 840 -40 0 0 0.2 0.2 {}
 T {amplifier and vgb buffer} 1120 -80 0 0 0.4 0.4 {}
