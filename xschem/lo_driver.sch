@@ -130,16 +130,16 @@ N 500 200 500 260 {lab=vss}
 N 500 170 540 170 {lab=vss}
 N 540 170 540 260 {lab=vss}
 N 500 -80 500 0 {lab=stage3}
-C {sg13g2_pr/rsil.sym} 500 80 0 0 {name=RN2
-w=4e-6
-l=10e-6
-model=rsil
+C {sg13g2_pr/rppd.sym} 500 80 0 0 {name=RN2
+w=8e-6
+l=0.65e-6
+model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {rsil 4 x 10 um, 23 ohm: a nearly fixed delay on the leading edge, which narrows every corner alike} 515 115 0 0 0.15 0.15 {}
+T {rppd 8 x 0.65 um, about 30 ohm: a nearly fixed delay on the leading edge, so every corner narrows alike} 515 115 0 0 0.15 0.15 {}
 N 500 140 500 110 {lab=stage3_n}
 C {lab_wire.sym} 500 140 0 0 {name=l3 sig_type=std_logic lab=stage3_n}
 N 500 50 500 0 {lab=stage3}
@@ -185,14 +185,14 @@ N 740 110 780 110 {lab=vss}
 N 780 110 780 260 {lab=vss}
 C {sg13g2_pr/rsil.sym} 740 -80 0 0 {name=RP3
 w=12e-6
-l=25e-6
+l=45e-6
 model=rsil
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {rsil 12 x 25 um, 15 ohm: trims the width most at the fast corner} 755 -45 0 0 0.15 0.15 {}
+T {rsil 12 x 45 um, about 27 ohm: its rising tempco narrows the hot corners most} 755 -45 0 0 0.15 0.15 {}
 N 740 -140 740 -110 {lab=drv_p}
 C {lab_wire.sym} 740 -140 0 0 {name=l5 sig_type=std_logic lab=drv_p}
 N 740 -50 740 0 {lab=drv}

@@ -39,29 +39,29 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 110 0 0 {name=MNA0
 l=0.13u
-w=12u
+w=11.1u
 ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.88p
-ad=2.88p
-ps=17.44u
-pd=17.44u
+as=2.664p
+ad=2.664p
+ps=16.24u
+pd=16.24u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-T {12 um, sets where the pulse ends} 135 65 0 0 0.15 0.15 {}
+T {11.1 um: sets where the pulse ends, and with it the pulse width} 135 65 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 110 0 0 {name=MNB0
 l=0.13u
-w=12u
+w=11.1u
 ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.88p
-ad=2.88p
-ps=17.44u
-pd=17.44u
+as=2.664p
+ad=2.664p
+ps=16.24u
+pd=16.24u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 120 -200 120 -300 {lab=vdd}
@@ -123,28 +123,28 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 110 0 0 {name=MNA1
 l=0.13u
-w=12u
+w=11.1u
 ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.88p
-ad=2.88p
-ps=17.44u
-pd=17.44u
+as=2.664p
+ad=2.664p
+ps=16.24u
+pd=16.24u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 110 0 0 {name=MNB1
 l=0.13u
-w=12u
+w=11.1u
 ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.88p
-ad=2.88p
-ps=17.44u
-pd=17.44u
+as=2.664p
+ad=2.664p
+ps=16.24u
+pd=16.24u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 620 -200 620 -300 {lab=vdd}
@@ -206,28 +206,28 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 110 0 0 {name=MNA2
 l=0.13u
-w=12u
+w=11.1u
 ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.88p
-ad=2.88p
-ps=17.44u
-pd=17.44u
+as=2.664p
+ad=2.664p
+ps=16.24u
+pd=16.24u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 110 0 0 {name=MNB2
 l=0.13u
-w=12u
+w=11.1u
 ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.88p
-ad=2.88p
-ps=17.44u
-pd=17.44u
+as=2.664p
+ad=2.664p
+ps=16.24u
+pd=16.24u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 1120 -200 1120 -300 {lab=vdd}
@@ -289,28 +289,28 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 110 0 0 {name=MNA3
 l=0.13u
-w=12u
+w=11.1u
 ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.88p
-ad=2.88p
-ps=17.44u
-pd=17.44u
+as=2.664p
+ad=2.664p
+ps=16.24u
+pd=16.24u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 110 0 0 {name=MNB3
 l=0.13u
-w=12u
+w=11.1u
 ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.88p
-ad=2.88p
-ps=17.44u
-pd=17.44u
+as=2.664p
+ad=2.664p
+ps=16.24u
+pd=16.24u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N 1620 -200 1620 -300 {lab=vdd}
