@@ -1,4 +1,4 @@
-"""Start-up bench: supply ramp from 0 V in three cases, common-mode error at 10 us."""
+"""Start-up bench: supply ramp from 0 V in four cases, common-mode error at 10 us and the switches' peak gate voltage."""
 
 from nampath import blocks, codes, commonmode, spice
 
@@ -12,6 +12,8 @@ AVERAGE = 49 / blocks.F_LO
 # apart, which is no common-mode error.
 PAIRS = (("xdut.bb0", "xdut.bb2"), ("xdut.bb1", "xdut.bb3"),
          ("xdut.xres_i.yp", "xdut.xres_i.yn"), ("xdut.xres_q.yp", "xdut.xres_q.yn"))
+SWITCHES = 4
+CASES = ("legal", "legal_lo", "lo", "iref")
 
 
 def ramp(level, start=0.0):
@@ -29,13 +31,24 @@ def legal_lo():
 
 
 def deck(conditions, code, case):
-    lo = blocks.lo_sources(blocks.F_LO, start=LO_START) if case == "lo" else legal_lo()
+    if case == "lo":
+        lo = blocks.lo_sources(blocks.F_LO, start=LO_START)
+    elif case == "legal_lo":
+        lo = blocks.lo_from_legal(blocks.F_LO, LO_START, RAMP)
+    else:
+        lo = legal_lo()
     reference_start = IREF_LATE if case == "iref" else 0.0
     bits = codes.bits(code)
-    saved = " ".join(f"v({node})" for pair in PAIRS for node in pair)
+    gates = [f"xdut.xcore.g{k}" for k in range(SWITCHES)]
+    saved = " ".join([f"v({node})" for pair in PAIRS for node in pair] + [f"v({gate})" for gate in gates]
+                     + ["v(xdut.rf_sw)"])
     means = "\n".join(f"let cm{index} = (v({p}) + v({n})) / 2\n"
                       f"meas tran mean{index} avg cm{index} from={STOP - AVERAGE:.6g} to={STOP:.6g}"
                       for index, (p, n) in enumerate(PAIRS))
+    # gate to source and gate to drain of each switch
+    peaks = "\n".join(f"let vgs{k} = v({gate}) - v(xdut.bb{k})\nmeas tran vgs_peak{k} max vgs{k}\n"
+                       f"let vgd{k} = v({gate}) - v(xdut.rf_sw)\nmeas tran vgd_peak{k} max vgd{k}"
+                       for k, gate in enumerate(gates))
     return f"""* start-up, case {case}
 {conditions.preamble("rfcore", "resonator", "twinband")}
 
@@ -61,6 +74,7 @@ xdut rf lo_ip lo_in lo_qp lo_qn code3 code2 code1 code0 iref vdd_lo vdd_a 0 twin
 save {saved}
 tran 1n {STOP:.6g}
 {means}
+{peaks}
 .endc
 .end
 """
@@ -70,18 +84,25 @@ def cm_error(log):
     return commonmode.worst_error([spice.measured(log, f"mean{index}") for index in range(len(PAIRS))], blocks.V_CM)
 
 
+def gate_peak(log):
+    return max(spice.measured(log, f"{kind}_peak{k}") for kind in ("vgs", "vgd") for k in range(SWITCHES))
+
+
 def main():
     conditions = spice.Conditions()
     code = codes.lookup(conditions.process, conditions.temp)
-    errors = {}
-    for case in ("legal", "lo", "iref"):
+    errors, peaks = {}, {}
+    for case in CASES:
         folder = conditions.folder / case
         folder.mkdir(exist_ok=True)
         log = spice.run(deck(conditions, code, case), "startup", folder)
         errors[case] = cm_error(log) * 1e3
+        peaks[case] = gate_peak(log)
     spice.report("cm_error_mv", commonmode.worst_error(list(errors.values()), 0.0))
-    for case, value in errors.items():
-        spice.report(f"cm_error_{case}_mv", value)
+    spice.report("vgs_max_v", max(peaks.values()))
+    for case in CASES:
+        spice.report(f"cm_error_{case}_mv", errors[case])
+        spice.report(f"vgs_max_{case}_v", peaks[case])
 
 
 if __name__ == "__main__":

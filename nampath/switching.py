@@ -11,7 +11,8 @@ F_BASEBAND = 20e6
 COMMON_MODE = (1860e6, 3920e6, 5800e6)
 STEP = 1e-12
 MAX_STEP = 2e-12
-SETTLE = 10 / blocks.F_LO
+# the AC-coupled gates settle through R_B in about 15 ns
+SETTLE = 49 / blocks.F_LO
 WINDOW = 50e-9
 TEST_CURRENT = 1e-3
 SAMPLES = 16
@@ -90,18 +91,23 @@ print r_sw_static_ohm
 
 def switching_deck(conditions):
     stop = SETTLE + WINDOW
-    return f"""* switches clocked by the real LO and drivers, baseband shorted to V_cm, test current at rf_sw
+    return f"""* switches clocked by the real LO and drivers, baseband held at V_cm, test current at rf_sw
 {conditions.preamble("rfcore")}
 vdd_lo vdd_lo 0 {{vdd}}
+vdd_a vdd_a 0 {{vdd}}
+vref_supply ref_supply 0 {{vdd}}
+iref ref_supply iref {blocks.IREF}
+xbias iref vbp vcm ibg vdd_a 0 bias
 {blocks.lo_sources(blocks.F_LO)}
 
-vbb0 bb0 0 {blocks.V_CM}
-vbb1 bb1 0 {blocks.V_CM}
-vbb2 bb2 0 {blocks.V_CM}
-vbb3 bb3 0 {blocks.V_CM}
+ecm cm 0 vcm 0 1
+vbb0 bb0 cm 0
+vbb1 bb1 cm 0
+vbb2 bb2 cm 0
+vbb3 bb3 cm 0
 itest 0 test sin(0 {TEST_CURRENT:.6g} {F_TEST:.6g})
 vsense test rf_sw 0
-xcore rf_sw bb0 bb1 bb2 bb3 lo_ip lo_in lo_qp lo_qn vdd_lo 0 rfcore
+xcore rf_sw bb0 bb1 bb2 bb3 lo_ip lo_in lo_qp lo_qn vcm ibg vdd_lo 0 rfcore
 
 .options method=gear reltol=1e-4
 .control
