@@ -50,7 +50,7 @@ N 20 80 20 0 {lab=stage1}
 N 20 0 100 0 {lab=stage1}
 N 100 0 180 0 {lab=stage1}
 C {lab_wire.sym} 100 0 0 0 {name=l1 sig_type=std_logic lab=stage1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -110 0 0 {name=MP1
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -170 0 0 {name=MP1
 l=0.13u
 w=28u
 ng=7
@@ -63,7 +63,7 @@ ps=34.96u
 pd=34.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-T {28 um, taper about 3} 275 -155 0 0 0.15 0.15 {}
+T {28 um, taper about 3} 275 -215 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 110 0 0 {name=MN1
 l=0.13u
 w=24u
@@ -78,20 +78,32 @@ pd=26.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 T {24 um} 275 65 0 0 0.15 0.15 {}
-N 220 -110 220 0 {lab=stage1}
+N 220 -170 220 0 {lab=stage1}
 N 220 0 220 110 {lab=stage1}
 N 180 0 220 0 {lab=stage1}
-N 260 -140 260 -260 {lab=vdd}
-N 260 -110 300 -110 {lab=vdd}
-N 300 -110 300 -260 {lab=vdd}
+N 260 -200 260 -260 {lab=vdd}
+N 260 -170 300 -170 {lab=vdd}
+N 300 -170 300 -260 {lab=vdd}
 N 260 140 260 260 {lab=vss}
 N 260 110 300 110 {lab=vss}
 N 300 110 300 260 {lab=vss}
-N 260 -80 260 0 {lab=stage2}
+C {sg13g2_pr/rsil.sym} 260 -80 0 0 {name=RP1
+w=2e-6
+l=17e-6
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {rsil 2 x 17 um, about 63 ohm: a nearly fixed delay on the leading edge, so the corners narrow alike; the next two stages restore the edge} 275 -45 0 0 0.15 0.15 {}
+N 260 -140 260 -110 {lab=stage2_p}
+C {lab_wire.sym} 260 -140 0 0 {name=l2 sig_type=std_logic lab=stage2_p}
+N 260 -50 260 0 {lab=stage2}
 N 260 80 260 0 {lab=stage2}
 N 260 0 340 0 {lab=stage2}
 N 340 0 420 0 {lab=stage2}
-C {lab_wire.sym} 340 0 0 0 {name=l2 sig_type=std_logic lab=stage2}
+C {lab_wire.sym} 340 0 0 0 {name=l3 sig_type=std_logic lab=stage2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -110 0 0 {name=MP2
 l=0.13u
 w=80u
@@ -106,7 +118,7 @@ pd=87.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 T {80 um: leans P, narrows the pulse from the NOR's 28 % towards 25 %} 515 -155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 170 0 0 {name=MN2
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 110 0 0 {name=MN2
 l=0.13u
 w=32u
 ng=8
@@ -119,47 +131,35 @@ ps=43.64u
 pd=35.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-T {32 um} 515 125 0 0 0.15 0.15 {}
+T {32 um} 515 65 0 0 0.15 0.15 {}
 N 460 -110 460 0 {lab=stage2}
-N 460 0 460 170 {lab=stage2}
+N 460 0 460 110 {lab=stage2}
 N 420 0 460 0 {lab=stage2}
 N 500 -140 500 -260 {lab=vdd}
 N 500 -110 540 -110 {lab=vdd}
 N 540 -110 540 -260 {lab=vdd}
-N 500 200 500 260 {lab=vss}
-N 500 170 540 170 {lab=vss}
-N 540 170 540 260 {lab=vss}
+N 500 140 500 260 {lab=vss}
+N 500 110 540 110 {lab=vss}
+N 540 110 540 260 {lab=vss}
 N 500 -80 500 0 {lab=stage3}
-C {sg13g2_pr/rppd.sym} 500 80 0 0 {name=RN2
-w=8e-6
-l=0.65e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-T {rppd 8 x 0.65 um, about 30 ohm: a nearly fixed delay on the leading edge, so every corner narrows alike} 515 115 0 0 0.15 0.15 {}
-N 500 140 500 110 {lab=stage3_n}
-C {lab_wire.sym} 500 140 0 0 {name=l3 sig_type=std_logic lab=stage3_n}
-N 500 50 500 0 {lab=stage3}
+N 500 80 500 0 {lab=stage3}
 N 500 0 580 0 {lab=stage3}
 N 580 0 660 0 {lab=stage3}
 C {lab_wire.sym} 580 0 0 0 {name=l4 sig_type=std_logic lab=stage3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -170 0 0 {name=MP3
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -110 0 0 {name=MP3
 l=0.13u
-w=88u
-ng=22
+w=120u
+ng=30
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=17.92p
-ad=16.72p
-ps=105.0u
-pd=96.36u
+as=24.0p
+ad=22.8p
+ps=140.0u
+pd=131.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-T {88 um} 755 -215 0 0 0.15 0.15 {}
+T {120 um: gate edges 24 ps at tt, 35 ps at ss_hot} 755 -155 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 110 0 0 {name=MN3
 l=0.13u
 w=56u
@@ -174,32 +174,20 @@ pd=61.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 T {56 um: C_c in series with the 224 um switch gate, about 0.5 pF} 755 65 0 0 0.15 0.15 {}
-N 700 -170 700 0 {lab=stage3}
+N 700 -110 700 0 {lab=stage3}
 N 700 0 700 110 {lab=stage3}
 N 660 0 700 0 {lab=stage3}
-N 740 -200 740 -260 {lab=vdd}
-N 740 -170 780 -170 {lab=vdd}
-N 780 -170 780 -260 {lab=vdd}
+N 740 -140 740 -260 {lab=vdd}
+N 740 -110 780 -110 {lab=vdd}
+N 780 -110 780 -260 {lab=vdd}
 N 740 140 740 260 {lab=vss}
 N 740 110 780 110 {lab=vss}
 N 780 110 780 260 {lab=vss}
-C {sg13g2_pr/rsil.sym} 740 -80 0 0 {name=RP3
-w=12e-6
-l=45e-6
-model=rsil
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-T {rsil 12 x 45 um, about 27 ohm: its rising tempco narrows the hot corners most} 755 -45 0 0 0.15 0.15 {}
-N 740 -140 740 -110 {lab=drv_p}
-C {lab_wire.sym} 740 -140 0 0 {name=l5 sig_type=std_logic lab=drv_p}
-N 740 -50 740 0 {lab=drv}
+N 740 -80 740 0 {lab=drv}
 N 740 80 740 0 {lab=drv}
 N 740 0 820 0 {lab=drv}
 N 820 0 900 0 {lab=drv}
-C {lab_wire.sym} 820 0 0 0 {name=l6 sig_type=std_logic lab=drv}
+C {lab_wire.sym} 820 0 0 0 {name=l5 sig_type=std_logic lab=drv}
 N -120 -260 1220 -260 {lab=vdd}
 N -120 260 1220 260 {lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 1 0 {name=CC1
