@@ -6,8 +6,10 @@ set sw_l 0.13
 set sw_nf 14
 set col_pitch 8.5
 set spine_h 10.0
-set block_extra 2.0
-set join_wide 10.0
+set block_extra 4.0
+set join_wide 12.0
+set col_half 3.25
+set pad_extra 1.5
 
 # lo_driver: stages {wp nfp wn nfn}, C_c side, R_B
 set stages {{16 4 10 2} {28 7 20 5} {80 20 30 8} {160 40 75 20}}
@@ -130,7 +132,7 @@ units microns
 load switch_bank -force
 box values 0 0 0 0
 set row_paths {0 1 2 3 3 2 1 0}
-set unit_args [list w $sw_w l $sw_l nf $sw_nf guard 0 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 100]
+set unit_args [list w $sw_w l $sw_l nf $sw_nf guard 0 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0 metal_surround 0]
 set half [expr {$spine_h / 2.0}]
 
 lassign [place unit_t0 sg13_lv_nmos 0 $half n {*}$unit_args] ux1 uy1 ux2 uy2
@@ -173,10 +175,14 @@ set tap_hi [expr {$y + 0.3}]
 set zone_out [expr {$tap_hi + 0.07}]
 
 # unit wiring
-# The rf_sw fingers carry Metal1 only and via up under the spine: Metal2 on both sets of
-# fingers doubles their coupling to bb (1.30 against 0.68 fF a gap), which adds to C_rf.
+# Metal1 on the fingers is drawn here, no wider than its contacts or vias (metal_surround 0,
+# no generator vias): the rf_sw-to-bb finger sidewall is most of C_rf's wiring share. The
+# rf_sw fingers carry Metal1 alone over the diffusion, widened under the spine for two via
+# columns; the bb fingers carry a full Via1 column to Metal2.
 set block_in [expr {$strip_y + $diff_half + 0.19}]
 set block_out [expr {$gate_y + $zone_out + $block_extra}]
+set pad_out [expr {$block_out + $pad_extra}]
+set finger_end 1.93
 for {set c 0} {$c < 8} {incr c} {
     set path [lindex $row_paths $c]
     set x [expr {$bank_x0 + $c * $col_pitch}]
@@ -186,16 +192,20 @@ for {set c 0} {$c < 8} {incr c} {
         for {set k 0} {$k <= $sw_nf} {incr k} {
             set xk [expr {$x + $strip_in + $k * $strip_pitch}]
             if {$k % 2} {
-                r m1 [expr {$xk - 0.15}] 0 [expr {$xk + 0.15}] [expr {$s * $strip_y}]
-                r via1 [expr {$xk - 0.1}] [expr {$s * 0.1}] [expr {$xk + 0.1}] [expr {$s * ($half - 0.1)}]
+                r m1 [expr {$xk - 0.08}] 0 [expr {$xk + 0.08}] [expr {$s * ($strip_y + $finger_end)}]
+                r m1 [expr {$xk - 0.32}] 0 [expr {$xk + 0.32}] [expr {$s * ($half - 0.15)}]
+                r via1 [expr {$xk - 0.31}] [expr {$s * 0.1}] [expr {$xk + 0.31}] [expr {$s * ($half - 0.2)}]
             } else {
-                r m2 [expr {$xk - 0.1}] [expr {$s * $strip_y}] [expr {$xk + 0.1}] [expr {$s * $block_in}]
+                r m1 [expr {$xk - 0.105}] [expr {$s * ($strip_y - $finger_end)}] [expr {$xk + 0.105}] [expr {$s * ($strip_y + $finger_end)}]
+                r via1 [expr {$xk - 0.105}] [expr {$s * ($strip_y - $finger_end + 0.05)}] [expr {$xk + 0.105}] [expr {$s * ($strip_y + $finger_end - 0.05)}]
+                r m2 [expr {$xk - 0.105}] [expr {$s * ($strip_y - $finger_end)}] [expr {$xk + 0.105}] [expr {$s * $block_in}]
             }
         }
         set bx0 [expr {$x + $strip_in - 0.1}]
         set bx1 [expr {$x + $strip_in + $sw_nf * $strip_pitch + 0.1}]
         vias 2 5 [expr {$bx0 + 0.05}] [expr {$s * ($block_in + 0.05)}] [expr {$bx1 - 0.05}] [expr {$s * ($block_out - 0.05)}]
         r via5 [expr {$col_x($c) - 2.93}] [expr {$s * ($block_in + 0.05)}] [expr {$col_x($c) + 2.93}] [expr {$s * ($block_out - 0.05)}]
+        r via6 [expr {$col_x($c) - $col_half}] [expr {$s * $block_in}] [expr {$col_x($c) + $col_half}] [expr {$s * $pad_out}]
 
         r m1 $col_x($c) [expr {$s * ($gate_y - 0.08)}] $jumper [expr {$s * ($gate_y + 0.08)}]
         vias 1 2 [expr {$jumper - 0.1}] [expr {$s * $gate_y - 0.1}] [expr {$jumper + 0.1}] [expr {$s * $gate_y + 0.1}]
@@ -208,16 +218,19 @@ for {set c 0} {$c < 8} {incr c} {
     set block_wide [expr {$bx1 - $bx0 - 0.1}]
     set rf_fingers [expr {$sw_nf / 2}]
     set bb_fingers [expr {$sw_nf / 2 + 1}]
-    set rf_cuts [expr {$rf_fingers * [cuts via1 0.2 [expr {$half - 0.2}]]}]
-    set bb_cuts [expr {$bb_fingers * [cuts via1 0.2 [expr {$sw_w - 0.22}]]}]
+    set rf_cuts [expr {$rf_fingers * [cuts via1 0.62 [expr {$half - 0.3}]]}]
+    set bb_cuts [expr {$bb_fingers * [cuts via1 0.21 [expr {2 * $finger_end - 0.1}]]}]
+    set pad_cuts [cuts via6 [expr {2 * $col_half}] [expr {$pad_out - $block_in}]]
     foreach unit {top bottom} {
-        seg $path m1 [expr {$sw_w / 3.0 + ($strip_y - $diff_half - $half) + $half / 3.0}] [expr {0.3 * $rf_fingers}] 0.25
+        seg $path m1 [expr {$sw_w / 3.0 + $strip_y - $finger_end - $half + 0.15}] [expr {0.16 * $rf_fingers}] 0.25
+        seg $path m1 [expr {($half - 0.15) / 3.0}] [expr {0.64 * $rf_fingers}] 0.25
         cut $path via1 $rf_cuts 0.25
         cut $path via1 $bb_cuts 0.25
         seg $path {m1 m2} [expr {$sw_w / 3.0}] [expr {0.2 * $bb_fingers}] 0.25
         seg $path m2 0.22 [expr {0.2 * $bb_fingers}] 0.25
         foreach via {via2 via3 via4} { cut $path $via [cuts $via $block_wide $block_tall] 0.25 }
         cut $path via5 [cuts via5 5.86 $block_tall] 0.25
+        cut $path via6 $pad_cuts 0.25
     }
 }
 
@@ -258,7 +271,7 @@ foreach side {west east} {
 }
 
 # gate risers and feed pads
-set feed_y [expr {$block_out + 3.0}]
+set feed_y [expr {$pad_out + 3.0}]
 foreach path {0 1 2 3} {
     set x $riser_x($path)
     set s [expr {$path < 2 ? 1 : -1}]
@@ -272,34 +285,28 @@ foreach path {0 1 2 3} {
     vias 2 6 [expr {$x - 0.55}] [expr {$s * $feed_y - 0.55}] [expr {$x + 0.55}] [expr {$s * $feed_y + 0.55}]
 }
 
-# rf_sw spine and exit stack
-set exit_x1 [expr {$zone_x0 - 1.0}]
-set exit_x0 [expr {$exit_x1 - 12.0}]
-set exit_half 12.0
+# rf_sw spine: Metal2 to TopMetal1, the pin on TopMetal1 west of the bank
+set exit_x0 [expr {$zone_x0 - 5.0}]
 r m2 $bank_x0 [expr {-$half}] $bank_x1 $half
 vias 2 5 [expr {$bank_x0 + 0.05}] [expr {-$half + 0.05}] [expr {$bank_x1 - 0.05}] [expr {$half - 0.05}]
-vias 3 5 [expr {$exit_x1 - 0.05}] [expr {-$half + 0.05}] [expr {$bank_x0 + 0.05}] [expr {$half - 0.05}]
-r m5 $exit_x0 [expr {-$exit_half}] $exit_x1 $exit_half
-vias 5 7 [expr {$exit_x0 + 0.4}] [expr {-$exit_half + 0.4}] [expr {$exit_x1 - 0.4}] [expr {$exit_half - 0.4}]
-set spine_layers {m2 m3 m4 m5}
+vias 5 6 [expr {$bank_x0 + 0.35}] [expr {-$half + 0.35}] [expr {$bank_x1 - 0.35}] [expr {$half - 0.35}]
+r m6 $exit_x0 [expr {-$half}] $bank_x1 $half
+set spine_layers {m2 m3 m4 m5 m6}
 foreach path {0 1 2 3} {
     set near $col_x($path)
     set far $col_x([expr {7 - $path}])
-    seg $path {m3 m4 m5} [expr {$bank_x0 - $exit_x1}] $spine_h 1.0
-    seg $path m5 [expr {($exit_x1 - $exit_x0) / 2.0}] [expr {2 * $exit_half}] 1.0
+    seg $path m6 [expr {$bank_x0 - $exit_x0 - 1.0}] $spine_h 1.0
     seg $path $spine_layers [expr {$near - $bank_x0}] $spine_h 1.0
     seg $path $spine_layers [expr {$far - $near}] $spine_h 0.5
+    # TopVia1 between the bank's edge and the path's own column carries it all
+    cut $path via5 [cuts via5 [expr {$near - $bank_x0 + $unit_wide / 2.0 - 0.7}] [expr {$spine_h - 0.7}]] 1.0
 }
-set exit_via [expr {$exit_x1 - $exit_x0 - 0.8}]
-cut {0 1 2 3} via5 [cuts via5 $exit_via [expr {2 * $exit_half - 0.8}]] 1.0
-cut {0 1 2 3} via6 [cuts via6 $exit_via [expr {2 * $exit_half - 0.8}]] 1.0
 
-# bb columns, joins and pin drops
-set col_half 3.25
+# bb: TopMetal2 columns across the spine, TopMetal1 joins below the bank, each pin on its join
+# The columns cross the rf_sw spine on TopMetal2, the layer farthest from it.
 set join_pitch [expr {$join_wide + 2.0}]
-set column_top [expr {$block_out + 0.27}]
+set column_top $pad_out
 set join_top [expr {-$column_top - 2.0}]
-set pin_y [expr {$join_top - 4 * $join_pitch}]
 foreach path {0 1 2 3} {
     set near $path
     set far [expr {7 - $path}]
@@ -307,25 +314,24 @@ foreach path {0 1 2 3} {
     set jy0 [expr {$jy1 - $join_wide}]
     set nx0 [expr {$col_x($near) - $col_half}]
     set nx1 [expr {$col_x($near) + $col_half}]
-    r m6 $nx0 $column_top $nx1 $pin_y
-    r m6 [expr {$col_x($far) - $col_half}] $column_top [expr {$col_x($far) + $col_half}] $jy0
-    r m7 $nx0 $jy0 [expr {$col_x($far) + $col_half}] $jy1
-    r m7 $nx0 $pin_y $nx1 $jy1
+    r m7 $nx0 $column_top $nx1 [expr {$jy0 - 2.0}]
+    r m7 [expr {$col_x($far) - $col_half}] $column_top [expr {$col_x($far) + $col_half}] $jy0
+    r m6 $nx0 $jy0 [expr {$col_x($far) + $col_half}] $jy1
     foreach c [list $near $far] {
         r via6 [expr {$col_x($c) - $col_half}] $jy0 [expr {$col_x($c) + $col_half}] $jy1
     }
-    set bb_pin($path) [list $nx0 $pin_y $nx1 [expr {$pin_y + 2.0}]]
+    set bb_pin($path) [list $nx0 [expr {$jy0 - 2.0}] $nx1 $jy1]
 
-    set unit_y [expr {($block_in + $block_out) / 2.0}]
+    set unit_y [expr {($block_in + $pad_out) / 2.0}]
     set join_y [expr {($jy0 + $jy1) / 2.0}]
     set column_wide [expr {2 * $col_half}]
     foreach c [list $near $far] {
-        seg $path m6 [expr {2 * $unit_y}] $column_wide 0.25
-        seg $path m6 [expr {-$unit_y - $join_y}] $column_wide 0.5
+        seg $path m7 [expr {2 * $unit_y}] $column_wide 0.25
+        seg $path m7 [expr {-$unit_y - $join_y}] $column_wide 0.5
         cut $path via6 [cuts via6 $column_wide $join_wide] 0.5
     }
-    seg $path m7 [expr {$col_x($far) - $col_x($near)}] $join_wide 0.5
-    seg $path {m6 m7} [expr {$join_y - $pin_y}] $column_wide 1.0
+    seg $path m6 [expr {$col_x($far) - $col_x($near)}] $join_wide 0.5
+    seg $path m7 1.0 $column_wide 1.0
 }
 
 # lo_chain: input west, drv east
@@ -685,7 +691,7 @@ foreach s {1 -1} {
 }
 
 # ports
-pin rf_sw m7 [expr {$exit_x0 + 0.4}] -2.0 [expr {$exit_x0 + 2.4}] 2.0
+pin rf_sw m6 $exit_x0 -2.0 [expr {$exit_x0 + 2.0}] 2.0
 foreach path {0 1 2 3} { pin bb$path m7 {*}$bb_pin($path) }
 foreach name $lo_order {
     lassign $lo_line($name) y0 y1
