@@ -27,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q "^\.subckt $* " $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # drawn core: Magic writes the GDS and the strap figures, KLayout adds EXTBlock over the rppd
-layout: build/layout/rfcore.gds build/layout/rfcore_interim.spice
+layout: build/layout/rfcore.gds build/layout/rfcore.spice
 
 build/layout/rfcore.gds: layout/rfcore.tcl layout/gds_fix.py
 	@mkdir -p $(@D)
@@ -37,9 +37,11 @@ build/layout/rfcore.gds: layout/rfcore.tcl layout/gds_fix.py
 	klayout -zz -r layout/gds_fix.py -rd src=build/layout/rfcore_magic.gds -rd dst=$@
 	@grep -v '^#' build/layout/rfcore_straps.txt
 
-build/layout/rfcore_interim.spice: layout/rfcore_interim.spice build/xschem/phase_gen.spice build/xschem/lo_driver.spice
+# LVS netlist: the leaf cells as xschem writes them, under the hand-written rfcore
+RFCORE_LEAVES := $(addprefix build/xschem/,switch_bank.spice phase_gen.spice lo_driver.spice gate_bias.spice)
+build/layout/rfcore.spice: spice/rfcore.spice $(RFCORE_LEAVES)
 	@mkdir -p $(@D)
-	cat build/xschem/phase_gen.spice build/xschem/lo_driver.spice layout/rfcore_interim.spice > $@
+	cat $(RFCORE_LEAVES) spice/rfcore.spice > $@
 
 # the committed picture of the layout
 layout-png: build/layout/rfcore.gds layout/rfcore_png.py

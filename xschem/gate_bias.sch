@@ -632,13 +632,13 @@ pd=3.5040e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2100 760 0 1 {name=l47 sig_type=std_logic lab=vss}
 T {8 x M13: 90 uA idle} 2110 815 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 650 2 0 {name=C4
+C {sg13g2_pr/cap_cmim.sym} 2000 650 2 0 {name=C4[15:0]
 model=cap_cmim
-w=80u
-l=80u
+w=20u
+l=20u
 m=1
 spiceprefix=X}
-T {9.6 pF: a vgb droop takes\nits charge out of out_gate\nthrough M18, so M21 turns\non at once} 2110 590 0 0 0.2 0.2 {}
+T {9.6 pF as 16 squares of 20 um,\nthe layout generator's limit being 30 um:\na vgb droop takes\nits charge out of out_gate\nthrough M18, so M21 turns\non at once} 2110 590 0 0 0.2 0.2 {}
 T {bias mirror, replica and V_cm copy} 120 -80 0 0 0.4 0.4 {}
 T {level shift} 840 -80 0 0 0.4 0.4 {}
 T {vgb = V_rep - c vdd with c = R5 / R6.\nR2 to R4 copy R5 to R7 with vdd taken to vss,\nso V_rep passes with a gain of exactly 1:\nchange R6 and R3 together.\nc = 0.197 puts the pulse mid-swing at V_cm + V_th:\nthe replica sits about 40 mV under V_th.} 840 -40 0 0 0.2 0.2 {}
