@@ -11,15 +11,19 @@ set join_wide 12.0
 set col_half 3.25
 set pad_extra 1.5
 
-# lo_driver: stages {wp nfp wn nfn}, C_c side, R_B
-set stages {{16 4 10 2} {28 7 20 5} {80 20 30 8} {160 40 75 20}}
+# lo_driver: stages {wp nfp wn nfn}, drain resistors, C_c side, R_B
+set stages {{16 4 12 3} {28 7 24 6} {80 20 32 8} {88 22 56 14}}
+set rn_w 8.0
+set rn_l 0.65
+set rp_w 12.0
+set rp_l 45.0
 set cc_side 27.5
 set rb_w 2.0
 set rb_l 3.2
 
 # phase_gen NOR2: {w nf}
 set nor_p {64 16}
-set nor_n {12 4}
+set nor_n {11.1 3}
 
 set out build/layout
 
@@ -64,6 +68,7 @@ proc place {name device x y orient args} {
         fy  {upsidedown}
         fx  {sideways}
         fxy {upsidedown; sideways}
+        cw  {clockwise 90}
     }
     move to ${x}um ${y}um
     return [box values]
@@ -335,14 +340,19 @@ foreach path {0 1 2 3} {
 }
 
 # lo_chain: input west, drv east
+# The third stage's NMOS drains (stage3_n) and the last stage's PMOS drains (drv_p) have bars
+# of their own under and over the output bar's place, for the two drain resistors.
 load lo_chain -force
 box values 0 0 0 0
 set n_top 7.0
 set out_lo 7.7
 set out_hi 8.5
+set n_bar {7.22 7.57}
+set p_bar {7.82 8.3}
 set p_bottom 9.0
 set vdd_lo_y 13.7
 set vdd_hi_y 14.5
+set last_stage [expr {[llength $stages] - 1}]
 
 set x 0.0
 set chain_in [list $x [expr {($out_lo + $out_hi) / 2.0}]]
@@ -351,6 +361,9 @@ foreach stage $stages {
     lassign $stage wp nfp wn nfn
     set fp [expr {double($wp) / $nfp}]
     set fn [expr {double($wn) / $nfn}]
+    set split [expr {$i >= $last_stage - 1}]
+    set n_end [expr {$split ? [lindex $n_bar 1] : $out_lo}]
+    set p_end [expr {$split ? [lindex $p_bar 0] : $out_hi}]
     set mos_p [list w $fp l 0.13 nf $nfp guard 0 topc 0 botc 1 conn_gates 1 viagate 0]
     set mos_n [list w $fn l 0.13 nf $nfn guard 0 topc 1 botc 0 conn_gates 1 viagate 0]
     set link $x
@@ -370,27 +383,63 @@ foreach stage $stages {
             set xk [expr {$x0 + $k * $pitch}]
             if {$k % 2 == 0 && $device eq "sg13_lv_pmos"} { r m1 [expr {$xk - 0.15}] $centre [expr {$xk + 0.15}] $vdd_lo_y }
             if {$k % 2 == 0 && $device eq "sg13_lv_nmos"} { r m1 [expr {$xk - 0.15}] $centre [expr {$xk + 0.15}] 0.8 }
-            if {$k % 2 == 1 && $device eq "sg13_lv_pmos"} { r m2 [expr {$xk - 0.1}] $centre [expr {$xk + 0.1}] $out_hi }
-            if {$k % 2 == 1 && $device eq "sg13_lv_nmos"} { r m2 [expr {$xk - 0.1}] $centre [expr {$xk + 0.1}] $out_lo }
+            if {$k % 2 == 1 && $device eq "sg13_lv_pmos"} { r m2 [expr {$xk - 0.1}] $centre [expr {$xk + 0.1}] $p_end }
+            if {$k % 2 == 1 && $device eq "sg13_lv_nmos"} { r m2 [expr {$xk - 0.1}] $centre [expr {$xk + 0.1}] $n_end }
         }
         r m1 [expr {$link - 0.15}] [expr {$gy - 0.08}] $x0 [expr {$gy + 0.08}]
         set gate($device) $gy
-        set last [expr {max($last, $x0 + $nf * $pitch)}]
+        set dev_end($device) [expr {$x0 + $nf * $pitch}]
+        set last [expr {max($last, $dev_end($device))}]
     }
     r m1 [expr {$link - 0.15}] [expr {$gate(sg13_lv_nmos) - 0.08}] [expr {$link + 0.15}] [expr {$gate(sg13_lv_pmos) + 0.08}]
-    set x [expr {$last + 0.6}]
-    r m2 [expr {$x0 - 0.1}] $out_lo [expr {$x + 0.15}] $out_hi
-    if {$i < [llength $stages] - 1} {
+
+    if {$i == $last_stage - 1} {
+        # stage3_n to stage3 through the rppd, east of the NMOS
+        set rx0 [expr {$dev_end(sg13_lv_nmos) + 0.8}]
+        lassign [place rn rppd $rx0 40 n w $rn_w l $rn_l bar 0 guard 0] - - rx1
+        lassign [at rn/R1] - r1y
+        lassign [at rn/R2] - r2y
+        select cell rn
+        lassign [box values] bx0 by0
+        move to ${rx0}um [snap [expr {$by0 + 4.6 - $r2y}]]um
+        lassign [at rn/R1] - r1y
+        lassign [at rn/R2] - r2y
+        set rx1 [expr {$rx0 + $rn_w}]
+        lassign $n_bar lo hi
+        r m2 [expr {$x0 - 0.1}] $lo [expr {$rx0 + 1.0}] $hi
+        r m2 [expr {$rx0 + 0.4}] [expr {$r1y - 0.15}] [expr {$rx0 + 1.0}] $hi
+        set riser [expr {$rx1 - 0.5}]
+        vias 2 3 [expr {$riser - 0.1}] [expr {$r2y - 0.1}] [expr {$riser + 0.1}] [expr {$r2y + 0.1}]
+        r m3 [expr {$riser - 0.15}] [expr {$r2y - 0.15}] [expr {$riser + 0.15}] [lindex $p_bar 1]
+        vias 2 3 [expr {$riser - 0.1}] [expr {[lindex $p_bar 0] + 0.1}] [expr {$riser + 0.1}] [expr {[lindex $p_bar 1] - 0.1}]
+        set last [expr {max($last, $rx1)}]
+        set x [expr {$last + 0.6}]
+        lassign $p_bar lo hi
+        r m2 [expr {$x0 - 0.1}] $lo [expr {$x + 0.15}] $hi
+        vias 1 2 [expr {$x - 0.1}] [expr {$lo + 0.1}] [expr {$x + 0.1}] [expr {$hi - 0.1}]
+    } elseif {$i == $last_stage} {
+        # drv pad east of the NMOS; drv_p east of the PMOS, down to the rsil under the chain
+        set drv_x0 [expr {$dev_end(sg13_lv_nmos) + 0.6}]
+        lassign $n_bar lo hi
+        r m2 [expr {$x0 - 0.1}] $lo [expr {$drv_x0 + 1.4}] $hi
+        vias 2 5 [expr {$drv_x0 + 0.1}] 3.0 [expr {$drv_x0 + 1.3}] [expr {$hi - 0.05}]
+        set chain_drv [list [expr {$drv_x0 + 0.7}] 5.0]
+        set x [expr {max($last, $drv_x0 + 1.4) + 0.6}]
+        lassign $p_bar lo hi
+        r m2 [expr {$x0 - 0.1}] $lo [expr {$x + 0.5}] $hi
+        vias 2 3 [expr {$x + 0.1}] [expr {$lo + 0.05}] [expr {$x + 0.4}] [expr {$hi - 0.05}]
+        set drvp_x [expr {$x + 0.25}]
+        set x [expr {$x + 0.5}]
+    } else {
+        set x [expr {$last + 0.6}]
+        r m2 [expr {$x0 - 0.1}] $out_lo [expr {$x + 0.15}] $out_hi
         vias 1 2 [expr {$x - 0.1}] [expr {$out_lo + 0.1}] [expr {$x + 0.1}] [expr {$out_hi - 0.1}]
     }
     incr i
 }
 
-# drv pad, rails, taps, well
-r m2 $x $out_lo [expr {$x + 0.5}] $out_hi
-vias 2 5 [expr {$x + 0.2}] 6.0 [expr {$x + 1.6}] 10.0
-set chain_x1 [expr {$x + 1.65}]
-set chain_drv [list [expr {$x + 0.9}] 8.0]
+# rails, taps, well
+set chain_x1 [expr {$x + 0.6}]
 r m1 -0.5 0 $chain_x1 0.8
 r psd -0.4 0.15 [expr {$chain_x1 - 0.1}] 0.65
 r psc -0.3 0.3 [expr {$chain_x1 - 0.2}] 0.5
@@ -398,6 +447,20 @@ r m1 -0.5 $vdd_lo_y $chain_x1 $vdd_hi_y
 r nsd -0.4 13.85 [expr {$chain_x1 - 0.1}] 14.35
 r nsc -0.3 14.0 [expr {$chain_x1 - 0.2}] 14.2
 r nwell -0.8 8.4 [expr {$chain_x1 + 0.3}] 14.9
+
+# rsil under the chain, drv_p at its east head, drv at its west head
+lassign [place rp rsil 0 -60 cw w $rp_w l $rp_l bar 0 guard 0] - - - -
+select cell rp
+lassign [box values] bx0 by0 bx1 by1
+move to [snap [expr {$drvp_x + 0.3 - ($bx1 - $bx0)}]]um [snap [expr {-1.2 - ($by1 - $by0)}]]um
+lassign [at rp/R1] rp1x rp1y
+lassign [at rp/R2] rp2x rp2y
+if {$rp1x < $rp2x} { lassign [list $rp1x $rp1y $rp2x $rp2y] rp2x rp2y rp1x rp1y }
+r m3 [expr {$drvp_x - 0.15}] [expr {$rp1y - 0.3}] [expr {$drvp_x + 0.15}] [lindex $p_bar 1]
+vias 2 3 [expr {$rp1x - 0.1}] [expr {$rp1y - 0.3}] [expr {$rp1x + 0.1}] [expr {$rp1y + 0.3}]
+r m3 [expr {$rp1x - 0.15}] [expr {$rp1y - 0.3}] $drvp_x [expr {$rp1y + 0.3}]
+vias 2 5 [expr {$rp2x - 0.1}] [expr {$rp2y - 1.0}] [expr {$rp2x + 0.1}] [expr {$rp2y + 1.0}]
+set chain_drv_west [list $rp2x $rp2y]
 
 # lo_driver tile, north-west copy, gate feed at the origin
 load lo_driver -force
@@ -442,8 +505,10 @@ foreach plate {C1_0 C1_1} {
     r m6 [expr {$tab - 0.82}] [expr {$cap_y - 1.0}] [expr {$tab + 0.82}] $cap_y
 }
 r m5 $cap_x0 [expr {$cap_y - 1.0}] -1.0 [expr {$cap_y + 0.6}]
-set drv_x [expr {[lindex $chain_drv 0] + $chain_dx}]
-r m5 [expr {$drv_x - 0.7}] [expr {[lindex $chain_drv 1] + $chain_dy}] [expr {$drv_x + 0.7}] $cap_y
+foreach point [list $chain_drv $chain_drv_west] {
+    set drv_x [expr {[lindex $point 0] + $chain_dx}]
+    r m5 [expr {$drv_x - 0.7}] [expr {[lindex $point 1] + $chain_dy - 0.7}] [expr {$drv_x + 0.7}] $cap_y
+}
 
 # nor2: link A west, link B east
 load nor2 -force
