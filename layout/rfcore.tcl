@@ -633,23 +633,316 @@ foreach {nor inputs} $nor_inputs {
     }
 }
 
-# gate_bias, reserved
-load gate_bias_reserved -force
+# gate_bias: NMOS row, a channel of Metal3 net tracks, PMOS row; rhigh segments and C1 to C3
+# east of the rows, C4 over the PMOS row; the replica M8 beside the bank's east end
+# Each drain, gate and off-rail source rises to its net's track, PMOS on Metal2 and NMOS and the
+# passives on Metal4, so that no two risers meet. The 9.6 pF of C4 and the 2 mm of rhigh do not
+# fit between the east drivers, so the cell reaches east of the core.
+load gate_bias -force
 box values 0 0 0 0
-set rx0 [expr {$zone_x1 + 1.6}]
-set rx1 [expr {$rx0 + 30.0}]
-set ry1 [expr {$feed_y - 4.0}]
-set ry0 [expr {-$ry1}]
-box values ${rx0}um ${ry0}um ${rx1}um ${ry1}um
-units internal
-property FIXED_BBOX [box values]
-units microns
+
+# devices {name w l nf d_net g_net s_net}; M3/M4 and M11/M12 sit in wells of their own
+set gb_pmos {
+    {M1 16 1 4 ibg ibg vdd} {M23 2 1 1 cascode_bias ibg vdd} {M2 4 1 1 copy_tail ibg vdd}
+    {M7 32 1 8 vrep ibg vdd} {M10 16 1 4 tail ibg vdd} {M19 8 0.5 2 pmos_mirror pmos_mirror vdd}
+    {M20 24 0.5 6 out_gate pmos_mirror vdd} {M21 192 0.13 48 vgb out_gate vdd}
+    {M3 10 1 2 sink_gate vcm copy_tail} {M4 10 1 2 copy_mirror vcm_copy copy_tail}
+    {M11 20 0.5 4 ref_mirror ref tail} {M12 20 0.5 4 fb_mirror fb tail}
+}
+set gb_nmos {
+    {M5 4 1 1 sink_gate copy_mirror vss} {M6 4 1 1 copy_mirror copy_mirror vss}
+    {M9 64 1 8 vcm_copy sink_gate vss} {M13 4 0.5 1 ref_mirror ref_mirror vss}
+    {M14 4 0.5 1 fb_mirror fb_mirror vss} {M16 4 0.5 1 ref_cascode ref_mirror vss}
+    {M15 12 0.5 3 cascode_source fb_mirror vss} {M22 32 0.5 8 vgb ref_mirror vss}
+    {M25 2 0.5 1 cascode_stack cascode_stack vss} {M17 8 0.13 2 pmos_mirror cascode_bias ref_cascode}
+    {M18 24 0.13 6 out_gate cascode_bias cascode_source} {M24 8 0.13 1 cascode_bias cascode_bias cascode_stack}
+}
+# rhigh {name plus minus segments length}, all w 0.5; both ends of each chain at the bottom
+set gb_res {
+    {R2 vrep ref 4 36.75} {R3 ref vss 16 46.75} {R4 ref vss 2 49.0}
+    {R6 vdd fb 16 46.75} {R7 fb vss 2 49.0} {R5 vgb fb 4 36.75}
+}
+# cap_cmim {name plus minus side}
+set gb_caps {{C3 fb vgb 9} {C1 sink_gate miller 20} {C2 ref vss 25}}
+set gb_nets {vss vcm_copy vrep copy_mirror sink_gate vcm copy_tail ibg cascode_bias tail
+             ref ref_mirror ref_cascode fb fb_mirror pmos_mirror out_gate cascode_source
+             cascode_stack vgb miller vdd}
+
+# block frame: east trunk of the core plus a lane for the feeds from the replica
+set east_trunk [expr {-($riser_x(2) + $cap_x0 - 3.2)}]
+set gbx [expr {$east_trunk + 14.0}]
+set gb_ntop -8.0
+set track_pitch 0.56
+set ch0 [expr {$gb_ntop + 1.1}]
+foreach net $gb_nets {
+    set gb_track($net) [expr {$ch0 + [lsearch $gb_nets $net] * $track_pitch}]
+    set taps($net) {}
+}
+set ch1 [expr {$ch0 + [llength $gb_nets] * $track_pitch}]
+set gb_pbottom [expr {$ch1 + 1.3}]
+set n_rail [expr {$gb_ntop - 8.0 - 2.0}]
+set p_rail [expr {$gb_pbottom + 5.0 + 1.2}]
+
+# first strip, pitch and gate of a placed device
+proc strips {name} {
+    set xs {}
+    foreach label {D0 S0 D1 S1 D S} {
+        if {[catch {goto $name/$label}]} continue
+        lassign [box values] x1 y1 x2 y2
+        # goto leaves the box on the cell when the label is missing
+        if {$x2 - $x1 > 0.5} continue
+        lappend xs [expr {($x1 + $x2) / 2.0}]
+        set sy [expr {($y1 + $y2) / 2.0}]
+    }
+    set xs [lsort -real -unique $xs]
+    lassign [at $name/G] - gy
+    return [list [lindex $xs 0] $sy [expr {[lindex $xs 1] - [lindex $xs 0]}] $gy]
+}
+
+# MOS rows
+set well_x {}
+foreach row {p n} {
+    set x [expr {$gbx + 1.0}]
+    set well ""
+    foreach device [set gb_${row}mos] {
+        lassign $device name w l nf d_net g_net s_net
+        set f [expr {double($w) / $nf}]
+        set kind [expr {$row eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+        set contacts [expr {$row eq "p" ? {topc 0 botc 1} : {topc 1 botc 0}}]
+        set dev_well [expr {$row eq "p" ? $s_net : ""}]
+        if {$row eq "p" && $dev_well ne $well} {
+            if {$well ne ""} { set x [expr {$x + 3.5}] }
+            lappend well_x $dev_well $x
+            set well $dev_well
+        }
+        set centre [expr {$row eq "p" ? $gb_pbottom + $f / 2.0 : $gb_ntop - $f / 2.0}]
+        set x0 [expr {$x + 0.9}]
+        lassign [place $name $kind $x0 60 n w $f l $l nf $nf guard 0 {*}$contacts conn_gates 1 viagate 0] bx0 by0
+        lassign [strips $name] sx sy pitch gy
+        select cell $name
+        move to [snap [expr {$bx0 + $x0 - $sx}]]um [snap [expr {$by0 + $centre - $sy}]]um
+        lassign [strips $name] sx sy pitch gy
+        set x_end [expr {$x0 + $nf * $pitch}]
+        set sgn [expr {$row eq "p" ? 1 : -1}]
+        set inner [expr {$row eq "p" ? $gb_pbottom : $gb_ntop}]
+        set outer [expr {$inner + $sgn * $f}]
+        set rail [expr {$row eq "p" ? $p_rail : $n_rail}]
+        set on_rail [expr {$s_net eq ($row eq "p" ? "vdd" : "vss")}]
+        set dbar [expr {$row eq "p" ? [list [expr {$inner - 1.1}] [expr {$inner - 0.7}]] : [list [expr {$inner + 0.22}] [expr {$inner + 0.57}]]}]
+        set sbar [list [expr {$outer + $sgn * 0.45}] [expr {$outer + $sgn * 0.75}]]
+        set rail_edge [expr {$row eq "p" ? $rail : $rail + 0.8}]
+
+        # strips: drains to the bar on the channel side, sources outwards
+        set drain_x {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xk [expr {$x0 + $k * $pitch}]
+            if {$k % 2} {
+                r m2 [expr {$xk - 0.1}] $centre [expr {$xk + 0.1}] [lindex $dbar [expr {$row eq "p" ? 1 : 0}]]
+                lappend drain_x $xk
+            } else {
+                r m1 [expr {$xk - 0.15}] $centre [expr {$xk + 0.15}] [expr {$on_rail ? $rail_edge : [lindex $sbar 1]}]
+            }
+        }
+        r m2 [expr {[lindex $drain_x 0] - 0.1}] {*}[lrange $dbar 0 0] [expr {[lindex $drain_x end] + 0.1}] [lindex $dbar 1]
+        set dx [lindex $drain_x [expr {[llength $drain_x] / 2}]]
+        set gx [expr {$x0 - 0.75}]
+        r m1 [expr {$gx - 0.15}] [expr {$gy - 0.08}] $x0 [expr {$gy + 0.08}]
+        set sx_riser [expr {$x_end + 0.65}]
+        if {$row eq "p"} {
+            lappend taps($d_net) [list $dx p [lindex $dbar 0]]
+            vias 1 2 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.1}]
+            lappend taps($g_net) [list $gx p $gy]
+        } else {
+            vias 2 4 [expr {$dx - 0.1}] [expr {[lindex $dbar 0] + 0.075}] [expr {$dx + 0.1}] [expr {[lindex $dbar 1] - 0.075}]
+            lappend taps($d_net) [list $dx n [expr {([lindex $dbar 0] + [lindex $dbar 1]) / 2.0}]]
+            vias 1 4 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.1}]
+            lappend taps($g_net) [list $gx n $gy]
+        }
+        if {!$on_rail} {
+            lassign $sbar s0 s1
+            r m1 [expr {$x0 - 0.15}] $s0 [expr {$sx_riser + 0.15}] $s1
+            set sy_mid [expr {($s0 + $s1) / 2.0}]
+            if {$row eq "p"} {
+                # the well's own tap is the source bar
+                r nsd [expr {$x0 - 0.1}] [expr {$s0 - 0.02}] [expr {$x_end + 0.1}] [expr {$s1 + 0.02}]
+                r nsc [expr {$x0 + 0.05}] [expr {$s0 + 0.07}] [expr {$x_end - 0.05}] [expr {$s1 - 0.07}]
+                vias 1 2 [expr {$sx_riser - 0.1}] [expr {$sy_mid - 0.1}] [expr {$sx_riser + 0.1}] [expr {$sy_mid + 0.1}]
+                lappend taps($s_net) [list $sx_riser p $sy_mid]
+            } else {
+                vias 1 4 [expr {$sx_riser - 0.1}] [expr {$sy_mid - 0.1}] [expr {$sx_riser + 0.1}] [expr {$sy_mid + 0.1}]
+                lappend taps($s_net) [list $sx_riser n $sy_mid]
+            }
+        }
+        set x [expr {$x_end + 1.2}]
+        if {$row eq "p"} { set well_end($well) $x }
+    }
+    set row_end($row) $x
+}
+
+# wells: vdd well with the rail's taps, the two source wells around their devices
+set mos_x1 [expr {max($row_end(p), $row_end(n)) + 1.0}]
+foreach {well wx} $well_x {
+    set top [expr {$well eq "vdd" ? $p_rail + 1.2 : $gb_pbottom + 5.0 + 1.2}]
+    r nwell [expr {$wx - 0.4}] [expr {$gb_pbottom - 1.9}] [expr {$well_end($well) + 0.4}] $top
+}
+lassign [lrange $well_x 0 1] - vdd_x0
+r m1 [expr {$gbx - 5.0}] $p_rail $well_end(vdd) [expr {$p_rail + 0.8}]
+r nsd [expr {$vdd_x0}] [expr {$p_rail + 0.15}] [expr {$well_end(vdd) - 0.2}] [expr {$p_rail + 0.65}]
+r nsc [expr {$vdd_x0 + 0.2}] [expr {$p_rail + 0.3}] [expr {$well_end(vdd) - 0.4}] [expr {$p_rail + 0.5}]
+r m1 [expr {$gbx - 5.0}] $n_rail $row_end(n) [expr {$n_rail + 0.8}]
+r psd [expr {$gbx - 0.5}] [expr {$n_rail + 0.15}] [expr {$row_end(n) - 0.1}] [expr {$n_rail + 0.65}]
+r psc [expr {$gbx - 0.3}] [expr {$n_rail + 0.3}] [expr {$row_end(n) - 0.3}] [expr {$n_rail + 0.5}]
+
+# rails onto their tracks at the west end
+set x [expr {$gbx - 4.5}]
+vias 1 2 [expr {$x - 0.1}] [expr {$p_rail + 0.3}] [expr {$x + 0.1}] [expr {$p_rail + 0.5}]
+lappend taps(vdd) [list $x p [expr {$p_rail + 0.4}]]
+vias 1 4 [expr {$x - 0.1}] [expr {$n_rail + 0.3}] [expr {$x + 0.1}] [expr {$n_rail + 0.5}]
+lappend taps(vss) [list $x n [expr {$n_rail + 0.4}]]
+set gb_vdd [list $x [expr {$p_rail + 0.4}]]
+
+# rhigh segments east of the rows, linked head to head
+set res_y0 [expr {$ch1 + 1.5}]
+set x [expr {$mos_x1 + 2.0}]
+foreach resistor $gb_res {
+    lassign $resistor name plus minus count length
+    for {set i 0} {$i < $count} {incr i} {
+        place ${name}_$i rhigh $x 200 n w 0.5 l $length bar 0 guard 0
+        select cell ${name}_$i
+        lassign [box values] bx0 by0
+        move to ${x}um ${res_y0}um
+        lassign [at ${name}_$i/R1] hx top
+        lassign [at ${name}_$i/R2] - bottom
+        set head($i) [list $hx $top $bottom]
+        if {$i > 0} {
+            lassign $head([expr {$i - 1}]) px ptop pbottom
+            set y [expr {$i % 2 ? $top : $bottom}]
+            r m2 [expr {$px - 0.18}] [expr {$y - 0.185}] [expr {$hx + 0.18}] [expr {$y + 0.185}]
+        }
+        set x [expr {$x + 1.4}]
+    }
+    foreach {net i} [list $plus 0 $minus [expr {$count - 1}]] {
+        lassign $head($i) hx - bottom
+        r m2 [expr {$hx - 0.2}] [expr {$bottom - 0.25}] [expr {$hx + 0.2}] [expr {$bottom + 0.25}]
+        vias 2 4 [expr {$hx - 0.1}] [expr {$bottom - 0.1}] [expr {$hx + 0.1}] [expr {$bottom + 0.1}]
+        lappend taps($net) [list $hx a $bottom]
+    }
+    set x [expr {$x + 1.4}]
+}
+
+# R1, the Miller zero's rppd
+place R1 rppd $x 200 n w 0.5 l 3.85 bar 0 guard 0
+select cell R1
+move to ${x}um ${res_y0}um
+lassign [at R1/R1] hx top
+lassign [at R1/R2] - bottom
+r m2 [expr {$hx - 0.18}] [expr {$top - 0.185}] [expr {$hx + 1.35}] [expr {$top + 0.185}]
+vias 2 4 [expr {$hx + 1.1}] [expr {$top - 0.1}] [expr {$hx + 1.3}] [expr {$top + 0.1}]
+lappend taps(vcm_copy) [list [expr {$hx + 1.2}] a $top]
+r m2 [expr {$hx - 0.2}] [expr {$bottom - 0.25}] [expr {$hx + 0.2}] [expr {$bottom + 0.25}]
+vias 2 4 [expr {$hx - 0.1}] [expr {$bottom - 0.1}] [expr {$hx + 0.1}] [expr {$bottom + 0.1}]
+lappend taps(miller) [list $hx a $bottom]
+set res_x1 [expr {$x + 3.0}]
+
+# C1 to C3 in a column, each plate out east to a riser of its own
+set y $res_y0
+set col_x0 [expr {$res_x1 + 2.5}]
+set riser_x0 [expr {$col_x0 + 28.0}]
+set k 0
+foreach cap $gb_caps {
+    lassign $cap name plus minus side
+    lassign [place $name cap_cmim $col_x0 300 n w $side l $side] bx0 by0 bx1 by1
+    select cell $name
+    move to ${col_x0}um ${y}um
+    set cx1 [expr {$col_x0 + $bx1 - $bx0}]
+    set ctop [expr {$y + $by1 - $by0}]
+    set mid [expr {($y + $ctop) / 2.0}]
+    set xp [expr {$riser_x0 + $k * 2.0}]
+    set xm [expr {$xp + 1.0}]
+    r m6 [expr {$cx1 - 1.8}] [expr {$ctop - 0.8 - 1.64}] [expr {$xp + 0.82}] [expr {$ctop - 0.8}]
+    vias 4 6 [expr {$xp - 0.5}] [expr {$ctop - 2.3}] [expr {$xp + 0.5}] [expr {$ctop - 0.94}]
+    lappend taps($plus) [list $xp a [expr {$ctop - 1.6}]]
+    r m5 [expr {$cx1 - 1.0}] $y [expr {$xm + 0.4}] [expr {$y + 1.0}]
+    vias 4 5 [expr {$xm - 0.1}] [expr {$y + 0.4}] [expr {$xm + 0.1}] [expr {$y + 0.6}]
+    lappend taps($minus) [list $xm a [expr {$y + 0.5}]]
+    set y [expr {$ctop + 3.0}]
+    incr k
+}
+set gb_x1 [expr {$riser_x0 + 7.0}]
+
+# C4 over the PMOS row: TopMetal1 bar over the top tabs, Metal5 bar under the bottom tabs
+set c4_y0 [expr {$p_rail + 4.5}]
+lassign [place C4 cap_cmim $gbx 400 n w 20 l 20 nx 4 ny 4] bx0 by0 bx1 by1
+select cell C4
+move to ${gbx}um ${c4_y0}um
+set c4_x1 [expr {$gbx + $bx1 - $bx0}]
+set c4_y1 [expr {$c4_y0 + $by1 - $by0}]
+r m5 $gbx [expr {$c4_y0 - 2.0}] $c4_x1 [expr {$c4_y0 - 0.4}]
+set xm [expr {$gbx - 1.5}]
+r m5 [expr {$xm - 0.3}] [expr {$c4_y0 - 2.0}] $gbx [expr {$c4_y0 - 1.0}]
+vias 4 5 [expr {$xm - 0.1}] [expr {$c4_y0 - 1.6}] [expr {$xm + 0.1}] [expr {$c4_y0 - 1.4}]
+lappend taps(vgb) [list $xm a [expr {$c4_y0 - 1.5}]]
+r m6 [expr {$gbx - 3.5}] [expr {$c4_y1 + 0.54}] $c4_x1 [expr {$c4_y1 + 2.2}]
+for {set column 0} {$column < 4} {incr column} {
+    set tab [expr {$gbx + ($bx1 - $bx0) / 2.0 + (2 * $column - 3) * 10.9}]
+    r m6 [expr {$tab - 0.82}] [expr {$c4_y1 - 0.2}] [expr {$tab + 0.82}] [expr {$c4_y1 + 0.6}]
+    r m5 [expr {$tab - 0.5}] [expr {$c4_y0 - 0.5}] [expr {$tab + 0.5}] [expr {$c4_y0 + 0.1}]
+}
+set xp [expr {$gbx - 2.7}]
+r m6 [expr {$xp - 0.82}] [expr {$p_rail + 1.6}] [expr {$xp + 0.82}] [expr {$c4_y1 + 2.2}]
+vias 4 6 [expr {$xp - 0.5}] [expr {$p_rail + 1.6}] [expr {$xp + 0.5}] [expr {$p_rail + 2.8}]
+lappend taps(cascode_source) [list $xp a [expr {$p_rail + 2.2}]]
+
+# replica M8: a switch unit's fingers and orientation, beside the bank's east end
+set m8_x [expr {$zone_x1 + 2.0}]
+place M8 sg13_lv_nmos $m8_x -2.3 n w 4 l 0.13 nf 2 guard 0 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 100
+lassign [strips M8] sx sy pitch gy
+select cell M8
+lassign [box values] bx0 by0 bx1 by1
+r m1 [expr {$sx + $pitch - 0.08}] $sy [expr {$sx + $pitch + 0.08}] $gy
+r m1 $sx [expr {$gy - 0.08}] [expr {$gbx - 8.0}] [expr {$gy + 0.08}]
+foreach k {0 2} { r m2 [expr {$sx + $k * $pitch - 0.1}] [expr {$by0 - 0.45}] [expr {$sx + $k * $pitch + 0.1}] $sy }
+r m2 [expr {$sx - 0.1}] [expr {$by0 - 0.6}] [expr {$sx + 2 * $pitch + 0.1}] [expr {$by0 - 0.3}]
+vias 1 2 [expr {$sx + 2 * $pitch + 0.4}] [expr {$by0 - 0.55}] [expr {$sx + 2 * $pitch + 0.6}] [expr {$by0 - 0.35}]
+r m2 [expr {$sx + 2 * $pitch}] [expr {$by0 - 0.6}] [expr {$sx + 2 * $pitch + 0.65}] [expr {$by0 - 0.3}]
+r m1 [expr {$sx + 2 * $pitch + 0.35}] [expr {$by0 - 0.6}] [expr {$gbx - 9.0}] [expr {$by0 - 0.3}]
+foreach {net y lane} [list vrep $gy [expr {$gbx - 8.0}] vcm_copy [expr {$by0 - 0.45}] [expr {$gbx - 9.0}]] {
+    vias 1 3 [expr {$lane - 0.1}] [expr {$y - 0.1}] [expr {$lane + 0.1}] [expr {$y + 0.1}]
+    r m3 [expr {$lane - 0.15}] [expr {min($y, $gb_track($net)) - 0.15}] [expr {$lane + 0.15}] [expr {max($y, $gb_track($net)) + 0.15}]
+    lappend taps($net) [list $lane t $gb_track($net)]
+}
+set gb_vgb_lane [expr {$gbx - 6.0}]
+lappend taps(vgb) [list $gb_vgb_lane a $gb_track(vgb)]
+set gb_vss_lane [expr {$gbx - 7.0}]
+lappend taps(vss) [list $gb_vss_lane t $gb_track(vss)]
+lappend taps(vcm) [list $gb_x1 t $gb_track(vcm)]
+lappend taps(ibg) [list $gb_x1 t $gb_track(ibg)]
+
+# tracks and risers
+foreach net $gb_nets {
+    set xs {}
+    foreach tap $taps($net) {
+        lassign $tap x kind y
+        lappend xs $x
+        set t $gb_track($net)
+        switch $kind {
+            p { r m2 [expr {$x - 0.15}] [expr {$t - 0.15}] [expr {$x + 0.15}] $y
+                vias 2 3 [expr {$x - 0.1}] [expr {$t - 0.1}] [expr {$x + 0.1}] [expr {$t + 0.1}] }
+            n { r m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$t + 0.15}]
+                vias 3 4 [expr {$x - 0.1}] [expr {$t - 0.1}] [expr {$x + 0.1}] [expr {$t + 0.1}] }
+            a { r m4 [expr {$x - 0.15}] [expr {$t - 0.15}] [expr {$x + 0.15}] $y
+                vias 3 4 [expr {$x - 0.1}] [expr {$t - 0.1}] [expr {$x + 0.1}] [expr {$t + 0.1}] }
+        }
+    }
+    if {[llength $xs] < 2} { error "gate_bias net $net has [llength $xs] taps" }
+    r m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$gb_track($net) - 0.14}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$gb_track($net) + 0.14}]
+}
 
 # rfcore: drivers mirrored about both axes
 load rfcore -force
 box values 0 0 0 0
 getcell switch_bank child 0 0 parent 0um 0um
-getcell gate_bias_reserved child 0 0 parent 0um 0um
+getcell gate_bias child 0 0 parent 0um 0um
 set tile_orient {0 {1 1 {}} 1 {-1 1 h} 2 {1 -1 v} 3 {-1 -1 180}}
 foreach {path how} $tile_orient {
     lassign $how sx sy orient
@@ -707,13 +1000,23 @@ r m1 [expr {$pg_x1 - 0.2}] [expr {$pg_y + $nor_vdd_lo}] [expr {$pv_x + 0.5}] [ex
 vias 1 5 [expr {$pv_x - 0.4}] [expr {$pg_y + $nor_vdd_lo + 0.1}] [expr {$pv_x + 0.4}] [expr {$pg_y + $nor_vdd_hi - 0.1}]
 r m5 [expr {$pv_x - 0.5}] [expr {$pg_y + $nor_vdd_lo}] [expr {$pv_x + 0.5}] [expr {$bar_y + 2.0}]
 
-# vgb
+# vgb, and gate_bias onto the core's vss and vdd_lo
 lassign [tile_xy 0 {*}$tile_vgb] nx ny
 lassign [tile_xy 2 {*}$tile_vgb] wx wy
-set vgb_x [expr {$rx0 - 0.5}]
+set vgb_x [expr {$zone_x1 + 1.1}]
 r m4 $nx [expr {$ny - 0.25}] [expr {$vgb_x + 0.25}] [expr {$ny + 0.25}]
 r m4 $wx [expr {$wy - 0.25}] [expr {$vgb_x + 0.25}] [expr {$wy + 0.25}]
 r m4 [expr {$vgb_x - 0.25}] $wy [expr {$vgb_x + 0.25}] $ny
+r m4 $vgb_x -0.25 [expr {$gb_vgb_lane + 0.15}] 0.25
+r m4 [expr {$gb_vgb_lane - 0.15}] [expr {min(0.0, $gb_track(vgb)) - 0.15}] [expr {$gb_vgb_lane + 0.15}] [expr {max(0.0, $gb_track(vgb)) + 0.15}]
+vias 3 4 [expr {$gb_vgb_lane - 0.1}] [expr {$gb_track(vgb) - 0.1}] [expr {$gb_vgb_lane + 0.1}] [expr {$gb_track(vgb) + 0.1}]
+set y $gb_track(vss)
+r m2 [expr {$shield_x(east) - 0.15}] [expr {$y - 0.15}] [expr {$gb_vss_lane + 0.15}] [expr {$y + 0.15}]
+r m2 [expr {$shield_x(east) - 0.15}] $y [expr {$shield_x(east) + 0.15}] [expr {-$tap_mid}]
+vias 2 3 [expr {$gb_vss_lane - 0.1}] [expr {$y - 0.1}] [expr {$gb_vss_lane + 0.1}] [expr {$y + 0.1}]
+lassign $gb_vdd x y
+vias 1 5 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
+r m5 [expr {-$trunk_x - 1.0}] [expr {$y - 0.5}] [expr {$x + 0.35}] [expr {$y + 0.5}]
 
 # p bus
 # We run p0 and p1 on below their taps, so that all four lines are as long as a south one.
@@ -762,8 +1065,8 @@ foreach name $lo_order {
     lassign $lo_line($name) y0 y1
     pin $name m3 [expr {$pg_x0 - 1.5}] [expr {$pg_y + $y0}] [expr {$pg_x0 - 0.5}] [expr {$pg_y + $y1}]
 }
-pin vcm m3 [expr {$rx1 - 2.0}] 3.0 [expr {$rx1 - 0.5}] 4.5
-pin ibg m3 [expr {$rx1 - 2.0}] -4.5 [expr {$rx1 - 0.5}] -3.0
+pin vcm m3 [expr {$gb_x1 - 1.0}] [expr {$gb_track(vcm) - 0.14}] [expr {$gb_x1 + 0.2}] [expr {$gb_track(vcm) + 0.14}]
+pin ibg m3 [expr {$gb_x1 - 1.0}] [expr {$gb_track(ibg) - 0.14}] [expr {$gb_x1 + 0.2}] [expr {$gb_track(ibg) + 0.14}]
 pin vdd_lo m5 -1.0 $bar_y 1.0 [expr {$bar_y + 2.0}]
 pin vss m2 -0.15 [expr {$bus_y0 - 4.0}] 0.15 [expr {$bus_y0 - 2.0}]
 
