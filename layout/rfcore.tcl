@@ -633,8 +633,8 @@ foreach {nor inputs} $nor_inputs {
     }
 }
 
-# gate_bias: NMOS row, a channel of Metal3 net tracks, PMOS row; rhigh segments and C1 to C3
-# east of the rows, C4 over the PMOS row; the replica M8 beside the bank's east end
+# gate_bias: NMOS row, a channel of Metal3 net tracks, PMOS row; rhigh segments east of the
+# rows, C1 to C3 under the channel, C4 over the PMOS row; the replica M8 beside the bank's east end
 # Each drain, gate and off-rail source rises to its net's track, PMOS on Metal2 and NMOS and the
 # passives on Metal4, so that no two risers meet. The 9.6 pF of C4 and the 2 mm of rhigh do not
 # fit between the east drivers, so the cell reaches east of the core.
@@ -659,8 +659,8 @@ set gb_nmos {
 }
 # rhigh {name plus minus segments length}, all w 0.5; both ends of each chain at the bottom
 set gb_res {
-    {R2 vrep ref 4 36.75} {R3 ref vss 16 46.75} {R4 ref vss 2 49.0}
-    {R6 vdd fb 16 46.75} {R7 fb vss 2 49.0} {R5 vgb fb 4 36.75}
+    {R2 vrep ref 2 73.5} {R3 ref vss 8 93.5} {R4 ref vss 2 49.0}
+    {R6 vdd fb 8 93.5} {R7 fb vss 2 49.0} {R5 vgb fb 2 73.5}
 }
 # cap_cmim {name plus minus side}
 set gb_caps {{C3 fb vgb 9} {C1 sink_gate miller 20} {C2 ref vss 25}}
@@ -844,14 +844,15 @@ vias 2 4 [expr {$hx - 0.1}] [expr {$bottom - 0.1}] [expr {$hx + 0.1}] [expr {$bo
 lappend taps(miller) [list $hx a $bottom]
 set res_x1 [expr {$x + 3.0}]
 
-# C1 to C3 in a column, each plate out east to a riser of its own
-set y $res_y0
-set col_x0 [expr {$res_x1 + 2.5}]
+# C1 to C3 in a column under the channel, east of the NMOS row, each plate out east to a riser
+set top [expr {$ch0 - 1.5}]
+set col_x0 [expr {$row_end(n) + 2.5}]
 set riser_x0 [expr {$col_x0 + 28.0}]
 set k 0
 foreach cap $gb_caps {
     lassign $cap name plus minus side
     lassign [place $name cap_cmim $col_x0 300 n w $side l $side] bx0 by0 bx1 by1
+    set y [expr {$top - ($by1 - $by0)}]
     select cell $name
     move to ${col_x0}um ${y}um
     set cx1 [expr {$col_x0 + $bx1 - $bx0}]
@@ -865,10 +866,10 @@ foreach cap $gb_caps {
     r m5 [expr {$cx1 - 1.0}] $y [expr {$xm + 0.4}] [expr {$y + 1.0}]
     vias 4 5 [expr {$xm - 0.1}] [expr {$y + 0.4}] [expr {$xm + 0.1}] [expr {$y + 0.6}]
     lappend taps($minus) [list $xm a [expr {$y + 0.5}]]
-    set y [expr {$ctop + 3.0}]
+    set top [expr {$y - 3.0}]
     incr k
 }
-set gb_x1 [expr {$riser_x0 + 7.0}]
+set gb_x1 [expr {$res_x1 + 1.0}]
 
 # C4 over the PMOS row: TopMetal1 bar over the top tabs, Metal5 bar under the bottom tabs
 set c4_y0 [expr {$p_rail + 4.5}]
