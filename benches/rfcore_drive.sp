@@ -32,7 +32,7 @@ set num_threads=1
 
 * 45 LO periods from all pins low; the gates settle through R_B, and the 41st period is measured
 save v(xcore.g0) v(xcore.g1) v(xcore.g2) v(xcore.g3)
-tran 0.5p 22.96n 0 1p
+tran 1p 22.96n 0 2p
 let period = 510.204e-12
 let start = 40 * period
 let stop = start + period
