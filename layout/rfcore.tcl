@@ -1,4 +1,4 @@
-# rfcore: switch bank, phase generator and LO drivers, drawn for Magic in batch
+# rfcore: switch bank, phase generator, LO drivers and gate bias, drawn for Magic in batch
 
 # sizes
 set sw_w 4.0
