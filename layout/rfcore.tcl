@@ -1,4 +1,4 @@
-# rfcore: switch bank, phase generator and LO drivers, drawn for Magic in batch
+# rfcore: switch bank, phase generator, LO drivers and gate bias, drawn for Magic in batch
 
 # sizes
 set sw_w 4.0
@@ -6,18 +6,24 @@ set sw_l 0.13
 set sw_nf 14
 set col_pitch 8.5
 set spine_h 10.0
-set block_extra 2.0
-set join_wide 10.0
+set block_extra 4.0
+set join_wide 12.0
+set col_half 3.25
+set pad_extra 1.5
 
-# lo_driver: stages {wp nfp wn nfn}, C_c side, R_B
-set stages {{16 4 10 2} {28 7 20 5} {80 20 30 8} {160 40 75 20}}
+# lo_driver: stages {wp nfp wn nfn}, drain resistors, C_c side, R_B
+set stages {{16 4 12 3} {28 7 24 6} {80 20 32 8} {88 22 56 14}}
+set rn_w 8.0
+set rn_l 0.65
+set rp_w 12.0
+set rp_l 45.0
 set cc_side 27.5
 set rb_w 2.0
 set rb_l 3.2
 
 # phase_gen NOR2: {w nf}
 set nor_p {64 16}
-set nor_n {12 4}
+set nor_n {11.1 3}
 
 set out build/layout
 
@@ -62,6 +68,7 @@ proc place {name device x y orient args} {
         fy  {upsidedown}
         fx  {sideways}
         fxy {upsidedown; sideways}
+        cw  {clockwise 90}
     }
     move to ${x}um ${y}um
     return [box values]
@@ -130,7 +137,7 @@ units microns
 load switch_bank -force
 box values 0 0 0 0
 set row_paths {0 1 2 3 3 2 1 0}
-set unit_args [list w $sw_w l $sw_l nf $sw_nf guard 0 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 100]
+set unit_args [list w $sw_w l $sw_l nf $sw_nf guard 0 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0 metal_surround 0]
 set half [expr {$spine_h / 2.0}]
 
 lassign [place unit_t0 sg13_lv_nmos 0 $half n {*}$unit_args] ux1 uy1 ux2 uy2
@@ -173,10 +180,14 @@ set tap_hi [expr {$y + 0.3}]
 set zone_out [expr {$tap_hi + 0.07}]
 
 # unit wiring
-# The rf_sw fingers carry Metal1 only and via up under the spine: Metal2 on both sets of
-# fingers doubles their coupling to bb (1.30 against 0.68 fF a gap), which adds to C_rf.
+# Metal1 on the fingers is drawn here, no wider than its contacts or vias (metal_surround 0,
+# no generator vias): the rf_sw-to-bb finger sidewall is most of C_rf's wiring share. The
+# rf_sw fingers carry Metal1 alone over the diffusion, widened under the spine for two via
+# columns; the bb fingers carry a full Via1 column to Metal2.
 set block_in [expr {$strip_y + $diff_half + 0.19}]
 set block_out [expr {$gate_y + $zone_out + $block_extra}]
+set pad_out [expr {$block_out + $pad_extra}]
+set finger_end 1.93
 for {set c 0} {$c < 8} {incr c} {
     set path [lindex $row_paths $c]
     set x [expr {$bank_x0 + $c * $col_pitch}]
@@ -186,16 +197,20 @@ for {set c 0} {$c < 8} {incr c} {
         for {set k 0} {$k <= $sw_nf} {incr k} {
             set xk [expr {$x + $strip_in + $k * $strip_pitch}]
             if {$k % 2} {
-                r m1 [expr {$xk - 0.15}] 0 [expr {$xk + 0.15}] [expr {$s * $strip_y}]
-                r via1 [expr {$xk - 0.1}] [expr {$s * 0.1}] [expr {$xk + 0.1}] [expr {$s * ($half - 0.1)}]
+                r m1 [expr {$xk - 0.08}] 0 [expr {$xk + 0.08}] [expr {$s * ($strip_y + $finger_end)}]
+                r m1 [expr {$xk - 0.32}] 0 [expr {$xk + 0.32}] [expr {$s * ($half - 0.15)}]
+                r via1 [expr {$xk - 0.31}] [expr {$s * 0.1}] [expr {$xk + 0.31}] [expr {$s * ($half - 0.2)}]
             } else {
-                r m2 [expr {$xk - 0.1}] [expr {$s * $strip_y}] [expr {$xk + 0.1}] [expr {$s * $block_in}]
+                r m1 [expr {$xk - 0.105}] [expr {$s * ($strip_y - $finger_end)}] [expr {$xk + 0.105}] [expr {$s * ($strip_y + $finger_end)}]
+                r via1 [expr {$xk - 0.105}] [expr {$s * ($strip_y - $finger_end + 0.05)}] [expr {$xk + 0.105}] [expr {$s * ($strip_y + $finger_end - 0.05)}]
+                r m2 [expr {$xk - 0.105}] [expr {$s * ($strip_y - $finger_end)}] [expr {$xk + 0.105}] [expr {$s * $block_in}]
             }
         }
         set bx0 [expr {$x + $strip_in - 0.1}]
         set bx1 [expr {$x + $strip_in + $sw_nf * $strip_pitch + 0.1}]
         vias 2 5 [expr {$bx0 + 0.05}] [expr {$s * ($block_in + 0.05)}] [expr {$bx1 - 0.05}] [expr {$s * ($block_out - 0.05)}]
         r via5 [expr {$col_x($c) - 2.93}] [expr {$s * ($block_in + 0.05)}] [expr {$col_x($c) + 2.93}] [expr {$s * ($block_out - 0.05)}]
+        r via6 [expr {$col_x($c) - $col_half}] [expr {$s * $block_in}] [expr {$col_x($c) + $col_half}] [expr {$s * $pad_out}]
 
         r m1 $col_x($c) [expr {$s * ($gate_y - 0.08)}] $jumper [expr {$s * ($gate_y + 0.08)}]
         vias 1 2 [expr {$jumper - 0.1}] [expr {$s * $gate_y - 0.1}] [expr {$jumper + 0.1}] [expr {$s * $gate_y + 0.1}]
@@ -208,16 +223,19 @@ for {set c 0} {$c < 8} {incr c} {
     set block_wide [expr {$bx1 - $bx0 - 0.1}]
     set rf_fingers [expr {$sw_nf / 2}]
     set bb_fingers [expr {$sw_nf / 2 + 1}]
-    set rf_cuts [expr {$rf_fingers * [cuts via1 0.2 [expr {$half - 0.2}]]}]
-    set bb_cuts [expr {$bb_fingers * [cuts via1 0.2 [expr {$sw_w - 0.22}]]}]
+    set rf_cuts [expr {$rf_fingers * [cuts via1 0.62 [expr {$half - 0.3}]]}]
+    set bb_cuts [expr {$bb_fingers * [cuts via1 0.21 [expr {2 * $finger_end - 0.1}]]}]
+    set pad_cuts [cuts via6 [expr {2 * $col_half}] [expr {$pad_out - $block_in}]]
     foreach unit {top bottom} {
-        seg $path m1 [expr {$sw_w / 3.0 + ($strip_y - $diff_half - $half) + $half / 3.0}] [expr {0.3 * $rf_fingers}] 0.25
+        seg $path m1 [expr {$sw_w / 3.0 + $strip_y - $finger_end - $half + 0.15}] [expr {0.16 * $rf_fingers}] 0.25
+        seg $path m1 [expr {($half - 0.15) / 3.0}] [expr {0.64 * $rf_fingers}] 0.25
         cut $path via1 $rf_cuts 0.25
         cut $path via1 $bb_cuts 0.25
         seg $path {m1 m2} [expr {$sw_w / 3.0}] [expr {0.2 * $bb_fingers}] 0.25
         seg $path m2 0.22 [expr {0.2 * $bb_fingers}] 0.25
         foreach via {via2 via3 via4} { cut $path $via [cuts $via $block_wide $block_tall] 0.25 }
         cut $path via5 [cuts via5 5.86 $block_tall] 0.25
+        cut $path via6 $pad_cuts 0.25
     }
 }
 
@@ -258,7 +276,7 @@ foreach side {west east} {
 }
 
 # gate risers and feed pads
-set feed_y [expr {$block_out + 3.0}]
+set feed_y [expr {$pad_out + 3.0}]
 foreach path {0 1 2 3} {
     set x $riser_x($path)
     set s [expr {$path < 2 ? 1 : -1}]
@@ -272,34 +290,28 @@ foreach path {0 1 2 3} {
     vias 2 6 [expr {$x - 0.55}] [expr {$s * $feed_y - 0.55}] [expr {$x + 0.55}] [expr {$s * $feed_y + 0.55}]
 }
 
-# rf_sw spine and exit stack
-set exit_x1 [expr {$zone_x0 - 1.0}]
-set exit_x0 [expr {$exit_x1 - 12.0}]
-set exit_half 12.0
+# rf_sw spine: Metal2 to TopMetal1, the pin on TopMetal1 west of the bank
+set exit_x0 [expr {$zone_x0 - 5.0}]
 r m2 $bank_x0 [expr {-$half}] $bank_x1 $half
 vias 2 5 [expr {$bank_x0 + 0.05}] [expr {-$half + 0.05}] [expr {$bank_x1 - 0.05}] [expr {$half - 0.05}]
-vias 3 5 [expr {$exit_x1 - 0.05}] [expr {-$half + 0.05}] [expr {$bank_x0 + 0.05}] [expr {$half - 0.05}]
-r m5 $exit_x0 [expr {-$exit_half}] $exit_x1 $exit_half
-vias 5 7 [expr {$exit_x0 + 0.4}] [expr {-$exit_half + 0.4}] [expr {$exit_x1 - 0.4}] [expr {$exit_half - 0.4}]
-set spine_layers {m2 m3 m4 m5}
+vias 5 6 [expr {$bank_x0 + 0.35}] [expr {-$half + 0.35}] [expr {$bank_x1 - 0.35}] [expr {$half - 0.35}]
+r m6 $exit_x0 [expr {-$half}] $bank_x1 $half
+set spine_layers {m2 m3 m4 m5 m6}
 foreach path {0 1 2 3} {
     set near $col_x($path)
     set far $col_x([expr {7 - $path}])
-    seg $path {m3 m4 m5} [expr {$bank_x0 - $exit_x1}] $spine_h 1.0
-    seg $path m5 [expr {($exit_x1 - $exit_x0) / 2.0}] [expr {2 * $exit_half}] 1.0
+    seg $path m6 [expr {$bank_x0 - $exit_x0 - 1.0}] $spine_h 1.0
     seg $path $spine_layers [expr {$near - $bank_x0}] $spine_h 1.0
     seg $path $spine_layers [expr {$far - $near}] $spine_h 0.5
+    # TopVia1 between the bank's edge and the path's own column carries it all
+    cut $path via5 [cuts via5 [expr {$near - $bank_x0 + $unit_wide / 2.0 - 0.7}] [expr {$spine_h - 0.7}]] 1.0
 }
-set exit_via [expr {$exit_x1 - $exit_x0 - 0.8}]
-cut {0 1 2 3} via5 [cuts via5 $exit_via [expr {2 * $exit_half - 0.8}]] 1.0
-cut {0 1 2 3} via6 [cuts via6 $exit_via [expr {2 * $exit_half - 0.8}]] 1.0
 
-# bb columns, joins and pin drops
-set col_half 3.25
+# bb: TopMetal2 columns across the spine, TopMetal1 joins below the bank, each pin on its join
+# The columns cross the rf_sw spine on TopMetal2, the layer farthest from it.
 set join_pitch [expr {$join_wide + 2.0}]
-set column_top [expr {$block_out + 0.27}]
+set column_top $pad_out
 set join_top [expr {-$column_top - 2.0}]
-set pin_y [expr {$join_top - 4 * $join_pitch}]
 foreach path {0 1 2 3} {
     set near $path
     set far [expr {7 - $path}]
@@ -307,36 +319,40 @@ foreach path {0 1 2 3} {
     set jy0 [expr {$jy1 - $join_wide}]
     set nx0 [expr {$col_x($near) - $col_half}]
     set nx1 [expr {$col_x($near) + $col_half}]
-    r m6 $nx0 $column_top $nx1 $pin_y
-    r m6 [expr {$col_x($far) - $col_half}] $column_top [expr {$col_x($far) + $col_half}] $jy0
-    r m7 $nx0 $jy0 [expr {$col_x($far) + $col_half}] $jy1
-    r m7 $nx0 $pin_y $nx1 $jy1
+    r m7 $nx0 $column_top $nx1 [expr {$jy0 - 2.0}]
+    r m7 [expr {$col_x($far) - $col_half}] $column_top [expr {$col_x($far) + $col_half}] $jy0
+    r m6 $nx0 $jy0 [expr {$col_x($far) + $col_half}] $jy1
     foreach c [list $near $far] {
         r via6 [expr {$col_x($c) - $col_half}] $jy0 [expr {$col_x($c) + $col_half}] $jy1
     }
-    set bb_pin($path) [list $nx0 $pin_y $nx1 [expr {$pin_y + 2.0}]]
+    set bb_pin($path) [list $nx0 [expr {$jy0 - 2.0}] $nx1 $jy1]
 
-    set unit_y [expr {($block_in + $block_out) / 2.0}]
+    set unit_y [expr {($block_in + $pad_out) / 2.0}]
     set join_y [expr {($jy0 + $jy1) / 2.0}]
     set column_wide [expr {2 * $col_half}]
     foreach c [list $near $far] {
-        seg $path m6 [expr {2 * $unit_y}] $column_wide 0.25
-        seg $path m6 [expr {-$unit_y - $join_y}] $column_wide 0.5
+        seg $path m7 [expr {2 * $unit_y}] $column_wide 0.25
+        seg $path m7 [expr {-$unit_y - $join_y}] $column_wide 0.5
         cut $path via6 [cuts via6 $column_wide $join_wide] 0.5
     }
-    seg $path m7 [expr {$col_x($far) - $col_x($near)}] $join_wide 0.5
-    seg $path {m6 m7} [expr {$join_y - $pin_y}] $column_wide 1.0
+    seg $path m6 [expr {$col_x($far) - $col_x($near)}] $join_wide 0.5
+    seg $path m7 1.0 $column_wide 1.0
 }
 
 # lo_chain: input west, drv east
+# The third stage's NMOS drains (stage3_n) and the last stage's PMOS drains (drv_p) have bars
+# of their own under and over the output bar's place, for the two drain resistors.
 load lo_chain -force
 box values 0 0 0 0
 set n_top 7.0
 set out_lo 7.7
 set out_hi 8.5
+set n_bar {7.22 7.57}
+set p_bar {7.82 8.3}
 set p_bottom 9.0
 set vdd_lo_y 13.7
 set vdd_hi_y 14.5
+set last_stage [expr {[llength $stages] - 1}]
 
 set x 0.0
 set chain_in [list $x [expr {($out_lo + $out_hi) / 2.0}]]
@@ -345,6 +361,9 @@ foreach stage $stages {
     lassign $stage wp nfp wn nfn
     set fp [expr {double($wp) / $nfp}]
     set fn [expr {double($wn) / $nfn}]
+    set split [expr {$i >= $last_stage - 1}]
+    set n_end [expr {$split ? [lindex $n_bar 1] : $out_lo}]
+    set p_end [expr {$split ? [lindex $p_bar 0] : $out_hi}]
     set mos_p [list w $fp l 0.13 nf $nfp guard 0 topc 0 botc 1 conn_gates 1 viagate 0]
     set mos_n [list w $fn l 0.13 nf $nfn guard 0 topc 1 botc 0 conn_gates 1 viagate 0]
     set link $x
@@ -364,27 +383,63 @@ foreach stage $stages {
             set xk [expr {$x0 + $k * $pitch}]
             if {$k % 2 == 0 && $device eq "sg13_lv_pmos"} { r m1 [expr {$xk - 0.15}] $centre [expr {$xk + 0.15}] $vdd_lo_y }
             if {$k % 2 == 0 && $device eq "sg13_lv_nmos"} { r m1 [expr {$xk - 0.15}] $centre [expr {$xk + 0.15}] 0.8 }
-            if {$k % 2 == 1 && $device eq "sg13_lv_pmos"} { r m2 [expr {$xk - 0.1}] $centre [expr {$xk + 0.1}] $out_hi }
-            if {$k % 2 == 1 && $device eq "sg13_lv_nmos"} { r m2 [expr {$xk - 0.1}] $centre [expr {$xk + 0.1}] $out_lo }
+            if {$k % 2 == 1 && $device eq "sg13_lv_pmos"} { r m2 [expr {$xk - 0.1}] $centre [expr {$xk + 0.1}] $p_end }
+            if {$k % 2 == 1 && $device eq "sg13_lv_nmos"} { r m2 [expr {$xk - 0.1}] $centre [expr {$xk + 0.1}] $n_end }
         }
         r m1 [expr {$link - 0.15}] [expr {$gy - 0.08}] $x0 [expr {$gy + 0.08}]
         set gate($device) $gy
-        set last [expr {max($last, $x0 + $nf * $pitch)}]
+        set dev_end($device) [expr {$x0 + $nf * $pitch}]
+        set last [expr {max($last, $dev_end($device))}]
     }
     r m1 [expr {$link - 0.15}] [expr {$gate(sg13_lv_nmos) - 0.08}] [expr {$link + 0.15}] [expr {$gate(sg13_lv_pmos) + 0.08}]
-    set x [expr {$last + 0.6}]
-    r m2 [expr {$x0 - 0.1}] $out_lo [expr {$x + 0.15}] $out_hi
-    if {$i < [llength $stages] - 1} {
+
+    if {$i == $last_stage - 1} {
+        # stage3_n to stage3 through the rppd, east of the NMOS
+        set rx0 [expr {$dev_end(sg13_lv_nmos) + 0.8}]
+        lassign [place rn rppd $rx0 40 n w $rn_w l $rn_l bar 0 guard 0] - - rx1
+        lassign [at rn/R1] - r1y
+        lassign [at rn/R2] - r2y
+        select cell rn
+        lassign [box values] bx0 by0
+        move to ${rx0}um [snap [expr {$by0 + 4.6 - $r2y}]]um
+        lassign [at rn/R1] - r1y
+        lassign [at rn/R2] - r2y
+        set rx1 [expr {$rx0 + $rn_w}]
+        lassign $n_bar lo hi
+        r m2 [expr {$x0 - 0.1}] $lo [expr {$rx0 + 1.0}] $hi
+        r m2 [expr {$rx0 + 0.4}] [expr {$r1y - 0.15}] [expr {$rx0 + 1.0}] $hi
+        set riser [expr {$rx1 - 0.5}]
+        vias 2 3 [expr {$riser - 0.1}] [expr {$r2y - 0.1}] [expr {$riser + 0.1}] [expr {$r2y + 0.1}]
+        r m3 [expr {$riser - 0.15}] [expr {$r2y - 0.15}] [expr {$riser + 0.15}] [lindex $p_bar 1]
+        vias 2 3 [expr {$riser - 0.1}] [expr {[lindex $p_bar 0] + 0.1}] [expr {$riser + 0.1}] [expr {[lindex $p_bar 1] - 0.1}]
+        set last [expr {max($last, $rx1)}]
+        set x [expr {$last + 0.6}]
+        lassign $p_bar lo hi
+        r m2 [expr {$x0 - 0.1}] $lo [expr {$x + 0.15}] $hi
+        vias 1 2 [expr {$x - 0.1}] [expr {$lo + 0.1}] [expr {$x + 0.1}] [expr {$hi - 0.1}]
+    } elseif {$i == $last_stage} {
+        # drv pad east of the NMOS; drv_p east of the PMOS, down to the rsil under the chain
+        set drv_x0 [expr {$dev_end(sg13_lv_nmos) + 0.6}]
+        lassign $n_bar lo hi
+        r m2 [expr {$x0 - 0.1}] $lo [expr {$drv_x0 + 1.4}] $hi
+        vias 2 5 [expr {$drv_x0 + 0.1}] 3.0 [expr {$drv_x0 + 1.3}] [expr {$hi - 0.05}]
+        set chain_drv [list [expr {$drv_x0 + 0.7}] 5.0]
+        set x [expr {max($last, $drv_x0 + 1.4) + 0.6}]
+        lassign $p_bar lo hi
+        r m2 [expr {$x0 - 0.1}] $lo [expr {$x + 0.5}] $hi
+        vias 2 3 [expr {$x + 0.1}] [expr {$lo + 0.05}] [expr {$x + 0.4}] [expr {$hi - 0.05}]
+        set drvp_x [expr {$x + 0.25}]
+        set x [expr {$x + 0.5}]
+    } else {
+        set x [expr {$last + 0.6}]
+        r m2 [expr {$x0 - 0.1}] $out_lo [expr {$x + 0.15}] $out_hi
         vias 1 2 [expr {$x - 0.1}] [expr {$out_lo + 0.1}] [expr {$x + 0.1}] [expr {$out_hi - 0.1}]
     }
     incr i
 }
 
-# drv pad, rails, taps, well
-r m2 $x $out_lo [expr {$x + 0.5}] $out_hi
-vias 2 5 [expr {$x + 0.2}] 6.0 [expr {$x + 1.6}] 10.0
-set chain_x1 [expr {$x + 1.65}]
-set chain_drv [list [expr {$x + 0.9}] 8.0]
+# rails, taps, well
+set chain_x1 [expr {$x + 0.6}]
 r m1 -0.5 0 $chain_x1 0.8
 r psd -0.4 0.15 [expr {$chain_x1 - 0.1}] 0.65
 r psc -0.3 0.3 [expr {$chain_x1 - 0.2}] 0.5
@@ -392,6 +447,20 @@ r m1 -0.5 $vdd_lo_y $chain_x1 $vdd_hi_y
 r nsd -0.4 13.85 [expr {$chain_x1 - 0.1}] 14.35
 r nsc -0.3 14.0 [expr {$chain_x1 - 0.2}] 14.2
 r nwell -0.8 8.4 [expr {$chain_x1 + 0.3}] 14.9
+
+# rsil under the chain, drv_p at its east head, drv at its west head
+lassign [place rp rsil 0 -60 cw w $rp_w l $rp_l bar 0 guard 0] - - - -
+select cell rp
+lassign [box values] bx0 by0 bx1 by1
+move to [snap [expr {$drvp_x + 0.3 - ($bx1 - $bx0)}]]um [snap [expr {-1.2 - ($by1 - $by0)}]]um
+lassign [at rp/R1] rp1x rp1y
+lassign [at rp/R2] rp2x rp2y
+if {$rp1x < $rp2x} { lassign [list $rp1x $rp1y $rp2x $rp2y] rp2x rp2y rp1x rp1y }
+r m3 [expr {$drvp_x - 0.15}] [expr {$rp1y - 0.3}] [expr {$drvp_x + 0.15}] [lindex $p_bar 1]
+vias 2 3 [expr {$rp1x - 0.1}] [expr {$rp1y - 0.3}] [expr {$rp1x + 0.1}] [expr {$rp1y + 0.3}]
+r m3 [expr {$rp1x - 0.15}] [expr {$rp1y - 0.3}] $drvp_x [expr {$rp1y + 0.3}]
+vias 2 5 [expr {$rp2x - 0.1}] [expr {$rp2y - 1.0}] [expr {$rp2x + 0.1}] [expr {$rp2y + 1.0}]
+set chain_drv_west [list $rp2x $rp2y]
 
 # lo_driver tile, north-west copy, gate feed at the origin
 load lo_driver -force
@@ -436,8 +505,10 @@ foreach plate {C1_0 C1_1} {
     r m6 [expr {$tab - 0.82}] [expr {$cap_y - 1.0}] [expr {$tab + 0.82}] $cap_y
 }
 r m5 $cap_x0 [expr {$cap_y - 1.0}] -1.0 [expr {$cap_y + 0.6}]
-set drv_x [expr {[lindex $chain_drv 0] + $chain_dx}]
-r m5 [expr {$drv_x - 0.7}] [expr {[lindex $chain_drv 1] + $chain_dy}] [expr {$drv_x + 0.7}] $cap_y
+foreach point [list $chain_drv $chain_drv_west] {
+    set drv_x [expr {[lindex $point 0] + $chain_dx}]
+    r m5 [expr {$drv_x - 0.7}] [expr {[lindex $point 1] + $chain_dy - 0.7}] [expr {$drv_x + 0.7}] $cap_y
+}
 
 # nor2: link A west, link B east
 load nor2 -force
@@ -562,23 +633,317 @@ foreach {nor inputs} $nor_inputs {
     }
 }
 
-# gate_bias, reserved
-load gate_bias_reserved -force
+# gate_bias: NMOS row, a channel of Metal3 net tracks, PMOS row; rhigh segments east of the
+# rows, C1 to C3 under the channel, C4 over the PMOS row; the replica M8 beside the bank's east end
+# Each drain, gate and off-rail source rises to its net's track, PMOS on Metal2 and NMOS and the
+# passives on Metal4, so that no two risers meet. The 9.6 pF of C4 and the 2 mm of rhigh do not
+# fit between the east drivers, so the cell reaches east of the core.
+load gate_bias -force
 box values 0 0 0 0
-set rx0 [expr {$zone_x1 + 1.6}]
-set rx1 [expr {$rx0 + 30.0}]
-set ry1 [expr {$feed_y - 4.0}]
-set ry0 [expr {-$ry1}]
-box values ${rx0}um ${ry0}um ${rx1}um ${ry1}um
-units internal
-property FIXED_BBOX [box values]
-units microns
+
+# devices {name w l nf d_net g_net s_net}; M3/M4 and M11/M12 sit in wells of their own
+set gb_pmos {
+    {M1 16 1 4 ibg ibg vdd} {M23 2 1 1 cascode_bias ibg vdd} {M2 4 1 1 copy_tail ibg vdd}
+    {M7 32 1 8 vrep ibg vdd} {M10 16 1 4 tail ibg vdd} {M19 8 0.5 2 pmos_mirror pmos_mirror vdd}
+    {M20 24 0.5 6 out_gate pmos_mirror vdd} {M21 192 0.13 48 vgb out_gate vdd}
+    {M3 10 1 2 sink_gate vcm copy_tail} {M4 10 1 2 copy_mirror vcm_copy copy_tail}
+    {M11 20 0.5 4 ref_mirror ref tail} {M12 20 0.5 4 fb_mirror fb tail}
+}
+set gb_nmos {
+    {M5 4 1 1 sink_gate copy_mirror vss} {M6 4 1 1 copy_mirror copy_mirror vss}
+    {M9 64 1 8 vcm_copy sink_gate vss} {M13 4 0.5 1 ref_mirror ref_mirror vss}
+    {M14 4 0.5 1 fb_mirror fb_mirror vss} {M16 4 0.5 1 ref_cascode ref_mirror vss}
+    {M15 12 0.5 3 cascode_source fb_mirror vss} {M22 32 0.5 8 vgb ref_mirror vss}
+    {M25 2 0.5 1 cascode_stack cascode_stack vss} {M17 8 0.13 2 pmos_mirror cascode_bias ref_cascode}
+    {M18 24 0.13 6 out_gate cascode_bias cascode_source} {M24 8 0.13 1 cascode_bias cascode_bias cascode_stack}
+}
+# rhigh {name plus minus segments length}, all w 0.5; both ends of each chain at the bottom
+set gb_res {
+    {R2 vrep ref 2 73.5} {R3 ref vss 8 93.5} {R4 ref vss 2 49.0}
+    {R6 vdd fb 8 93.5} {R7 fb vss 2 49.0} {R5 vgb fb 2 73.5}
+}
+# cap_cmim {name plus minus side}
+set gb_caps {{C3 fb vgb 9} {C1 sink_gate miller 20} {C2 ref vss 25}}
+set gb_nets {vss vcm_copy vrep copy_mirror sink_gate vcm copy_tail ibg cascode_bias tail
+             ref ref_mirror ref_cascode fb fb_mirror pmos_mirror out_gate cascode_source
+             cascode_stack vgb miller vdd}
+
+# block frame: east trunk of the core plus a lane for the feeds from the replica
+set east_trunk [expr {-($riser_x(2) + $cap_x0 - 3.2)}]
+set gbx [expr {$east_trunk + 14.0}]
+set gb_ntop -8.0
+set track_pitch 0.56
+set ch0 [expr {$gb_ntop + 1.1}]
+foreach net $gb_nets {
+    set gb_track($net) [expr {$ch0 + [lsearch $gb_nets $net] * $track_pitch}]
+    set taps($net) {}
+}
+set ch1 [expr {$ch0 + [llength $gb_nets] * $track_pitch}]
+set gb_pbottom [expr {$ch1 + 1.3}]
+set n_rail [expr {$gb_ntop - 8.0 - 2.0}]
+set p_rail [expr {$gb_pbottom + 5.0 + 1.2}]
+
+# first strip, pitch and gate of a placed device
+proc strips {name} {
+    set xs {}
+    foreach label {D0 S0 D1 S1 D S} {
+        if {[catch {goto $name/$label}]} continue
+        lassign [box values] x1 y1 x2 y2
+        # goto leaves the box on the cell when the label is missing
+        if {$x2 - $x1 > 0.5} continue
+        lappend xs [expr {($x1 + $x2) / 2.0}]
+        set sy [expr {($y1 + $y2) / 2.0}]
+    }
+    set xs [lsort -real -unique $xs]
+    lassign [at $name/G] - gy
+    return [list [lindex $xs 0] $sy [expr {[lindex $xs 1] - [lindex $xs 0]}] $gy]
+}
+
+# MOS rows
+set well_x {}
+foreach row {p n} {
+    set x [expr {$gbx + 1.0}]
+    set well ""
+    foreach device [set gb_${row}mos] {
+        lassign $device name w l nf d_net g_net s_net
+        set f [expr {double($w) / $nf}]
+        set kind [expr {$row eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+        set contacts [expr {$row eq "p" ? {topc 0 botc 1} : {topc 1 botc 0}}]
+        set dev_well [expr {$row eq "p" ? $s_net : ""}]
+        if {$row eq "p" && $dev_well ne $well} {
+            if {$well ne ""} { set x [expr {$x + 3.5}] }
+            lappend well_x $dev_well $x
+            set well $dev_well
+        }
+        set centre [expr {$row eq "p" ? $gb_pbottom + $f / 2.0 : $gb_ntop - $f / 2.0}]
+        set x0 [expr {$x + 0.9}]
+        lassign [place $name $kind $x0 60 n w $f l $l nf $nf guard 0 {*}$contacts conn_gates 1 viagate 0] bx0 by0
+        lassign [strips $name] sx sy pitch gy
+        select cell $name
+        move to [snap [expr {$bx0 + $x0 - $sx}]]um [snap [expr {$by0 + $centre - $sy}]]um
+        lassign [strips $name] sx sy pitch gy
+        set x_end [expr {$x0 + $nf * $pitch}]
+        set sgn [expr {$row eq "p" ? 1 : -1}]
+        set inner [expr {$row eq "p" ? $gb_pbottom : $gb_ntop}]
+        set outer [expr {$inner + $sgn * $f}]
+        set rail [expr {$row eq "p" ? $p_rail : $n_rail}]
+        set on_rail [expr {$s_net eq ($row eq "p" ? "vdd" : "vss")}]
+        set dbar [expr {$row eq "p" ? [list [expr {$inner - 1.1}] [expr {$inner - 0.7}]] : [list [expr {$inner + 0.22}] [expr {$inner + 0.57}]]}]
+        set sbar [list [expr {$outer + $sgn * 0.45}] [expr {$outer + $sgn * 0.75}]]
+        set rail_edge [expr {$row eq "p" ? $rail : $rail + 0.8}]
+
+        # strips: drains to the bar on the channel side, sources outwards
+        set drain_x {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xk [expr {$x0 + $k * $pitch}]
+            if {$k % 2} {
+                r m2 [expr {$xk - 0.1}] $centre [expr {$xk + 0.1}] [lindex $dbar [expr {$row eq "p" ? 1 : 0}]]
+                lappend drain_x $xk
+            } else {
+                r m1 [expr {$xk - 0.15}] $centre [expr {$xk + 0.15}] [expr {$on_rail ? $rail_edge : [lindex $sbar 1]}]
+            }
+        }
+        r m2 [expr {[lindex $drain_x 0] - 0.1}] {*}[lrange $dbar 0 0] [expr {[lindex $drain_x end] + 0.1}] [lindex $dbar 1]
+        set dx [lindex $drain_x [expr {[llength $drain_x] / 2}]]
+        set gx [expr {$x0 - 0.75}]
+        r m1 [expr {$gx - 0.15}] [expr {$gy - 0.08}] $x0 [expr {$gy + 0.08}]
+        set sx_riser [expr {$x_end + 0.65}]
+        if {$row eq "p"} {
+            lappend taps($d_net) [list $dx p [lindex $dbar 0]]
+            vias 1 2 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.1}]
+            lappend taps($g_net) [list $gx p $gy]
+        } else {
+            vias 2 4 [expr {$dx - 0.1}] [expr {[lindex $dbar 0] + 0.075}] [expr {$dx + 0.1}] [expr {[lindex $dbar 1] - 0.075}]
+            lappend taps($d_net) [list $dx n [expr {([lindex $dbar 0] + [lindex $dbar 1]) / 2.0}]]
+            vias 1 4 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.1}]
+            lappend taps($g_net) [list $gx n $gy]
+        }
+        if {!$on_rail} {
+            lassign $sbar s0 s1
+            r m1 [expr {$x0 - 0.15}] $s0 [expr {$sx_riser + 0.15}] $s1
+            set sy_mid [expr {($s0 + $s1) / 2.0}]
+            if {$row eq "p"} {
+                # the well's own tap is the source bar
+                r nsd [expr {$x0 - 0.1}] [expr {$s0 - 0.02}] [expr {$x_end + 0.1}] [expr {$s1 + 0.02}]
+                r nsc [expr {$x0 + 0.05}] [expr {$s0 + 0.07}] [expr {$x_end - 0.05}] [expr {$s1 - 0.07}]
+                vias 1 2 [expr {$sx_riser - 0.1}] [expr {$sy_mid - 0.1}] [expr {$sx_riser + 0.1}] [expr {$sy_mid + 0.1}]
+                lappend taps($s_net) [list $sx_riser p $sy_mid]
+            } else {
+                vias 1 4 [expr {$sx_riser - 0.1}] [expr {$sy_mid - 0.1}] [expr {$sx_riser + 0.1}] [expr {$sy_mid + 0.1}]
+                lappend taps($s_net) [list $sx_riser n $sy_mid]
+            }
+        }
+        set x [expr {$x_end + 1.2}]
+        if {$row eq "p"} { set well_end($well) $x }
+    }
+    set row_end($row) $x
+}
+
+# wells: vdd well with the rail's taps, the two source wells around their devices
+set mos_x1 [expr {max($row_end(p), $row_end(n)) + 1.0}]
+foreach {well wx} $well_x {
+    set top [expr {$well eq "vdd" ? $p_rail + 1.2 : $gb_pbottom + 5.0 + 1.2}]
+    r nwell [expr {$wx - 0.4}] [expr {$gb_pbottom - 1.9}] [expr {$well_end($well) + 0.4}] $top
+}
+lassign [lrange $well_x 0 1] - vdd_x0
+r m1 [expr {$gbx - 5.0}] $p_rail $well_end(vdd) [expr {$p_rail + 0.8}]
+r nsd [expr {$vdd_x0}] [expr {$p_rail + 0.15}] [expr {$well_end(vdd) - 0.2}] [expr {$p_rail + 0.65}]
+r nsc [expr {$vdd_x0 + 0.2}] [expr {$p_rail + 0.3}] [expr {$well_end(vdd) - 0.4}] [expr {$p_rail + 0.5}]
+r m1 [expr {$gbx - 5.0}] $n_rail $row_end(n) [expr {$n_rail + 0.8}]
+r psd [expr {$gbx - 0.5}] [expr {$n_rail + 0.15}] [expr {$row_end(n) - 0.1}] [expr {$n_rail + 0.65}]
+r psc [expr {$gbx - 0.3}] [expr {$n_rail + 0.3}] [expr {$row_end(n) - 0.3}] [expr {$n_rail + 0.5}]
+
+# rails onto their tracks at the west end
+set x [expr {$gbx - 4.5}]
+vias 1 2 [expr {$x - 0.1}] [expr {$p_rail + 0.3}] [expr {$x + 0.1}] [expr {$p_rail + 0.5}]
+lappend taps(vdd) [list $x p [expr {$p_rail + 0.4}]]
+vias 1 4 [expr {$x - 0.1}] [expr {$n_rail + 0.3}] [expr {$x + 0.1}] [expr {$n_rail + 0.5}]
+lappend taps(vss) [list $x n [expr {$n_rail + 0.4}]]
+set gb_vdd [list $x [expr {$p_rail + 0.4}]]
+
+# rhigh segments east of the rows, linked head to head
+set res_y0 [expr {$ch1 + 1.5}]
+set x [expr {$mos_x1 + 2.0}]
+foreach resistor $gb_res {
+    lassign $resistor name plus minus count length
+    for {set i 0} {$i < $count} {incr i} {
+        place ${name}_$i rhigh $x 200 n w 0.5 l $length bar 0 guard 0
+        select cell ${name}_$i
+        lassign [box values] bx0 by0
+        move to ${x}um ${res_y0}um
+        lassign [at ${name}_$i/R1] hx top
+        lassign [at ${name}_$i/R2] - bottom
+        set head($i) [list $hx $top $bottom]
+        if {$i > 0} {
+            lassign $head([expr {$i - 1}]) px ptop pbottom
+            set y [expr {$i % 2 ? $top : $bottom}]
+            r m2 [expr {$px - 0.18}] [expr {$y - 0.185}] [expr {$hx + 0.18}] [expr {$y + 0.185}]
+        }
+        set x [expr {$x + 1.4}]
+    }
+    foreach {net i} [list $plus 0 $minus [expr {$count - 1}]] {
+        lassign $head($i) hx - bottom
+        r m2 [expr {$hx - 0.2}] [expr {$bottom - 0.25}] [expr {$hx + 0.2}] [expr {$bottom + 0.25}]
+        vias 2 4 [expr {$hx - 0.1}] [expr {$bottom - 0.1}] [expr {$hx + 0.1}] [expr {$bottom + 0.1}]
+        lappend taps($net) [list $hx a $bottom]
+    }
+    set x [expr {$x + 1.4}]
+}
+
+# R1, the Miller zero's rppd
+place R1 rppd $x 200 n w 0.5 l 3.85 bar 0 guard 0
+select cell R1
+move to ${x}um ${res_y0}um
+lassign [at R1/R1] hx top
+lassign [at R1/R2] - bottom
+r m2 [expr {$hx - 0.18}] [expr {$top - 0.185}] [expr {$hx + 1.35}] [expr {$top + 0.185}]
+vias 2 4 [expr {$hx + 1.1}] [expr {$top - 0.1}] [expr {$hx + 1.3}] [expr {$top + 0.1}]
+lappend taps(vcm_copy) [list [expr {$hx + 1.2}] a $top]
+r m2 [expr {$hx - 0.2}] [expr {$bottom - 0.25}] [expr {$hx + 0.2}] [expr {$bottom + 0.25}]
+vias 2 4 [expr {$hx - 0.1}] [expr {$bottom - 0.1}] [expr {$hx + 0.1}] [expr {$bottom + 0.1}]
+lappend taps(miller) [list $hx a $bottom]
+set res_x1 [expr {$x + 3.0}]
+
+# C1 to C3 in a column under the channel, east of the NMOS row, each plate out east to a riser
+set top [expr {$ch0 - 1.5}]
+set col_x0 [expr {$row_end(n) + 2.5}]
+set riser_x0 [expr {$col_x0 + 28.0}]
+set k 0
+foreach cap $gb_caps {
+    lassign $cap name plus minus side
+    lassign [place $name cap_cmim $col_x0 300 n w $side l $side] bx0 by0 bx1 by1
+    set y [expr {$top - ($by1 - $by0)}]
+    select cell $name
+    move to ${col_x0}um ${y}um
+    set cx1 [expr {$col_x0 + $bx1 - $bx0}]
+    set ctop [expr {$y + $by1 - $by0}]
+    set mid [expr {($y + $ctop) / 2.0}]
+    set xp [expr {$riser_x0 + $k * 2.0}]
+    set xm [expr {$xp + 1.0}]
+    r m6 [expr {$cx1 - 1.8}] [expr {$ctop - 0.8 - 1.64}] [expr {$xp + 0.82}] [expr {$ctop - 0.8}]
+    vias 4 6 [expr {$xp - 0.5}] [expr {$ctop - 2.3}] [expr {$xp + 0.5}] [expr {$ctop - 0.94}]
+    lappend taps($plus) [list $xp a [expr {$ctop - 1.6}]]
+    r m5 [expr {$cx1 - 1.0}] $y [expr {$xm + 0.4}] [expr {$y + 1.0}]
+    vias 4 5 [expr {$xm - 0.1}] [expr {$y + 0.4}] [expr {$xm + 0.1}] [expr {$y + 0.6}]
+    lappend taps($minus) [list $xm a [expr {$y + 0.5}]]
+    set top [expr {$y - 3.0}]
+    incr k
+}
+set gb_x1 [expr {$res_x1 + 1.0}]
+
+# C4 over the PMOS row: TopMetal1 bar over the top tabs, Metal5 bar under the bottom tabs
+set c4_y0 [expr {$p_rail + 4.5}]
+lassign [place C4 cap_cmim $gbx 400 n w 20 l 20 nx 4 ny 4] bx0 by0 bx1 by1
+select cell C4
+move to ${gbx}um ${c4_y0}um
+set c4_x1 [expr {$gbx + $bx1 - $bx0}]
+set c4_y1 [expr {$c4_y0 + $by1 - $by0}]
+r m5 $gbx [expr {$c4_y0 - 2.0}] $c4_x1 [expr {$c4_y0 - 0.4}]
+set xm [expr {$gbx - 1.5}]
+r m5 [expr {$xm - 0.3}] [expr {$c4_y0 - 2.0}] $gbx [expr {$c4_y0 - 1.0}]
+vias 4 5 [expr {$xm - 0.1}] [expr {$c4_y0 - 1.6}] [expr {$xm + 0.1}] [expr {$c4_y0 - 1.4}]
+lappend taps(vgb) [list $xm a [expr {$c4_y0 - 1.5}]]
+r m6 [expr {$gbx - 3.5}] [expr {$c4_y1 + 0.54}] $c4_x1 [expr {$c4_y1 + 2.2}]
+for {set column 0} {$column < 4} {incr column} {
+    set tab [expr {$gbx + ($bx1 - $bx0) / 2.0 + (2 * $column - 3) * 10.9}]
+    r m6 [expr {$tab - 0.82}] [expr {$c4_y1 - 0.2}] [expr {$tab + 0.82}] [expr {$c4_y1 + 0.6}]
+    r m5 [expr {$tab - 0.5}] [expr {$c4_y0 - 0.5}] [expr {$tab + 0.5}] [expr {$c4_y0 + 0.1}]
+}
+set xp [expr {$gbx - 2.7}]
+r m6 [expr {$xp - 0.82}] [expr {$p_rail + 1.6}] [expr {$xp + 0.82}] [expr {$c4_y1 + 2.2}]
+vias 4 6 [expr {$xp - 0.5}] [expr {$p_rail + 1.6}] [expr {$xp + 0.5}] [expr {$p_rail + 2.8}]
+lappend taps(cascode_source) [list $xp a [expr {$p_rail + 2.2}]]
+
+# replica M8: a switch unit's fingers and orientation, beside the bank's east end
+set m8_x [expr {$zone_x1 + 2.0}]
+place M8 sg13_lv_nmos $m8_x -2.3 n w 4 l 0.13 nf 2 guard 0 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 100
+lassign [strips M8] sx sy pitch gy
+select cell M8
+lassign [box values] bx0 by0 bx1 by1
+r m1 [expr {$sx + $pitch - 0.08}] $sy [expr {$sx + $pitch + 0.08}] $gy
+r m1 $sx [expr {$gy - 0.08}] [expr {$gbx - 8.0}] [expr {$gy + 0.08}]
+foreach k {0 2} { r m2 [expr {$sx + $k * $pitch - 0.1}] [expr {$by0 - 0.45}] [expr {$sx + $k * $pitch + 0.1}] $sy }
+r m2 [expr {$sx - 0.1}] [expr {$by0 - 0.6}] [expr {$sx + 2 * $pitch + 0.1}] [expr {$by0 - 0.3}]
+vias 1 2 [expr {$sx + 2 * $pitch + 0.4}] [expr {$by0 - 0.55}] [expr {$sx + 2 * $pitch + 0.6}] [expr {$by0 - 0.35}]
+r m2 [expr {$sx + 2 * $pitch}] [expr {$by0 - 0.6}] [expr {$sx + 2 * $pitch + 0.65}] [expr {$by0 - 0.3}]
+r m1 [expr {$sx + 2 * $pitch + 0.35}] [expr {$by0 - 0.6}] [expr {$gbx - 9.0}] [expr {$by0 - 0.3}]
+foreach {net y lane} [list vrep $gy [expr {$gbx - 8.0}] vcm_copy [expr {$by0 - 0.45}] [expr {$gbx - 9.0}]] {
+    vias 1 3 [expr {$lane - 0.1}] [expr {$y - 0.1}] [expr {$lane + 0.1}] [expr {$y + 0.1}]
+    r m3 [expr {$lane - 0.15}] [expr {min($y, $gb_track($net)) - 0.15}] [expr {$lane + 0.15}] [expr {max($y, $gb_track($net)) + 0.15}]
+    lappend taps($net) [list $lane t $gb_track($net)]
+}
+set gb_vgb_lane [expr {$gbx - 6.0}]
+lappend taps(vgb) [list $gb_vgb_lane a $gb_track(vgb)]
+set gb_vss_lane [expr {$gbx - 7.0}]
+lappend taps(vss) [list $gb_vss_lane t $gb_track(vss)]
+lappend taps(vcm) [list $gb_x1 t $gb_track(vcm)]
+lappend taps(ibg) [list $gb_x1 t $gb_track(ibg)]
+
+# tracks and risers
+foreach net $gb_nets {
+    set xs {}
+    foreach tap $taps($net) {
+        lassign $tap x kind y
+        lappend xs $x
+        set t $gb_track($net)
+        switch $kind {
+            p { r m2 [expr {$x - 0.15}] [expr {$t - 0.15}] [expr {$x + 0.15}] $y
+                vias 2 3 [expr {$x - 0.1}] [expr {$t - 0.1}] [expr {$x + 0.1}] [expr {$t + 0.1}] }
+            n { r m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$t + 0.15}]
+                vias 3 4 [expr {$x - 0.1}] [expr {$t - 0.1}] [expr {$x + 0.1}] [expr {$t + 0.1}] }
+            a { r m4 [expr {$x - 0.15}] [expr {$t - 0.15}] [expr {$x + 0.15}] $y
+                vias 3 4 [expr {$x - 0.1}] [expr {$t - 0.1}] [expr {$x + 0.1}] [expr {$t + 0.1}] }
+        }
+    }
+    if {[llength $xs] < 2} { error "gate_bias net $net has [llength $xs] taps" }
+    r m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$gb_track($net) - 0.14}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$gb_track($net) + 0.14}]
+}
 
 # rfcore: drivers mirrored about both axes
 load rfcore -force
 box values 0 0 0 0
 getcell switch_bank child 0 0 parent 0um 0um
-getcell gate_bias_reserved child 0 0 parent 0um 0um
+getcell gate_bias child 0 0 parent 0um 0um
 set tile_orient {0 {1 1 {}} 1 {-1 1 h} 2 {1 -1 v} 3 {-1 -1 180}}
 foreach {path how} $tile_orient {
     lassign $how sx sy orient
@@ -636,13 +1001,23 @@ r m1 [expr {$pg_x1 - 0.2}] [expr {$pg_y + $nor_vdd_lo}] [expr {$pv_x + 0.5}] [ex
 vias 1 5 [expr {$pv_x - 0.4}] [expr {$pg_y + $nor_vdd_lo + 0.1}] [expr {$pv_x + 0.4}] [expr {$pg_y + $nor_vdd_hi - 0.1}]
 r m5 [expr {$pv_x - 0.5}] [expr {$pg_y + $nor_vdd_lo}] [expr {$pv_x + 0.5}] [expr {$bar_y + 2.0}]
 
-# vgb
+# vgb, and gate_bias onto the core's vss and vdd_lo
 lassign [tile_xy 0 {*}$tile_vgb] nx ny
 lassign [tile_xy 2 {*}$tile_vgb] wx wy
-set vgb_x [expr {$rx0 - 0.5}]
+set vgb_x [expr {$zone_x1 + 1.1}]
 r m4 $nx [expr {$ny - 0.25}] [expr {$vgb_x + 0.25}] [expr {$ny + 0.25}]
 r m4 $wx [expr {$wy - 0.25}] [expr {$vgb_x + 0.25}] [expr {$wy + 0.25}]
 r m4 [expr {$vgb_x - 0.25}] $wy [expr {$vgb_x + 0.25}] $ny
+r m4 $vgb_x -0.25 [expr {$gb_vgb_lane + 0.15}] 0.25
+r m4 [expr {$gb_vgb_lane - 0.15}] [expr {min(0.0, $gb_track(vgb)) - 0.15}] [expr {$gb_vgb_lane + 0.15}] [expr {max(0.0, $gb_track(vgb)) + 0.15}]
+vias 3 4 [expr {$gb_vgb_lane - 0.1}] [expr {$gb_track(vgb) - 0.1}] [expr {$gb_vgb_lane + 0.1}] [expr {$gb_track(vgb) + 0.1}]
+set y $gb_track(vss)
+r m2 [expr {$shield_x(east) - 0.15}] [expr {$y - 0.15}] [expr {$gb_vss_lane + 0.15}] [expr {$y + 0.15}]
+r m2 [expr {$shield_x(east) - 0.15}] $y [expr {$shield_x(east) + 0.15}] [expr {-$tap_mid}]
+vias 2 3 [expr {$gb_vss_lane - 0.1}] [expr {$y - 0.1}] [expr {$gb_vss_lane + 0.1}] [expr {$y + 0.1}]
+lassign $gb_vdd x y
+vias 1 5 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
+r m5 [expr {-$trunk_x - 1.0}] [expr {$y - 0.5}] [expr {$x + 0.35}] [expr {$y + 0.5}]
 
 # p bus
 # We run p0 and p1 on below their taps, so that all four lines are as long as a south one.
@@ -685,14 +1060,14 @@ foreach s {1 -1} {
 }
 
 # ports
-pin rf_sw m7 [expr {$exit_x0 + 0.4}] -2.0 [expr {$exit_x0 + 2.4}] 2.0
+pin rf_sw m6 $exit_x0 -2.0 [expr {$exit_x0 + 2.0}] 2.0
 foreach path {0 1 2 3} { pin bb$path m7 {*}$bb_pin($path) }
 foreach name $lo_order {
     lassign $lo_line($name) y0 y1
     pin $name m3 [expr {$pg_x0 - 1.5}] [expr {$pg_y + $y0}] [expr {$pg_x0 - 0.5}] [expr {$pg_y + $y1}]
 }
-pin vcm m3 [expr {$rx1 - 2.0}] 3.0 [expr {$rx1 - 0.5}] 4.5
-pin ibg m3 [expr {$rx1 - 2.0}] -4.5 [expr {$rx1 - 0.5}] -3.0
+pin vcm m3 [expr {$gb_x1 - 1.0}] [expr {$gb_track(vcm) - 0.14}] [expr {$gb_x1 + 0.2}] [expr {$gb_track(vcm) + 0.14}]
+pin ibg m3 [expr {$gb_x1 - 1.0}] [expr {$gb_track(ibg) - 0.14}] [expr {$gb_x1 + 0.2}] [expr {$gb_track(ibg) + 0.14}]
 pin vdd_lo m5 -1.0 $bar_y 1.0 [expr {$bar_y + 2.0}]
 pin vss m2 -0.15 [expr {$bus_y0 - 4.0}] 0.15 [expr {$bus_y0 - 2.0}]
 
