@@ -27,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q "^\.subckt $* " $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # drawn core: Magic writes the GDS and the strap figures, KLayout adds EXTBlock over the rppd
-layout: build/layout/rfcore.gds build/layout/rfcore.spice
+layout: build/layout/rfcore.gds build/layout/rfcore.spice build/layout/rfcore_fingers.spice
 
 build/layout/rfcore.gds: layout/rfcore.tcl layout/gds_fix.py
 	@mkdir -p $(@D)
@@ -43,12 +43,18 @@ build/layout/rfcore.spice: spice/rfcore.spice $(RFCORE_LEAVES)
 	@mkdir -p $(@D)
 	cat $(RFCORE_LEAVES) spice/rfcore.spice > $@
 
+# extracted core, capacitance only, with each transistor's fingers joined as in the schematic;
+# Magic's finger-by-finger netlist makes the filter transient about seven times slower
+build/layout/rfcore_fingers.spice: build/layout/rfcore.gds build/layout/rfcore.spice nampath/fingers.py
+	signoff extract signoff/rfcore.toml rfcore
+	$(PYTHON) -m nampath.fingers build/extracted/rfcore.spice $@
+
 # the committed picture of the layout
 layout-png: build/layout/rfcore.gds layout/rfcore_png.py
 	klayout -zz -r layout/rfcore_png.py -rd gds=build/layout/rfcore.gds -rd png=doc/rfcore_layout.png
 
 # whole filter at typical
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) filter --corner tt
 
 pytest:

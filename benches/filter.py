@@ -20,7 +20,7 @@ def deck(conditions, code):
         f"vtone{index} tone{index} tone{index + 1} sin(0 {AMPLITUDE:.6g} {frequency:.6g})"
         for index, frequency in enumerate(TONES))
     return f"""* whole filter, five tones
-{conditions.preamble("rfcore", "resonator", "twinband")}
+{conditions.preamble("resonator", "twinband")}
 
 * supplies, reference current, cap code
 vdd_lo vdd_lo 0 {{vdd}}
@@ -59,6 +59,7 @@ wrdata filter.dat v(rf) i(vsense) i(vdd_lo) i(vdd_a) i(vref_supply)
 
 def main():
     conditions = spice.Conditions()
+    conditions.require_extracted("rfcore")
     code = codes.lookup(conditions.process, conditions.temp)
 
     # block runs for the equation

@@ -1,5 +1,4 @@
 * phases: gate pulses and conduction windows of the four switches at V_cm + V_th
-.include spice/rfcore.spice
 
 * supplies, reference current and bias
 vdd_lo vdd_lo 0 {vdd}

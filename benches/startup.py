@@ -50,7 +50,7 @@ def deck(conditions, code, case):
                        f"let vgd{k} = v({gate}) - v(xdut.rf_sw)\nmeas tran vgd_peak{k} max vgd{k}"
                        for k, gate in enumerate(gates))
     return f"""* start-up, case {case}
-{conditions.preamble("rfcore", "resonator", "twinband")}
+{conditions.preamble("resonator", "twinband")}
 
 * supplies ramp from 0 V
 vdd_lo vdd_lo 0 {ramp('{vdd}')}
@@ -90,6 +90,7 @@ def gate_peak(log):
 
 def main():
     conditions = spice.Conditions()
+    conditions.require_extracted("rfcore")
     code = codes.lookup(conditions.process, conditions.temp)
     errors, peaks = {}, {}
     for case in CASES:

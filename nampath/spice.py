@@ -21,6 +21,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+# the leaf cells that a drawn cell's schematic instantiates
+LEAVES = {"rfcore": ("switch_bank", "phase_gen", "lo_driver", "gate_bias")}
+
+
 class Conditions:
     """The corner that signoff sets in the environment of a command bench."""
 
@@ -38,6 +42,18 @@ class Conditions:
         self.folder = Path(environ["SIGNOFF_DIR"])
         self.header = Path(environ["SIGNOFF_HEADER"])
         self.netlist = Path(environ["SIGNOFF_NETLIST"])
+
+    def require_extracted(self, cell):
+        """Fail unless the netlist holds cell as drawn: flat, with wire capacitance."""
+        text = self.netlist.read_text() if self.netlist.is_file() else ""
+        found = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text)
+        if not found:
+            raise SimulationError(f"{self.netlist} holds no {cell}")
+        body = found.group(0).splitlines()[1:-1]
+        wires = [line for line in body if line[:1] in "Cc"]
+        instances = [line for line in body if line[:1] in "Xx" and line.split()[-1] in LEAVES.get(cell, ())]
+        if not wires or instances:
+            raise SimulationError(f"{cell} in {self.netlist} is the schematic, not the extracted layout")
 
     def preamble(self, *levels):
         """Models, corner and cells, then the hand-written levels named, from spice/."""

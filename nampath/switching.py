@@ -92,7 +92,7 @@ print r_sw_static_ohm
 def switching_deck(conditions):
     stop = SETTLE + WINDOW
     return f"""* switches clocked by the real LO and drivers, baseband held at V_cm, test current at rf_sw
-{conditions.preamble("rfcore")}
+{conditions.preamble()}
 vdd_lo vdd_lo 0 {{vdd}}
 vdd_a vdd_a 0 {{vdd}}
 vref_supply ref_supply 0 {{vdd}}
@@ -176,6 +176,7 @@ ryn yn 0 1g
 # figures
 
 def figures(conditions):
+    conditions.require_extracted("rfcore")
     folder = conditions.folder
     result = {}
 

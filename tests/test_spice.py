@@ -75,9 +75,9 @@ def test_report(capsys):
 def test_conditions():
     conditions = spice.Conditions(ENVIRONMENT)
     assert (conditions.process, conditions.vdd, conditions.temp) == ("ss", 1.08, 85.0)
-    lines = conditions.preamble("rfcore").splitlines()
+    lines = conditions.preamble("resonator").splitlines()
     assert lines[:2] == ['.include "/tmp/run/header.spice"', '.include "/tmp/run/cells.spice"']
-    assert lines[2].endswith('spice/rfcore.spice"')
+    assert lines[2].endswith('spice/resonator.spice"')
 
 
 @pytest.mark.parametrize("key", ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
@@ -106,3 +106,26 @@ def test_bench_passes_other_errors_on():
         raise KeyError("slip")
     with pytest.raises(KeyError):
         spice.bench("trial", main, ValueError)
+
+
+# the drawn core
+
+def conditions_with(netlist):
+    return spice.Conditions(dict(ENVIRONMENT, SIGNOFF_NETLIST=str(netlist)))
+
+
+def test_extracted_core_passes():
+    conditions_with(CASES / "core_extracted.spice").require_extracted("rfcore")
+
+
+@pytest.mark.parametrize("netlist", ["core_schematic.spice", "good.dat", "missing.spice"])
+def test_schematic_or_missing_core_raises(netlist):
+    with pytest.raises(spice.SimulationError):
+        conditions_with(CASES / netlist).require_extracted("rfcore")
+
+
+def test_core_without_wires_raises(tmp_path):
+    netlist = tmp_path / "bare.spice"
+    netlist.write_text((CASES / "core_extracted.spice").read_text().replace("Cw0 rf_sw vss 3.4e-14\n", ""))
+    with pytest.raises(spice.SimulationError):
+        conditions_with(netlist).require_extracted("rfcore")

@@ -1,0 +1,113 @@
+"""Extracted netlist with each transistor's fingers joined into one device, as the schematic has them."""
+
+import re
+import sys
+from collections import OrderedDict
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+class FingerError(ValueError):
+    pass
+
+
+def number(text):
+    found = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)", text)
+    if not found:
+        raise FingerError(f"'{text}' is not a number")
+    return float(found.group(1)) * UNITS[found.group(2)]
+
+
+def parse_mos(fields):
+    """name, drain, gate, source, body, model and the parameters of one transistor line."""
+    if len(fields) < 6:
+        raise FingerError(f"a transistor needs four nets and a model: {' '.join(fields)}")
+    name, drain, gate, source, body, model = fields[:6]
+    parameters = OrderedDict()
+    for field in fields[6:]:
+        key, equals, value = field.partition("=")
+        if not equals:
+            raise FingerError(f"'{field}' is no parameter in: {' '.join(fields)}")
+        parameters[key.lower()] = value
+    for key in ("w", "l", "ad", "as", "pd", "ps"):
+        if key not in parameters:
+            raise FingerError(f"{name} has no {key}")
+    if "m" in parameters or "ng" in parameters:
+        raise FingerError(f"{name} is no single finger")
+    return name, drain, gate, source, body, model, parameters
+
+
+def merge(lines):
+    """Lines of a flat subcircuit, fingers joined; the order of first appearance is kept.
+
+    Magic writes each finger as a device of its own, which makes a transient many times slower. Fingers
+    on the same four nets with the same model and length become one device of the summed width, with ng
+    the finger count and the junctions summed. Capacitors between the same two nets are summed.
+    """
+    devices = OrderedDict()
+    capacitors = OrderedDict()
+    out = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "Xx" and len(fields) >= 6 and fields[5] in MOS:
+            name, drain, gate, source, body, model, parameters = parse_mos(fields)
+            # drain and source in a fixed order, their junctions with them
+            if source < drain:
+                drain, source = source, drain
+                parameters["ad"], parameters["as"] = parameters["as"], parameters["ad"]
+                parameters["pd"], parameters["ps"] = parameters["ps"], parameters["pd"]
+            key = (drain, gate, source, body, model, parameters["l"],
+                   tuple((k, v) for k, v in parameters.items() if k not in ("w", "ad", "as", "pd", "ps")))
+            if key not in devices:
+                devices[key] = {"name": name, "count": 0, "w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+                out.append(("mos", key))
+            device = devices[key]
+            device["count"] += 1
+            for sum_key in ("w", "ad", "as", "pd", "ps"):
+                device[sum_key] += number(parameters[sum_key])
+        elif fields and fields[0][0] in "Cc":
+            if len(fields) != 4:
+                raise FingerError(f"a capacitor needs two nets and a value: {line.strip()}")
+            nets = tuple(sorted(fields[1:3]))
+            if nets not in capacitors:
+                capacitors[nets] = [fields[0], 0.0]
+                out.append(("cap", nets))
+            capacitors[nets][1] += number(fields[3])
+        else:
+            out.append(("line", line.rstrip("\n")))
+
+    text = []
+    for kind, item in out:
+        if kind == "line":
+            text.append(item)
+        elif kind == "cap":
+            name, value = capacitors[item]
+            text.append(f"{name} {item[0]} {item[1]} {value:.6g}")
+        else:
+            drain, gate, source, body, model, length, rest = item
+            device = devices[item]
+            extra = " ".join(f"{k}={v}" for k, v in rest if k != "l")
+            text.append(f"{device['name']} {drain} {gate} {source} {body} {model} w={device['w'] * 1e6:.6g}u "
+                        f"l={length} ng={device['count']} ad={device['ad'] * 1e12:.6g}p as={device['as'] * 1e12:.6g}p "
+                        f"pd={device['pd'] * 1e6:.6g}u ps={device['ps'] * 1e6:.6g}u {extra}".rstrip())
+    return text
+
+
+def main(source, target):
+    with open(source) as handle:
+        lines = handle.readlines()
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise FingerError(f"{source} holds no subcircuit")
+    merged = merge(lines)
+    with open(target, "w") as handle:
+        handle.write("* fingers joined by nampath.fingers from " + source + "\n")
+        handle.write("\n".join(merged) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main(*sys.argv[1:3])
+    except (FingerError, OSError, TypeError) as error:
+        print(f"fingers: {error}", file=sys.stderr)
+        sys.exit(1)
