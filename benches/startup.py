@@ -1,4 +1,4 @@
-"""Start-up bench: supply ramp from 0 V in four cases, common-mode error at 10 us and the switches' peak gate voltage."""
+"""Start-up bench: supply ramp from 0 V in three cases, common-mode error at 10 us and the switches' peak gate voltage."""
 
 from nampath import blocks, codes, commonmode, spice
 
@@ -13,37 +13,29 @@ AVERAGE = 49 / blocks.F_LO
 PAIRS = (("xdut.bb0", "xdut.bb2"), ("xdut.bb1", "xdut.bb3"),
          ("xdut.xres_i.yp", "xdut.xres_i.yn"), ("xdut.xres_q.yp", "xdut.xres_q.yn"))
 SWITCHES = 4
-CASES = ("legal", "legal_lo", "lo", "iref")
+# LO held legal, then running; all LO pins low, then running; iref late, LO held legal, then running
+CASES = ("legal", "lo", "iref")
+# the common mode is read twice: in the held state just before the LO starts, and at the end
+WINDOWS = {"held": (LO_START - AVERAGE, LO_START), "run": (STOP - AVERAGE, STOP)}
 
 
 def ramp(level, start=0.0):
     return f"pwl(0 0 {start:.6g} 0 {start + RAMP:.6g} {level})"
 
 
-def legal_lo():
-    """I high and Q low, held: one phase high, one switch on. High pins follow the supply."""
-    levels = {"lo_ip": "{vdd}", "lo_in": "0", "lo_qp": "0", "lo_qn": "{vdd}"}
-    lines = []
-    for pin, level in levels.items():
-        lines.append(f"v{pin} {pin}_source 0 {ramp(level) if level != '0' else '0'}")
-        lines.append(f"r{pin} {pin}_source {pin} 50")
-    return "\n".join(lines)
-
-
 def deck(conditions, code, case):
     if case == "lo":
         lo = blocks.lo_sources(blocks.F_LO, start=LO_START)
-    elif case == "legal_lo":
-        lo = blocks.lo_from_legal(blocks.F_LO, LO_START, RAMP)
     else:
-        lo = legal_lo()
+        lo = blocks.lo_from_legal(blocks.F_LO, LO_START, RAMP)
     reference_start = IREF_LATE if case == "iref" else 0.0
     bits = codes.bits(code)
     gates = [f"xdut.xcore.g{k}" for k in range(SWITCHES)]
     saved = " ".join([f"v({node})" for pair in PAIRS for node in pair] + [f"v({gate})" for gate in gates]
                      + ["v(xdut.rf_sw)"])
-    means = "\n".join(f"let cm{index} = (v({p}) + v({n})) / 2\n"
-                      f"meas tran mean{index} avg cm{index} from={STOP - AVERAGE:.6g} to={STOP:.6g}"
+    means = "\n".join(f"let cm{index} = (v({p}) + v({n})) / 2\n" + "\n".join(
+                      f"meas tran mean_{window}{index} avg cm{index} from={start:.6g} to={stop:.6g}"
+                      for window, (start, stop) in WINDOWS.items())
                       for index, (p, n) in enumerate(PAIRS))
     # gate to source and gate to drain of each switch
     peaks = "\n".join(f"let vgs{k} = v({gate}) - v(xdut.bb{k})\nmeas tran vgs_peak{k} max vgs{k}\n"
@@ -80,8 +72,9 @@ tran 1n {STOP:.6g}
 """
 
 
-def cm_error(log):
-    return commonmode.worst_error([spice.measured(log, f"mean{index}") for index in range(len(PAIRS))], blocks.V_CM)
+def cm_error(log, window):
+    return commonmode.worst_error([spice.measured(log, f"mean_{window}{index}") for index in range(len(PAIRS))],
+                                  blocks.V_CM)
 
 
 def gate_peak(log):
@@ -97,13 +90,15 @@ def main():
         folder = conditions.folder / case
         folder.mkdir(exist_ok=True)
         log = spice.run(deck(conditions, code, case), "startup", folder)
-        errors[case] = cm_error(log) * 1e3
+        for window in WINDOWS:
+            errors[f"{case}_{window}"] = cm_error(log, window) * 1e3
         peaks[case] = gate_peak(log)
     spice.report("cm_error_mv", commonmode.worst_error(list(errors.values()), 0.0))
     spice.report("vgs_max_v", max(peaks.values()))
-    for case in CASES:
-        spice.report(f"cm_error_{case}_mv", errors[case])
-        spice.report(f"vgs_max_{case}_v", peaks[case])
+    for name, value in errors.items():
+        spice.report(f"cm_error_{name}_mv", value)
+    for case, value in peaks.items():
+        spice.report(f"vgs_max_{case}_v", value)
 
 
 if __name__ == "__main__":

@@ -192,29 +192,29 @@ N -120 -260 1220 -260 {lab=vdd}
 N -120 260 1220 260 {lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 1 0 {name=CC1
 model=cap_cmim
-w=27.5e-6
-l=27.5e-6
+w=18.5e-6
+l=18.5e-6
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1000 120 1 0 {name=CC2
 model=cap_cmim
-w=27.5e-6
-l=27.5e-6
+w=18.5e-6
+l=18.5e-6
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1000 240 1 0 {name=CC3
 model=cap_cmim
-w=27.5e-6
-l=27.5e-6
+w=18.5e-6
+l=18.5e-6
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1000 360 1 0 {name=CC4
 model=cap_cmim
-w=27.5e-6
-l=27.5e-6
+w=18.5e-6
+l=18.5e-6
 m=1
 spiceprefix=X
 }
@@ -228,7 +228,7 @@ N 1030 240 1030 360 {lab=gate}
 N 1030 0 1140 0 {lab=gate}
 C {sg13g2_pr/rppd.sym} 1100 -100 0 0 {name=RB
 w=2e-6
-l=3.2e-6
+l=7.4e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -240,7 +240,8 @@ N 1100 -130 1100 -180 {lab=vgb}
 N 1100 -180 1220 -180 {lab=vgb}
 C {ipin.sym} 1220 -180 0 1 {name=p4 lab=vgb}
 C {opin.sym} 1140 0 0 0 {name=p5 lab=gate}
-T {C_c: four 27.5 um squares, 4.5 pF, about 9 times the switch gate, so the gate keeps 90 % of the swing} 940 470 0 0 0.15 0.15 {}
-T {bottom plate (MINUS) on drv, so its substrate capacitance loads the driver, not the gate} 940 490 0 0 0.15 0.15 {}
-T {R_B about 450 ohm: with C_c and the gate, 2.5 ns to settle from vgb} 1120 -130 0 0 0.15 0.15 {}
+T {C_c: four 18.5 um squares, 2.1 pF, about 5 times the switch gate and its line: the gate keeps} 940 470 0 0 0.15 0.15 {}
+T {about 82 % of the swing, which holds V_GS under 1.32 V when the LO starts from a held legal state} 940 485 0 0 0.15 0.15 {}
+T {bottom plate (MINUS) on drv, so its substrate capacitance loads the driver, not the gate} 940 500 0 0 0.15 0.15 {}
+T {R_B 2 x 7.4 um, about 1 kOhm: with C_c and the gate, 2.5 ns to settle from vgb} 1120 -130 0 0 0.15 0.15 {}
 T {tapered chain, even stage count: the gate pulse follows the phase's polarity} -120 -340 0 0 0.3 0.3 {}
