@@ -10,7 +10,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout-png sim test pytest signoff clean
+.PHONY: all netlists layout layout-png straps sim test pytest signoff clean
 
 all: netlists
 
@@ -60,10 +60,14 @@ sim: netlists layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the straps' metal resistance, which C-only extraction leaves out and signoff cannot judge
+straps: build/layout/rfcore.gds
+	$(PYTHON) -m nampath.straps build/layout/rfcore_straps.txt
+
 signoff: netlists layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: netlists pytest signoff
+test: netlists pytest straps signoff
 
 clean:
 	rm -rf build
