@@ -11,12 +11,12 @@ set join_wide 12.0
 set col_half 3.25
 set pad_extra 1.5
 
-# lo_driver: stages {wp nfp wn nfn}, drain resistors, C_c side, R_B
-set stages {{16 4 12 3} {28 7 24 6} {80 20 32 8} {88 22 56 14}}
-set rn_w 8.0
-set rn_l 0.65
-set rp_w 12.0
-set rp_l 45.0
+# lo_driver: stages {wp nfp wn nfn}, the rsil in the second stage's pull-up, C_c side, R_B
+# rp_l alone sets the rsil's length; the chain is drawn around it.
+set stages {{16 4 12 3} {28 7 24 6} {80 20 32 8} {120 30 56 14}}
+set rp_stage 1
+set rp_w 2.0
+set rp_l 17.0
 set cc_side 27.5
 set rb_w 2.0
 set rb_l 3.2
@@ -340,8 +340,8 @@ foreach path {0 1 2 3} {
 }
 
 # lo_chain: input west, drv east
-# The third stage's NMOS drains (stage3_n) and the last stage's PMOS drains (drv_p) have bars
-# of their own under and over the output bar's place, for the two drain resistors.
+# The second stage's NMOS drains (stage2) and PMOS drains (stage2_p) have bars of their own
+# under and over the output bar's place, with the rsil between them under the chain.
 load lo_chain -force
 box values 0 0 0 0
 set n_top 7.0
@@ -361,7 +361,7 @@ foreach stage $stages {
     lassign $stage wp nfp wn nfn
     set fp [expr {double($wp) / $nfp}]
     set fn [expr {double($wn) / $nfn}]
-    set split [expr {$i >= $last_stage - 1}]
+    set split [expr {$i == $rp_stage}]
     set n_end [expr {$split ? [lindex $n_bar 1] : $out_lo}]
     set p_end [expr {$split ? [lindex $p_bar 0] : $out_hi}]
     set mos_p [list w $fp l 0.13 nf $nfp guard 0 topc 0 botc 1 conn_gates 1 viagate 0]
@@ -377,6 +377,7 @@ foreach stage $stages {
         move to [snap [expr {$bx0 + $x0 - $sx}]]um [snap [expr {$by0 + $centre - $sy}]]um
         lassign [at $name/S1] sx1
         set pitch [expr {$sx1 - $x0}]
+        set dev_pitch($device) $pitch
         lassign [at $name/G] - gy
         set nf [expr {$device eq "sg13_lv_pmos" ? $nfp : $nfn}]
         for {set k 0} {$k <= $nf} {incr k} {
@@ -393,43 +394,28 @@ foreach stage $stages {
     }
     r m1 [expr {$link - 0.15}] [expr {$gate(sg13_lv_nmos) - 0.08}] [expr {$link + 0.15}] [expr {$gate(sg13_lv_pmos) + 0.08}]
 
-    if {$i == $last_stage - 1} {
-        # stage3_n to stage3 through the rppd, east of the NMOS
-        set rx0 [expr {$dev_end(sg13_lv_nmos) + 0.8}]
-        lassign [place rn rppd $rx0 40 n w $rn_w l $rn_l bar 0 guard 0] - - rx1
-        lassign [at rn/R1] - r1y
-        lassign [at rn/R2] - r2y
-        select cell rn
-        lassign [box values] bx0 by0
-        move to ${rx0}um [snap [expr {$by0 + 4.6 - $r2y}]]um
-        lassign [at rn/R1] - r1y
-        lassign [at rn/R2] - r2y
-        set rx1 [expr {$rx0 + $rn_w}]
-        lassign $n_bar lo hi
-        r m2 [expr {$x0 - 0.1}] $lo [expr {$rx0 + 1.0}] $hi
-        r m2 [expr {$rx0 + 0.4}] [expr {$r1y - 0.15}] [expr {$rx0 + 1.0}] $hi
-        set riser [expr {$rx1 - 0.5}]
-        vias 2 3 [expr {$riser - 0.1}] [expr {$r2y - 0.1}] [expr {$riser + 0.1}] [expr {$r2y + 0.1}]
-        r m3 [expr {$riser - 0.15}] [expr {$r2y - 0.15}] [expr {$riser + 0.15}] [lindex $p_bar 1]
-        vias 2 3 [expr {$riser - 0.1}] [expr {[lindex $p_bar 0] + 0.1}] [expr {$riser + 0.1}] [expr {[lindex $p_bar 1] - 0.1}]
-        set last [expr {max($last, $rx1)}]
+    if {$split} {
+        # stage2 onto the next link and down to the rsil, stage2_p down from a middle drain
         set x [expr {$last + 0.6}]
-        lassign $p_bar lo hi
-        r m2 [expr {$x0 - 0.1}] $lo [expr {$x + 0.15}] $hi
-        vias 1 2 [expr {$x - 0.1}] [expr {$lo + 0.1}] [expr {$x + 0.1}] [expr {$hi - 0.1}]
-    } elseif {$i == $last_stage} {
-        # drv pad east of the NMOS; drv_p east of the PMOS, down to the rsil under the chain
-        set drv_x0 [expr {$dev_end(sg13_lv_nmos) + 0.6}]
         lassign $n_bar lo hi
-        r m2 [expr {$x0 - 0.1}] $lo [expr {$drv_x0 + 1.4}] $hi
-        vias 2 5 [expr {$drv_x0 + 0.1}] 3.0 [expr {$drv_x0 + 1.3}] [expr {$hi - 0.05}]
-        set chain_drv [list [expr {$drv_x0 + 0.7}] 5.0]
-        set x [expr {max($last, $drv_x0 + 1.4) + 0.6}]
+        r m2 [expr {$x0 - 0.1}] $lo [expr {$x + 0.15}] $hi
+        set n_mid [expr {($lo + $hi) / 2.0}]
+        r via1 [expr {$x - 0.1}] [expr {$n_mid - 0.1}] [expr {$x + 0.1}] [expr {$n_mid + 0.1}]
+        r via2 [expr {$x - 0.1}] [expr {$n_mid - 0.1}] [expr {$x + 0.1}] [expr {$n_mid + 0.1}]
+        set rp_x $x
+        set rp_n_top [expr {$n_mid + 0.15}]
         lassign $p_bar lo hi
-        r m2 [expr {$x0 - 0.1}] $lo [expr {$x + 0.5}] $hi
-        vias 2 3 [expr {$x + 0.1}] [expr {$lo + 0.05}] [expr {$x + 0.4}] [expr {$hi - 0.05}]
-        set drvp_x [expr {$x + 0.25}]
-        set x [expr {$x + 0.5}]
+        r m2 [expr {$x0 - 0.1}] $lo [expr {$dev_end(sg13_lv_pmos) + 0.1}] $hi
+        set rp_p_x [expr {$x0 + (2 * ($nfp / 4) + 1) * $dev_pitch(sg13_lv_pmos)}]
+        r via2 [expr {$rp_p_x - 0.1}] [expr {$lo + 0.14}] [expr {$rp_p_x + 0.1}] [expr {$hi - 0.14}]
+        set rp_p_top [expr {$hi - 0.09}]
+    } elseif {$i == $last_stage} {
+        # drv: the output bar, and a pad east of the NMOS up to Metal5
+        set drv_x0 [expr {$dev_end(sg13_lv_nmos) + 0.6}]
+        set x [expr {max($last, $drv_x0 + 1.4) + 0.6}]
+        r m2 [expr {$x0 - 0.1}] $out_lo [expr {$last + 0.1}] $out_hi
+        vias 2 5 [expr {$drv_x0 + 0.1}] 3.0 [expr {$drv_x0 + 1.3}] [expr {$out_hi - 0.05}]
+        set chain_drv [list [expr {$drv_x0 + 0.7}] 5.0]
     } else {
         set x [expr {$last + 0.6}]
         r m2 [expr {$x0 - 0.1}] $out_lo [expr {$x + 0.15}] $out_hi
@@ -448,19 +434,27 @@ r nsd -0.4 13.85 [expr {$chain_x1 - 0.1}] 14.35
 r nsc -0.3 14.0 [expr {$chain_x1 - 0.2}] 14.2
 r nwell -0.8 8.4 [expr {$chain_x1 + 0.3}] 14.9
 
-# rsil under the chain, drv_p at its east head, drv at its west head
-lassign [place rp rsil 0 -60 cw w $rp_w l $rp_l bar 0 guard 0] - - - -
+# rsil under the chain: stage2 at the west head, below the link; stage2_p on Metal2 to the east head
+set rp_top -1.3
+set rp_line {-1.1 -0.8}
+place rp rsil 0 -60 cw w $rp_w l $rp_l bar 0 guard 0
+lassign [at rp/R1] r1x
+lassign [at rp/R2] r2x
 select cell rp
 lassign [box values] bx0 by0 bx1 by1
-move to [snap [expr {$drvp_x + 0.3 - ($bx1 - $bx0)}]]um [snap [expr {-1.2 - ($by1 - $by0)}]]um
-lassign [at rp/R1] rp1x rp1y
-lassign [at rp/R2] rp2x rp2y
-if {$rp1x < $rp2x} { lassign [list $rp1x $rp1y $rp2x $rp2y] rp2x rp2y rp1x rp1y }
-r m3 [expr {$drvp_x - 0.15}] [expr {$rp1y - 0.3}] [expr {$drvp_x + 0.15}] [lindex $p_bar 1]
-vias 2 3 [expr {$rp1x - 0.1}] [expr {$rp1y - 0.3}] [expr {$rp1x + 0.1}] [expr {$rp1y + 0.3}]
-r m3 [expr {$rp1x - 0.15}] [expr {$rp1y - 0.3}] $drvp_x [expr {$rp1y + 0.3}]
-vias 2 5 [expr {$rp2x - 0.1}] [expr {$rp2y - 1.0}] [expr {$rp2x + 0.1}] [expr {$rp2y + 1.0}]
-set chain_drv_west [list $rp2x $rp2y]
+move to [snap [expr {$rp_x - (min($r1x, $r2x) - $bx0)}]]um [snap [expr {$rp_top - ($by1 - $by0)}]]um
+lassign [at rp/R1] r1x r1y
+lassign [at rp/R2] r2x r2y
+set west [expr {min($r1x, $r2x)}]
+set east [expr {max($r1x, $r2x)}]
+if {$east + 0.5 > $chain_x1} { error "rsil of l $rp_l reaches past the chain's east end" }
+vias 2 3 [expr {$west - 0.1}] [expr {$r1y - 0.3}] [expr {$west + 0.1}] [expr {$r1y + 0.3}]
+r m3 [expr {$west - 0.15}] [expr {$r1y - 0.3}] [expr {$west + 0.15}] $rp_n_top
+lassign $rp_line lo hi
+r m3 [expr {$rp_p_x - 0.15}] [expr {$lo - 0.05}] [expr {$rp_p_x + 0.15}] $rp_p_top
+r via2 [expr {$rp_p_x - 0.1}] [expr {$lo + 0.05}] [expr {$rp_p_x + 0.1}] [expr {$hi - 0.05}]
+r m2 [expr {$rp_p_x - 0.15}] $lo [expr {$east + 0.145}] $hi
+r m2 [expr {$east - 0.145}] $r1y [expr {$east + 0.145}] $hi
 
 # lo_driver tile, north-west copy, gate feed at the origin
 load lo_driver -force
@@ -505,10 +499,9 @@ foreach plate {C1_0 C1_1} {
     r m6 [expr {$tab - 0.82}] [expr {$cap_y - 1.0}] [expr {$tab + 0.82}] $cap_y
 }
 r m5 $cap_x0 [expr {$cap_y - 1.0}] -1.0 [expr {$cap_y + 0.6}]
-foreach point [list $chain_drv $chain_drv_west] {
-    set drv_x [expr {[lindex $point 0] + $chain_dx}]
-    r m5 [expr {$drv_x - 0.7}] [expr {[lindex $point 1] + $chain_dy - 0.7}] [expr {$drv_x + 0.7}] $cap_y
-}
+lassign $chain_drv drv_x drv_y
+set drv_x [expr {$drv_x + $chain_dx}]
+r m5 [expr {$drv_x - 0.7}] [expr {$drv_y + $chain_dy - 0.7}] [expr {$drv_x + 0.7}] $cap_y
 
 # nor2: link A west, link B east
 load nor2 -force
