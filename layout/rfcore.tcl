@@ -459,7 +459,7 @@ r m2 [expr {$east - 0.145}] $r1y [expr {$east + 0.145}] $hi
 # lo_driver tile, north-west copy, gate feed at the origin
 load lo_driver -force
 set chain_dx [expr {-4.5 - $chain_x1}]
-set chain_dy -2.0
+set chain_dy -8.0
 box values 0 0 0 0
 getcell lo_chain child 0 0 parent ${chain_dx}um ${chain_dy}um
 set tile_in [list [expr {[lindex $chain_in 0] + $chain_dx}] [expr {[lindex $chain_in 1] + $chain_dy}]]
@@ -485,7 +485,7 @@ set tile_vgb [list $r1x $r1y]
 # C_c
 # Magic's generator stops at 30 um, hence the 2 x 2 array. The top plates are joined through
 # their tabs, since a bar touching the plates leaves a TopMetal1 notch under 1.64 um.
-set cap_y 24.0
+set cap_y [expr {$chain_dy + 26.0}]
 lassign [place cc cap_cmim 0 40 n w $cc_side l $cc_side nx 2 ny 2] cx0 cy0 cx1 cy1
 set cap_wide [expr {$cx1 - $cx0}]
 set cap_tall [expr {$cy1 - $cy0}]
@@ -949,7 +949,7 @@ proc tile_xy {path x y} {
     lassign $::flip($path) sx sy fx fy
     return [list [expr {$fx + $sx * $x}] [expr {$fy + $sy * $y}]]
 }
-set bus_y0 [expr {$feed_y + 14.6}]
+set bus_y0 [expr {$feed_y + $chain_dy + 16.6}]
 set pg_y [expr {$bus_y0 + 5.5}]
 box values 0 0 0 0
 getcell phase_gen child 0 0 parent 0um ${pg_y}um
