@@ -6,8 +6,12 @@ set sw_l 0.13
 set sw_nf 14
 set col_pitch 8.5
 set spine_h 10.0
+# Metal2 to Metal5 of the rf_sw spine stop short of its edge, away from the bb finger ends
+set spine_inset {m2 0.5 m3 2.5 m4 2.5 m5 0.0 m6 0.0}
 set block_extra 4.0
 set join_wide 12.0
+# TopVia2 pad under each bb column at its join: nine rows of cuts
+set join_pad 17.62
 set col_half 3.25
 set pad_extra 1.5
 
@@ -113,13 +117,16 @@ proc cuts {via wide tall} {
     return $count
 }
 
-# metal segment, layers in parallel
+# metal segment, layers in parallel; one width, or one for each layer
 proc seg {paths layers length width share} {
+    if {[llength $width] == 1} { set width [lrepeat [llength $layers] $width] }
     foreach corner {typ max} {
         set conductance 0.0
-        foreach layer $layers { set conductance [expr {$conductance + 1.0 / [dict get [set ::sheet_$corner] $layer]}] }
+        foreach layer $layers wide $width {
+            set conductance [expr {$conductance + $wide / [dict get [set ::sheet_$corner] $layer]}]
+        }
         foreach path $paths {
-            set ::strap($corner,$path) [expr {$::strap($corner,$path) + $length / $width / $conductance * $share * $share}]
+            set ::strap($corner,$path) [expr {$::strap($corner,$path) + $length / $conductance * $share * $share}]
         }
     }
 }
@@ -139,6 +146,7 @@ box values 0 0 0 0
 set row_paths {0 1 2 3 3 2 1 0}
 set unit_args [list w $sw_w l $sw_l nf $sw_nf guard 0 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0 metal_surround 0]
 set half [expr {$spine_h / 2.0}]
+set m2_edge [expr {$half - [dict get $spine_inset m2]}]
 
 lassign [place unit_t0 sg13_lv_nmos 0 $half n {*}$unit_args] ux1 uy1 ux2 uy2
 set unit_wide [expr {$ux2 - $ux1}]
@@ -199,7 +207,7 @@ for {set c 0} {$c < 8} {incr c} {
             if {$k % 2} {
                 r m1 [expr {$xk - 0.08}] 0 [expr {$xk + 0.08}] [expr {$s * ($strip_y + $finger_end)}]
                 r m1 [expr {$xk - 0.32}] 0 [expr {$xk + 0.32}] [expr {$s * ($half - 0.15)}]
-                r via1 [expr {$xk - 0.31}] [expr {$s * 0.1}] [expr {$xk + 0.31}] [expr {$s * ($half - 0.2)}]
+                r via1 [expr {$xk - 0.31}] [expr {$s * 0.1}] [expr {$xk + 0.31}] [expr {$s * ($m2_edge - 0.2)}]
             } else {
                 r m1 [expr {$xk - 0.105}] [expr {$s * ($strip_y - $finger_end)}] [expr {$xk + 0.105}] [expr {$s * ($strip_y + $finger_end)}]
                 r via1 [expr {$xk - 0.105}] [expr {$s * ($strip_y - $finger_end + 0.05)}] [expr {$xk + 0.105}] [expr {$s * ($strip_y + $finger_end - 0.05)}]
@@ -223,12 +231,12 @@ for {set c 0} {$c < 8} {incr c} {
     set block_wide [expr {$bx1 - $bx0 - 0.1}]
     set rf_fingers [expr {$sw_nf / 2}]
     set bb_fingers [expr {$sw_nf / 2 + 1}]
-    set rf_cuts [expr {$rf_fingers * [cuts via1 0.62 [expr {$half - 0.3}]]}]
+    set rf_cuts [expr {$rf_fingers * [cuts via1 0.62 [expr {$m2_edge - 0.3}]]}]
     set bb_cuts [expr {$bb_fingers * [cuts via1 0.21 [expr {2 * $finger_end - 0.1}]]}]
     set pad_cuts [cuts via6 [expr {2 * $col_half}] [expr {$pad_out - $block_in}]]
     foreach unit {top bottom} {
         seg $path m1 [expr {$sw_w / 3.0 + $strip_y - $finger_end - $half + 0.15}] [expr {0.16 * $rf_fingers}] 0.25
-        seg $path m1 [expr {($half - 0.15) / 3.0}] [expr {0.64 * $rf_fingers}] 0.25
+        seg $path m1 [expr {($m2_edge - 0.15) / 3.0 + $half - $m2_edge}] [expr {0.64 * $rf_fingers}] 0.25
         cut $path via1 $rf_cuts 0.25
         cut $path via1 $bb_cuts 0.25
         seg $path {m1 m2} [expr {$sw_w / 3.0}] [expr {0.2 * $bb_fingers}] 0.25
@@ -292,23 +300,33 @@ foreach path {0 1 2 3} {
 
 # rf_sw spine: Metal2 to TopMetal1, the pin on TopMetal1 west of the bank
 set exit_x0 [expr {$zone_x0 - 5.0}]
-r m2 $bank_x0 [expr {-$half}] $bank_x1 $half
-vias 2 5 [expr {$bank_x0 + 0.05}] [expr {-$half + 0.05}] [expr {$bank_x1 - 0.05}] [expr {$half - 0.05}]
-vias 5 6 [expr {$bank_x0 + 0.35}] [expr {-$half + 0.35}] [expr {$bank_x1 - 0.35}] [expr {$half - 0.35}]
-r m6 $exit_x0 [expr {-$half}] $bank_x1 $half
 set spine_layers {m2 m3 m4 m5 m6}
+set spine_tall {}
+foreach layer $spine_layers {
+    set edge($layer) [expr {$half - [dict get $spine_inset $layer]}]
+    lappend spine_tall [expr {2 * $edge($layer)}]
+}
+foreach layer {m2 m3 m4 m5} { r $layer $bank_x0 [expr {-$edge($layer)}] $bank_x1 $edge($layer) }
+foreach via {via2 via3 via4} lower {m2 m3 m4} upper {m3 m4 m5} {
+    set y [expr {min($edge($lower), $edge($upper)) - 0.05}]
+    r $via [expr {$bank_x0 + 0.05}] [expr {-$y}] [expr {$bank_x1 - 0.05}] $y
+}
+set via5_y [expr {$edge(m5) - 0.35}]
+r via5 [expr {$bank_x0 + 0.35}] [expr {-$via5_y}] [expr {$bank_x1 - 0.35}] $via5_y
+r m6 $exit_x0 [expr {-$half}] $bank_x1 $half
 foreach path {0 1 2 3} {
     set near $col_x($path)
     set far $col_x([expr {7 - $path}])
     seg $path m6 [expr {$bank_x0 - $exit_x0 - 1.0}] $spine_h 1.0
-    seg $path $spine_layers [expr {$near - $bank_x0}] $spine_h 1.0
-    seg $path $spine_layers [expr {$far - $near}] $spine_h 0.5
+    seg $path $spine_layers [expr {$near - $bank_x0}] $spine_tall 1.0
+    seg $path $spine_layers [expr {$far - $near}] $spine_tall 0.5
     # TopVia1 between the bank's edge and the path's own column carries it all
-    cut $path via5 [cuts via5 [expr {$near - $bank_x0 + $unit_wide / 2.0 - 0.7}] [expr {$spine_h - 0.7}]] 1.0
+    cut $path via5 [cuts via5 [expr {$near - $bank_x0 + $unit_wide / 2.0 - 0.7}] [expr {2 * $via5_y}]] 1.0
 }
 
 # bb: TopMetal2 columns across the spine, TopMetal1 joins below the bank, each pin on its join
-# The columns cross the rf_sw spine on TopMetal2, the layer farthest from it.
+# The columns cross the rf_sw spine on TopMetal2, the layer farthest from it. Under each column
+# the join's TopVia2 pad reaches further down, beside the inner paths' joins.
 set join_pitch [expr {$join_wide + 2.0}]
 set column_top $pad_out
 set join_top [expr {-$column_top - 2.0}]
@@ -317,23 +335,24 @@ foreach path {0 1 2 3} {
     set far [expr {7 - $path}]
     set jy1 [expr {$join_top - $path * $join_pitch}]
     set jy0 [expr {$jy1 - $join_wide}]
+    set py0 [expr {$jy1 - $join_pad}]
     set nx0 [expr {$col_x($near) - $col_half}]
     set nx1 [expr {$col_x($near) + $col_half}]
-    r m7 $nx0 $column_top $nx1 [expr {$jy0 - 2.0}]
-    r m7 [expr {$col_x($far) - $col_half}] $column_top [expr {$col_x($far) + $col_half}] $jy0
+    r m7 $nx0 $column_top $nx1 [expr {$py0 - 2.0}]
+    r m7 [expr {$col_x($far) - $col_half}] $column_top [expr {$col_x($far) + $col_half}] $py0
     r m6 $nx0 $jy0 [expr {$col_x($far) + $col_half}] $jy1
     foreach c [list $near $far] {
-        r via6 [expr {$col_x($c) - $col_half}] $jy0 [expr {$col_x($c) + $col_half}] $jy1
+        r via6 [expr {$col_x($c) - $col_half}] $py0 [expr {$col_x($c) + $col_half}] $jy1
     }
-    set bb_pin($path) [list $nx0 [expr {$jy0 - 2.0}] $nx1 $jy1]
+    set bb_pin($path) [list $nx0 [expr {$py0 - 2.0}] $nx1 $jy1]
 
     set unit_y [expr {($block_in + $pad_out) / 2.0}]
-    set join_y [expr {($jy0 + $jy1) / 2.0}]
+    set pad_y [expr {($py0 + $jy1) / 2.0}]
     set column_wide [expr {2 * $col_half}]
     foreach c [list $near $far] {
         seg $path m7 [expr {2 * $unit_y}] $column_wide 0.25
-        seg $path m7 [expr {-$unit_y - $join_y}] $column_wide 0.5
-        cut $path via6 [cuts via6 $column_wide $join_wide] 0.5
+        seg $path m7 [expr {-$unit_y - $pad_y}] $column_wide 0.5
+        cut $path via6 [cuts via6 $column_wide $join_pad] 0.5
     }
     seg $path m6 [expr {$col_x($far) - $col_x($near)}] $join_wide 0.5
     seg $path m7 1.0 $column_wide 1.0
