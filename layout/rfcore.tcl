@@ -6,17 +6,21 @@ set sw_l 0.13
 set sw_nf 14
 set col_pitch 8.5
 set spine_h 10.0
+# Metal2 to Metal5 of the rf_sw spine stop short of its edge, away from the bb finger ends
+set spine_inset {m2 0.5 m3 2.5 m4 2.5 m5 0.0 m6 0.0}
 set block_extra 4.0
 set join_wide 12.0
+# TopVia2 pad under each bb column at its join: nine rows of cuts
+set join_pad 17.62
 set col_half 3.25
 set pad_extra 1.5
 
-# lo_driver: stages {wp nfp wn nfn}, drain resistors, C_c side, R_B
-set stages {{16 4 12 3} {28 7 24 6} {80 20 32 8} {88 22 56 14}}
-set rn_w 8.0
-set rn_l 0.65
-set rp_w 12.0
-set rp_l 45.0
+# lo_driver: stages {wp nfp wn nfn}, the rsil in the second stage's pull-up, C_c side, R_B
+# rp_l alone sets the rsil's length; the chain is drawn around it.
+set stages {{16 4 12 3} {28 7 24 6} {80 20 32 8} {120 30 56 14}}
+set rp_stage 1
+set rp_w 2.0
+set rp_l 17.0
 set cc_side 27.5
 set rb_w 2.0
 set rb_l 3.2
@@ -113,13 +117,16 @@ proc cuts {via wide tall} {
     return $count
 }
 
-# metal segment, layers in parallel
+# metal segment, layers in parallel; one width, or one for each layer
 proc seg {paths layers length width share} {
+    if {[llength $width] == 1} { set width [lrepeat [llength $layers] $width] }
     foreach corner {typ max} {
         set conductance 0.0
-        foreach layer $layers { set conductance [expr {$conductance + 1.0 / [dict get [set ::sheet_$corner] $layer]}] }
+        foreach layer $layers wide $width {
+            set conductance [expr {$conductance + $wide / [dict get [set ::sheet_$corner] $layer]}]
+        }
         foreach path $paths {
-            set ::strap($corner,$path) [expr {$::strap($corner,$path) + $length / $width / $conductance * $share * $share}]
+            set ::strap($corner,$path) [expr {$::strap($corner,$path) + $length / $conductance * $share * $share}]
         }
     }
 }
@@ -139,6 +146,7 @@ box values 0 0 0 0
 set row_paths {0 1 2 3 3 2 1 0}
 set unit_args [list w $sw_w l $sw_l nf $sw_nf guard 0 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0 metal_surround 0]
 set half [expr {$spine_h / 2.0}]
+set m2_edge [expr {$half - [dict get $spine_inset m2]}]
 
 lassign [place unit_t0 sg13_lv_nmos 0 $half n {*}$unit_args] ux1 uy1 ux2 uy2
 set unit_wide [expr {$ux2 - $ux1}]
@@ -199,7 +207,7 @@ for {set c 0} {$c < 8} {incr c} {
             if {$k % 2} {
                 r m1 [expr {$xk - 0.08}] 0 [expr {$xk + 0.08}] [expr {$s * ($strip_y + $finger_end)}]
                 r m1 [expr {$xk - 0.32}] 0 [expr {$xk + 0.32}] [expr {$s * ($half - 0.15)}]
-                r via1 [expr {$xk - 0.31}] [expr {$s * 0.1}] [expr {$xk + 0.31}] [expr {$s * ($half - 0.2)}]
+                r via1 [expr {$xk - 0.31}] [expr {$s * 0.1}] [expr {$xk + 0.31}] [expr {$s * ($m2_edge - 0.2)}]
             } else {
                 r m1 [expr {$xk - 0.105}] [expr {$s * ($strip_y - $finger_end)}] [expr {$xk + 0.105}] [expr {$s * ($strip_y + $finger_end)}]
                 r via1 [expr {$xk - 0.105}] [expr {$s * ($strip_y - $finger_end + 0.05)}] [expr {$xk + 0.105}] [expr {$s * ($strip_y + $finger_end - 0.05)}]
@@ -223,12 +231,12 @@ for {set c 0} {$c < 8} {incr c} {
     set block_wide [expr {$bx1 - $bx0 - 0.1}]
     set rf_fingers [expr {$sw_nf / 2}]
     set bb_fingers [expr {$sw_nf / 2 + 1}]
-    set rf_cuts [expr {$rf_fingers * [cuts via1 0.62 [expr {$half - 0.3}]]}]
+    set rf_cuts [expr {$rf_fingers * [cuts via1 0.62 [expr {$m2_edge - 0.3}]]}]
     set bb_cuts [expr {$bb_fingers * [cuts via1 0.21 [expr {2 * $finger_end - 0.1}]]}]
     set pad_cuts [cuts via6 [expr {2 * $col_half}] [expr {$pad_out - $block_in}]]
     foreach unit {top bottom} {
         seg $path m1 [expr {$sw_w / 3.0 + $strip_y - $finger_end - $half + 0.15}] [expr {0.16 * $rf_fingers}] 0.25
-        seg $path m1 [expr {($half - 0.15) / 3.0}] [expr {0.64 * $rf_fingers}] 0.25
+        seg $path m1 [expr {($m2_edge - 0.15) / 3.0 + $half - $m2_edge}] [expr {0.64 * $rf_fingers}] 0.25
         cut $path via1 $rf_cuts 0.25
         cut $path via1 $bb_cuts 0.25
         seg $path {m1 m2} [expr {$sw_w / 3.0}] [expr {0.2 * $bb_fingers}] 0.25
@@ -292,23 +300,33 @@ foreach path {0 1 2 3} {
 
 # rf_sw spine: Metal2 to TopMetal1, the pin on TopMetal1 west of the bank
 set exit_x0 [expr {$zone_x0 - 5.0}]
-r m2 $bank_x0 [expr {-$half}] $bank_x1 $half
-vias 2 5 [expr {$bank_x0 + 0.05}] [expr {-$half + 0.05}] [expr {$bank_x1 - 0.05}] [expr {$half - 0.05}]
-vias 5 6 [expr {$bank_x0 + 0.35}] [expr {-$half + 0.35}] [expr {$bank_x1 - 0.35}] [expr {$half - 0.35}]
-r m6 $exit_x0 [expr {-$half}] $bank_x1 $half
 set spine_layers {m2 m3 m4 m5 m6}
+set spine_tall {}
+foreach layer $spine_layers {
+    set edge($layer) [expr {$half - [dict get $spine_inset $layer]}]
+    lappend spine_tall [expr {2 * $edge($layer)}]
+}
+foreach layer {m2 m3 m4 m5} { r $layer $bank_x0 [expr {-$edge($layer)}] $bank_x1 $edge($layer) }
+foreach via {via2 via3 via4} lower {m2 m3 m4} upper {m3 m4 m5} {
+    set y [expr {min($edge($lower), $edge($upper)) - 0.05}]
+    r $via [expr {$bank_x0 + 0.05}] [expr {-$y}] [expr {$bank_x1 - 0.05}] $y
+}
+set via5_y [expr {$edge(m5) - 0.35}]
+r via5 [expr {$bank_x0 + 0.35}] [expr {-$via5_y}] [expr {$bank_x1 - 0.35}] $via5_y
+r m6 $exit_x0 [expr {-$half}] $bank_x1 $half
 foreach path {0 1 2 3} {
     set near $col_x($path)
     set far $col_x([expr {7 - $path}])
     seg $path m6 [expr {$bank_x0 - $exit_x0 - 1.0}] $spine_h 1.0
-    seg $path $spine_layers [expr {$near - $bank_x0}] $spine_h 1.0
-    seg $path $spine_layers [expr {$far - $near}] $spine_h 0.5
+    seg $path $spine_layers [expr {$near - $bank_x0}] $spine_tall 1.0
+    seg $path $spine_layers [expr {$far - $near}] $spine_tall 0.5
     # TopVia1 between the bank's edge and the path's own column carries it all
-    cut $path via5 [cuts via5 [expr {$near - $bank_x0 + $unit_wide / 2.0 - 0.7}] [expr {$spine_h - 0.7}]] 1.0
+    cut $path via5 [cuts via5 [expr {$near - $bank_x0 + $unit_wide / 2.0 - 0.7}] [expr {2 * $via5_y}]] 1.0
 }
 
 # bb: TopMetal2 columns across the spine, TopMetal1 joins below the bank, each pin on its join
-# The columns cross the rf_sw spine on TopMetal2, the layer farthest from it.
+# The columns cross the rf_sw spine on TopMetal2, the layer farthest from it. Under each column
+# the join's TopVia2 pad reaches further down, beside the inner paths' joins.
 set join_pitch [expr {$join_wide + 2.0}]
 set column_top $pad_out
 set join_top [expr {-$column_top - 2.0}]
@@ -317,31 +335,32 @@ foreach path {0 1 2 3} {
     set far [expr {7 - $path}]
     set jy1 [expr {$join_top - $path * $join_pitch}]
     set jy0 [expr {$jy1 - $join_wide}]
+    set py0 [expr {$jy1 - $join_pad}]
     set nx0 [expr {$col_x($near) - $col_half}]
     set nx1 [expr {$col_x($near) + $col_half}]
-    r m7 $nx0 $column_top $nx1 [expr {$jy0 - 2.0}]
-    r m7 [expr {$col_x($far) - $col_half}] $column_top [expr {$col_x($far) + $col_half}] $jy0
+    r m7 $nx0 $column_top $nx1 [expr {$py0 - 2.0}]
+    r m7 [expr {$col_x($far) - $col_half}] $column_top [expr {$col_x($far) + $col_half}] $py0
     r m6 $nx0 $jy0 [expr {$col_x($far) + $col_half}] $jy1
     foreach c [list $near $far] {
-        r via6 [expr {$col_x($c) - $col_half}] $jy0 [expr {$col_x($c) + $col_half}] $jy1
+        r via6 [expr {$col_x($c) - $col_half}] $py0 [expr {$col_x($c) + $col_half}] $jy1
     }
-    set bb_pin($path) [list $nx0 [expr {$jy0 - 2.0}] $nx1 $jy1]
+    set bb_pin($path) [list $nx0 [expr {$py0 - 2.0}] $nx1 $jy1]
 
     set unit_y [expr {($block_in + $pad_out) / 2.0}]
-    set join_y [expr {($jy0 + $jy1) / 2.0}]
+    set pad_y [expr {($py0 + $jy1) / 2.0}]
     set column_wide [expr {2 * $col_half}]
     foreach c [list $near $far] {
         seg $path m7 [expr {2 * $unit_y}] $column_wide 0.25
-        seg $path m7 [expr {-$unit_y - $join_y}] $column_wide 0.5
-        cut $path via6 [cuts via6 $column_wide $join_wide] 0.5
+        seg $path m7 [expr {-$unit_y - $pad_y}] $column_wide 0.5
+        cut $path via6 [cuts via6 $column_wide $join_pad] 0.5
     }
     seg $path m6 [expr {$col_x($far) - $col_x($near)}] $join_wide 0.5
     seg $path m7 1.0 $column_wide 1.0
 }
 
 # lo_chain: input west, drv east
-# The third stage's NMOS drains (stage3_n) and the last stage's PMOS drains (drv_p) have bars
-# of their own under and over the output bar's place, for the two drain resistors.
+# The second stage's NMOS drains (stage2) and PMOS drains (stage2_p) have bars of their own
+# under and over the output bar's place, with the rsil between them under the chain.
 load lo_chain -force
 box values 0 0 0 0
 set n_top 7.0
@@ -361,7 +380,7 @@ foreach stage $stages {
     lassign $stage wp nfp wn nfn
     set fp [expr {double($wp) / $nfp}]
     set fn [expr {double($wn) / $nfn}]
-    set split [expr {$i >= $last_stage - 1}]
+    set split [expr {$i == $rp_stage}]
     set n_end [expr {$split ? [lindex $n_bar 1] : $out_lo}]
     set p_end [expr {$split ? [lindex $p_bar 0] : $out_hi}]
     set mos_p [list w $fp l 0.13 nf $nfp guard 0 topc 0 botc 1 conn_gates 1 viagate 0]
@@ -377,6 +396,7 @@ foreach stage $stages {
         move to [snap [expr {$bx0 + $x0 - $sx}]]um [snap [expr {$by0 + $centre - $sy}]]um
         lassign [at $name/S1] sx1
         set pitch [expr {$sx1 - $x0}]
+        set dev_pitch($device) $pitch
         lassign [at $name/G] - gy
         set nf [expr {$device eq "sg13_lv_pmos" ? $nfp : $nfn}]
         for {set k 0} {$k <= $nf} {incr k} {
@@ -393,43 +413,28 @@ foreach stage $stages {
     }
     r m1 [expr {$link - 0.15}] [expr {$gate(sg13_lv_nmos) - 0.08}] [expr {$link + 0.15}] [expr {$gate(sg13_lv_pmos) + 0.08}]
 
-    if {$i == $last_stage - 1} {
-        # stage3_n to stage3 through the rppd, east of the NMOS
-        set rx0 [expr {$dev_end(sg13_lv_nmos) + 0.8}]
-        lassign [place rn rppd $rx0 40 n w $rn_w l $rn_l bar 0 guard 0] - - rx1
-        lassign [at rn/R1] - r1y
-        lassign [at rn/R2] - r2y
-        select cell rn
-        lassign [box values] bx0 by0
-        move to ${rx0}um [snap [expr {$by0 + 4.6 - $r2y}]]um
-        lassign [at rn/R1] - r1y
-        lassign [at rn/R2] - r2y
-        set rx1 [expr {$rx0 + $rn_w}]
-        lassign $n_bar lo hi
-        r m2 [expr {$x0 - 0.1}] $lo [expr {$rx0 + 1.0}] $hi
-        r m2 [expr {$rx0 + 0.4}] [expr {$r1y - 0.15}] [expr {$rx0 + 1.0}] $hi
-        set riser [expr {$rx1 - 0.5}]
-        vias 2 3 [expr {$riser - 0.1}] [expr {$r2y - 0.1}] [expr {$riser + 0.1}] [expr {$r2y + 0.1}]
-        r m3 [expr {$riser - 0.15}] [expr {$r2y - 0.15}] [expr {$riser + 0.15}] [lindex $p_bar 1]
-        vias 2 3 [expr {$riser - 0.1}] [expr {[lindex $p_bar 0] + 0.1}] [expr {$riser + 0.1}] [expr {[lindex $p_bar 1] - 0.1}]
-        set last [expr {max($last, $rx1)}]
+    if {$split} {
+        # stage2 onto the next link and down to the rsil, stage2_p down from a middle drain
         set x [expr {$last + 0.6}]
-        lassign $p_bar lo hi
-        r m2 [expr {$x0 - 0.1}] $lo [expr {$x + 0.15}] $hi
-        vias 1 2 [expr {$x - 0.1}] [expr {$lo + 0.1}] [expr {$x + 0.1}] [expr {$hi - 0.1}]
-    } elseif {$i == $last_stage} {
-        # drv pad east of the NMOS; drv_p east of the PMOS, down to the rsil under the chain
-        set drv_x0 [expr {$dev_end(sg13_lv_nmos) + 0.6}]
         lassign $n_bar lo hi
-        r m2 [expr {$x0 - 0.1}] $lo [expr {$drv_x0 + 1.4}] $hi
-        vias 2 5 [expr {$drv_x0 + 0.1}] 3.0 [expr {$drv_x0 + 1.3}] [expr {$hi - 0.05}]
-        set chain_drv [list [expr {$drv_x0 + 0.7}] 5.0]
-        set x [expr {max($last, $drv_x0 + 1.4) + 0.6}]
+        r m2 [expr {$x0 - 0.1}] $lo [expr {$x + 0.15}] $hi
+        set n_mid [expr {($lo + $hi) / 2.0}]
+        r via1 [expr {$x - 0.1}] [expr {$n_mid - 0.1}] [expr {$x + 0.1}] [expr {$n_mid + 0.1}]
+        r via2 [expr {$x - 0.1}] [expr {$n_mid - 0.1}] [expr {$x + 0.1}] [expr {$n_mid + 0.1}]
+        set rp_x $x
+        set rp_n_top [expr {$n_mid + 0.15}]
         lassign $p_bar lo hi
-        r m2 [expr {$x0 - 0.1}] $lo [expr {$x + 0.5}] $hi
-        vias 2 3 [expr {$x + 0.1}] [expr {$lo + 0.05}] [expr {$x + 0.4}] [expr {$hi - 0.05}]
-        set drvp_x [expr {$x + 0.25}]
-        set x [expr {$x + 0.5}]
+        r m2 [expr {$x0 - 0.1}] $lo [expr {$dev_end(sg13_lv_pmos) + 0.1}] $hi
+        set rp_p_x [expr {$x0 + (2 * ($nfp / 4) + 1) * $dev_pitch(sg13_lv_pmos)}]
+        r via2 [expr {$rp_p_x - 0.1}] [expr {$lo + 0.14}] [expr {$rp_p_x + 0.1}] [expr {$hi - 0.14}]
+        set rp_p_top [expr {$hi - 0.09}]
+    } elseif {$i == $last_stage} {
+        # drv: the output bar, and a pad east of the NMOS up to Metal5
+        set drv_x0 [expr {$dev_end(sg13_lv_nmos) + 0.6}]
+        set x [expr {max($last, $drv_x0 + 1.4) + 0.6}]
+        r m2 [expr {$x0 - 0.1}] $out_lo [expr {$last + 0.1}] $out_hi
+        vias 2 5 [expr {$drv_x0 + 0.1}] 3.0 [expr {$drv_x0 + 1.3}] [expr {$out_hi - 0.05}]
+        set chain_drv [list [expr {$drv_x0 + 0.7}] 5.0]
     } else {
         set x [expr {$last + 0.6}]
         r m2 [expr {$x0 - 0.1}] $out_lo [expr {$x + 0.15}] $out_hi
@@ -448,24 +453,32 @@ r nsd -0.4 13.85 [expr {$chain_x1 - 0.1}] 14.35
 r nsc -0.3 14.0 [expr {$chain_x1 - 0.2}] 14.2
 r nwell -0.8 8.4 [expr {$chain_x1 + 0.3}] 14.9
 
-# rsil under the chain, drv_p at its east head, drv at its west head
-lassign [place rp rsil 0 -60 cw w $rp_w l $rp_l bar 0 guard 0] - - - -
+# rsil under the chain: stage2 at the west head, below the link; stage2_p on Metal2 to the east head
+set rp_top -1.3
+set rp_line {-1.1 -0.8}
+place rp rsil 0 -60 cw w $rp_w l $rp_l bar 0 guard 0
+lassign [at rp/R1] r1x
+lassign [at rp/R2] r2x
 select cell rp
 lassign [box values] bx0 by0 bx1 by1
-move to [snap [expr {$drvp_x + 0.3 - ($bx1 - $bx0)}]]um [snap [expr {-1.2 - ($by1 - $by0)}]]um
-lassign [at rp/R1] rp1x rp1y
-lassign [at rp/R2] rp2x rp2y
-if {$rp1x < $rp2x} { lassign [list $rp1x $rp1y $rp2x $rp2y] rp2x rp2y rp1x rp1y }
-r m3 [expr {$drvp_x - 0.15}] [expr {$rp1y - 0.3}] [expr {$drvp_x + 0.15}] [lindex $p_bar 1]
-vias 2 3 [expr {$rp1x - 0.1}] [expr {$rp1y - 0.3}] [expr {$rp1x + 0.1}] [expr {$rp1y + 0.3}]
-r m3 [expr {$rp1x - 0.15}] [expr {$rp1y - 0.3}] $drvp_x [expr {$rp1y + 0.3}]
-vias 2 5 [expr {$rp2x - 0.1}] [expr {$rp2y - 1.0}] [expr {$rp2x + 0.1}] [expr {$rp2y + 1.0}]
-set chain_drv_west [list $rp2x $rp2y]
+move to [snap [expr {$rp_x - (min($r1x, $r2x) - $bx0)}]]um [snap [expr {$rp_top - ($by1 - $by0)}]]um
+lassign [at rp/R1] r1x r1y
+lassign [at rp/R2] r2x r2y
+set west [expr {min($r1x, $r2x)}]
+set east [expr {max($r1x, $r2x)}]
+if {$east + 0.5 > $chain_x1} { error "rsil of l $rp_l reaches past the chain's east end" }
+vias 2 3 [expr {$west - 0.1}] [expr {$r1y - 0.3}] [expr {$west + 0.1}] [expr {$r1y + 0.3}]
+r m3 [expr {$west - 0.15}] [expr {$r1y - 0.3}] [expr {$west + 0.15}] $rp_n_top
+lassign $rp_line lo hi
+r m3 [expr {$rp_p_x - 0.15}] [expr {$lo - 0.05}] [expr {$rp_p_x + 0.15}] $rp_p_top
+r via2 [expr {$rp_p_x - 0.1}] [expr {$lo + 0.05}] [expr {$rp_p_x + 0.1}] [expr {$hi - 0.05}]
+r m2 [expr {$rp_p_x - 0.15}] $lo [expr {$east + 0.145}] $hi
+r m2 [expr {$east - 0.145}] $r1y [expr {$east + 0.145}] $hi
 
 # lo_driver tile, north-west copy, gate feed at the origin
 load lo_driver -force
 set chain_dx [expr {-4.5 - $chain_x1}]
-set chain_dy -2.0
+set chain_dy -8.0
 box values 0 0 0 0
 getcell lo_chain child 0 0 parent ${chain_dx}um ${chain_dy}um
 set tile_in [list [expr {[lindex $chain_in 0] + $chain_dx}] [expr {[lindex $chain_in 1] + $chain_dy}]]
@@ -491,7 +504,7 @@ set tile_vgb [list $r1x $r1y]
 # C_c
 # Magic's generator stops at 30 um, hence the 2 x 2 array. The top plates are joined through
 # their tabs, since a bar touching the plates leaves a TopMetal1 notch under 1.64 um.
-set cap_y 24.0
+set cap_y [expr {$chain_dy + 26.0}]
 lassign [place cc cap_cmim 0 40 n w $cc_side l $cc_side nx 2 ny 2] cx0 cy0 cx1 cy1
 set cap_wide [expr {$cx1 - $cx0}]
 set cap_tall [expr {$cy1 - $cy0}]
@@ -505,10 +518,9 @@ foreach plate {C1_0 C1_1} {
     r m6 [expr {$tab - 0.82}] [expr {$cap_y - 1.0}] [expr {$tab + 0.82}] $cap_y
 }
 r m5 $cap_x0 [expr {$cap_y - 1.0}] -1.0 [expr {$cap_y + 0.6}]
-foreach point [list $chain_drv $chain_drv_west] {
-    set drv_x [expr {[lindex $point 0] + $chain_dx}]
-    r m5 [expr {$drv_x - 0.7}] [expr {[lindex $point 1] + $chain_dy - 0.7}] [expr {$drv_x + 0.7}] $cap_y
-}
+lassign $chain_drv drv_x drv_y
+set drv_x [expr {$drv_x + $chain_dx}]
+r m5 [expr {$drv_x - 0.7}] [expr {$drv_y + $chain_dy - 0.7}] [expr {$drv_x + 0.7}] $cap_y
 
 # nor2: link A west, link B east
 load nor2 -force
@@ -956,7 +968,7 @@ proc tile_xy {path x y} {
     lassign $::flip($path) sx sy fx fy
     return [list [expr {$fx + $sx * $x}] [expr {$fy + $sy * $y}]]
 }
-set bus_y0 [expr {$feed_y + 14.6}]
+set bus_y0 [expr {$feed_y + $chain_dy + 16.6}]
 set pg_y [expr {$bus_y0 + 5.5}]
 box values 0 0 0 0
 getcell phase_gen child 0 0 parent 0um ${pg_y}um
