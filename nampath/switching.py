@@ -1,6 +1,7 @@
 """Switch-bank figures for the Z_in equation: R_SW static and effective, C_rf, C_bb and Z_cm of an x node."""
 
 import math
+import re
 
 import numpy as np
 
@@ -49,6 +50,27 @@ def capacitance(admittance, frequency):
     if value <= 0:
         raise SwitchingError(f"Im(Y) = {admittance.imag:.4g} S is not capacitive")
     return value
+
+
+def wiring_capacitance(netlist, cell, node):
+    """Sum of the extracted capacitors on one net of a cell, whatever their other end."""
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", netlist)
+    if not found:
+        raise SwitchingError(f"the netlist holds no {cell}")
+    total = 0.0
+    for line in found.group(0).splitlines():
+        fields = line.split()
+        if line[:1] in "Cc" and node in fields[1:3]:
+            if len(fields) != 4:
+                raise SwitchingError(f"unreadable capacitor: {line}")
+            try:
+                value = float(fields[3])
+            except ValueError:
+                raise SwitchingError(f"unreadable capacitor: {line}") from None
+            if not (math.isfinite(value) and value >= 0):
+                raise SwitchingError(f"capacitor {fields[0]} is {fields[3]}")
+            total += value
+    return total
 
 
 def sample_times(start, period, count=SAMPLES):
@@ -201,6 +223,10 @@ def figures(conditions):
     c_bb = np.mean([capacitance(complex(spice.measured(log, f"real(y_bb_{index})"),
                                         spice.measured(log, f"imag(y_bb_{index})")), F_BASEBAND)
                     for index in range(len(states))])
+    # the switches alone at the frozen gates, then the drawn wiring on the same nets
+    netlist = conditions.netlist.read_text()
+    c_rf += wiring_capacitance(netlist, "rfcore", "rf_sw")
+    c_bb += wiring_capacitance(netlist, "rfcore", "bb0")
     result["c_rf_pf"] = c_rf * 1e12
     result["c_bb_pf"] = c_bb * 1e12
 

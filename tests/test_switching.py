@@ -78,3 +78,32 @@ def test_garbled_record_raises():
         spice.read_columns(CASES / "switching_garbled.dat", 4)
     with pytest.raises(spice.SimulationError):
         spice.read_columns(CASES / "switching_missing.dat", 5)
+
+
+# wiring from the extracted core
+
+CORE = """* cells
+.subckt rfcore rf_sw bb0 g0 vss
+X0 bb0 g0 rf_sw vss sg13_lv_nmos w=224u l=0.13u ng=56
+C0 rf_sw vss 3e-14
+C1 bb0 rf_sw 2e-14
+C2 bb0 vss 5e-15
+.ends rfcore
+.subckt other rf_sw vss
+C9 rf_sw vss 1e-12
+.ends other
+"""
+
+
+def test_wiring_on_a_net():
+    assert switching.wiring_capacitance(CORE, "rfcore", "rf_sw") == pytest.approx(5e-14)
+    assert switching.wiring_capacitance(CORE, "rfcore", "bb0") == pytest.approx(2.5e-14)
+    assert switching.wiring_capacitance(CORE, "rfcore", "g0") == 0.0
+
+
+@pytest.mark.parametrize("netlist", [CORE.replace("rfcore", "core"), CORE.replace("3e-14", "3p"),
+                                     CORE.replace("C1 bb0 rf_sw 2e-14", "C1 bb0 rf_sw"),
+                                     CORE.replace("3e-14", "-3e-14")])
+def test_garbled_wiring_raises(netlist):
+    with pytest.raises(switching.SwitchingError):
+        switching.wiring_capacitance(netlist, "rfcore", "rf_sw")
