@@ -23,7 +23,7 @@ set rp_w 2.0
 set rp_l 17.0
 set cc_side 27.5
 set rb_w 2.0
-set rb_l 3.2
+set rb_l 7.4
 
 # phase_gen NOR2: {w nf}
 set nor_p {64 16}
@@ -502,25 +502,26 @@ vias 2 4 [expr {$r1x - 0.4}] [expr {$r1y - 0.1}] [expr {$r1x + 0.4}] [expr {$r1y
 set tile_vgb [list $r1x $r1y]
 
 # C_c
-# Magic's generator stops at 30 um, hence the 2 x 2 array. The top plates are joined through
-# their tabs, since a bar touching the plates leaves a TopMetal1 notch under 1.64 um.
-set cap_y [expr {$chain_dy + 26.0}]
-lassign [place cc cap_cmim 0 40 n w $cc_side l $cc_side nx 2 ny 2] cx0 cy0 cx1 cy1
+# Two plates side by side, just clear of the p bus's top shield. Short bridges join the top
+# plates and the bottom plates across their gaps; the gate riser meets the near top plate's
+# east edge, and the drv riser the near bottom plate from below.
+set cap_y [expr {$chain_dy + 21.6}]
+lassign [place cc cap_cmim 0 40 n w $cc_side l $cc_side nx 2 ny 1] cx0 cy0 cx1 cy1
 set cap_wide [expr {$cx1 - $cx0}]
 set cap_tall [expr {$cy1 - $cy0}]
-select cell cc
-move to [snap [expr {-1.0 - $cap_wide}]]um ${cap_y}um
 set cap_x0 [expr {-1.0 - $cap_wide}]
-r m6 [expr {$cap_x0 + 0.8}] [expr {$cap_y - 3.0}] 0.82 [expr {$cap_y - 1.0}]
-r m6 -0.82 0 0.82 [expr {$cap_y - 1.0}]
-foreach plate {C1_0 C1_1} {
-    lassign [at cc/$plate] tab
-    r m6 [expr {$tab - 0.82}] [expr {$cap_y - 1.0}] [expr {$tab + 0.82}] $cap_y
-}
-r m5 $cap_x0 [expr {$cap_y - 1.0}] -1.0 [expr {$cap_y + 0.6}]
+select cell cc
+move to [snap $cap_x0]um ${cap_y}um
+set cap_gap [expr {$cap_x0 + $cap_wide / 2.0}]
+set plate_y [expr {$cap_y + 0.8}]
+set join_y [expr {$plate_y + 1.64}]
+r m6 [expr {$cap_gap - 1.2}] $plate_y [expr {$cap_gap + 1.2}] $join_y
+r m5 [expr {$cap_gap - 0.4}] $cap_y [expr {$cap_gap + 0.4}] [expr {$cap_y + 1.0}]
+r m6 -1.9 $plate_y 0.82 $join_y
+r m6 -0.82 0 0.82 $join_y
 lassign $chain_drv drv_x drv_y
 set drv_x [expr {$drv_x + $chain_dx}]
-r m5 [expr {$drv_x - 0.7}] [expr {$drv_y + $chain_dy - 0.7}] [expr {$drv_x + 0.7}] $cap_y
+r m5 [expr {$drv_x - 0.7}] [expr {$drv_y + $chain_dy - 0.7}] [expr {$drv_x + 0.7}] [expr {$cap_y + 0.5}]
 
 # nor2: link A west, link B east
 load nor2 -force
@@ -1087,7 +1088,7 @@ pin vss m2 -0.15 [expr {$bus_y0 - 4.0}] 0.15 [expr {$bus_y0 - 2.0}]
 set far [expr {$gate_y + ([lindex $zone 22] + [lindex $zone 23]) / 2.0}]
 foreach path {0 1 2 3} {
     lassign $feed($path) x y
-    set gate_line($path) [expr {($cap_y - 2.0) + abs($y) + $far + 2 * ($zone_x1 - $zone_x0)}]
+    set gate_line($path) [expr {($plate_y + $join_y) / 2.0 + abs($y) + $far + 2 * ($zone_x1 - $zone_x0)}]
 }
 
 # report
