@@ -479,6 +479,8 @@ r m2 [expr {$east - 0.145}] $r1y [expr {$east + 0.145}] $hi
 load lo_driver -force
 set chain_dx [expr {-4.5 - $chain_x1}]
 set chain_dy -8.0
+# p bus over the chain, top shield 4.5 um up
+set bus_dy [expr {$chain_dy + 16.6}]
 box values 0 0 0 0
 getcell lo_chain child 0 0 parent ${chain_dx}um ${chain_dy}um
 set tile_in [list [expr {[lindex $chain_in 0] + $chain_dx}] [expr {[lindex $chain_in 1] + $chain_dy}]]
@@ -502,22 +504,24 @@ vias 2 4 [expr {$r1x - 0.4}] [expr {$r1y - 0.1}] [expr {$r1x + 0.4}] [expr {$r1y
 set tile_vgb [list $r1x $r1y]
 
 # C_c
-# Two plates side by side, just clear of the p bus's top shield. Short bridges join the top
-# plates and the bottom plates across their gaps; the gate riser meets the near top plate's
-# east edge, and the drv riser the near bottom plate from below.
-set cap_y [expr {$chain_dy + 21.6}]
+# Two plates side by side over the p bus. The plates are joined by short bridges across their
+# gaps rather than by bars along their edges, which would add to the gate's and drv's capacitance.
+set cap_y [expr {$bus_dy + 5.0}]
 lassign [place cc cap_cmim 0 40 n w $cc_side l $cc_side nx 2 ny 1] cx0 cy0 cx1 cy1
 set cap_wide [expr {$cx1 - $cx0}]
 set cap_tall [expr {$cy1 - $cy0}]
-set cap_x0 [expr {-1.0 - $cap_wide}]
+set cap_x1 -1.0
+set cap_x0 [expr {$cap_x1 - $cap_wide}]
 select cell cc
 move to [snap $cap_x0]um ${cap_y}um
 set cap_gap [expr {$cap_x0 + $cap_wide / 2.0}]
 set plate_y [expr {$cap_y + 0.8}]
 set join_y [expr {$plate_y + 1.64}]
+
+# bridges, gate riser onto the near top plate, drv riser
 r m6 [expr {$cap_gap - 1.2}] $plate_y [expr {$cap_gap + 1.2}] $join_y
 r m5 [expr {$cap_gap - 0.4}] $cap_y [expr {$cap_gap + 0.4}] [expr {$cap_y + 1.0}]
-r m6 -1.9 $plate_y 0.82 $join_y
+r m6 [expr {$cap_x1 - 0.9}] $plate_y 0.82 $join_y
 r m6 -0.82 0 0.82 $join_y
 lassign $chain_drv drv_x drv_y
 set drv_x [expr {$drv_x + $chain_dx}]
@@ -684,7 +688,10 @@ set gb_nets {vss vcm_copy vrep copy_mirror sink_gate vcm copy_tail ibg cascode_b
 # block frame: east trunk of the core plus a lane for the feeds from the replica
 set east_trunk [expr {-($riser_x(2) + $cap_x0 - 3.2)}]
 set gbx [expr {$east_trunk + 14.0}]
-set gb_ntop -8.0
+# as low as the bb pins, which C2 then ends level with
+set gb_ntop -19.5
+# vss comes in from the bank's east shield between the bank and the south-east driver
+set gb_vss_y -6.9
 set track_pitch 0.56
 set ch0 [expr {$gb_ntop + 1.1}]
 foreach net $gb_nets {
@@ -969,7 +976,7 @@ proc tile_xy {path x y} {
     lassign $::flip($path) sx sy fx fy
     return [list [expr {$fx + $sx * $x}] [expr {$fy + $sy * $y}]]
 }
-set bus_y0 [expr {$feed_y + $chain_dy + 16.6}]
+set bus_y0 [expr {$feed_y + $bus_dy}]
 set pg_y [expr {$bus_y0 + 5.5}]
 box values 0 0 0 0
 getcell phase_gen child 0 0 parent 0um ${pg_y}um
@@ -1024,9 +1031,11 @@ r m4 [expr {$vgb_x - 0.25}] $wy [expr {$vgb_x + 0.25}] $ny
 r m4 $vgb_x -0.25 [expr {$gb_vgb_lane + 0.15}] 0.25
 r m4 [expr {$gb_vgb_lane - 0.15}] [expr {min(0.0, $gb_track(vgb)) - 0.15}] [expr {$gb_vgb_lane + 0.15}] [expr {max(0.0, $gb_track(vgb)) + 0.15}]
 vias 3 4 [expr {$gb_vgb_lane - 0.1}] [expr {$gb_track(vgb) - 0.1}] [expr {$gb_vgb_lane + 0.1}] [expr {$gb_track(vgb) + 0.1}]
-set y $gb_track(vss)
+set y $gb_vss_y
 r m2 [expr {$shield_x(east) - 0.15}] [expr {$y - 0.15}] [expr {$gb_vss_lane + 0.15}] [expr {$y + 0.15}]
 r m2 [expr {$shield_x(east) - 0.15}] $y [expr {$shield_x(east) + 0.15}] [expr {-$tap_mid}]
+r m2 [expr {$gb_vss_lane - 0.15}] [expr {min($y, $gb_track(vss)) - 0.15}] [expr {$gb_vss_lane + 0.15}] [expr {max($y, $gb_track(vss)) + 0.15}]
+set y $gb_track(vss)
 vias 2 3 [expr {$gb_vss_lane - 0.1}] [expr {$y - 0.1}] [expr {$gb_vss_lane + 0.1}] [expr {$y + 0.1}]
 lassign $gb_vdd x y
 vias 1 5 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
