@@ -20,7 +20,7 @@ set pad_extra 1.5
 set stages {{16 4 12 3} {28 7 24 6} {80 20 32 8} {120 30 56 14}}
 set rp_stage 1
 set rp_w 2.0
-set rp_l 17.0
+set rp_l 22.4
 set cc_side 27.5
 set rb_w 2.0
 set rb_l 7.4

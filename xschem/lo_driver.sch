@@ -89,14 +89,14 @@ N 260 110 300 110 {lab=vss}
 N 300 110 300 260 {lab=vss}
 C {sg13g2_pr/rsil.sym} 260 -80 0 0 {name=RP1
 w=2e-6
-l=17e-6
+l=22.4e-6
 model=rsil
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {rsil 2 x 17 um, about 63 ohm: a nearly fixed delay on the leading edge, so the corners narrow alike; the next two stages restore the edge} 275 -45 0 0 0.15 0.15 {}
+T {rsil 2 x 22.4 um, about 82 ohm: a nearly fixed delay on the leading edge, so the corners narrow alike; the next two stages restore the edge} 275 -45 0 0 0.15 0.15 {}
 N 260 -140 260 -110 {lab=stage2_p}
 C {lab_wire.sym} 260 -140 0 0 {name=l2 sig_type=std_logic lab=stage2_p}
 N 260 -50 260 0 {lab=stage2}
