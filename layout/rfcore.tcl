@@ -23,7 +23,7 @@ set rp_w 2.0
 set rp_l 22.4
 set cc_side 27.5
 set rb_w 2.0
-set rb_l 7.4
+set rb_l 14.4
 
 # phase_gen NOR2: {w nf}
 set nor_p {64 16}
@@ -479,8 +479,9 @@ r m2 [expr {$east - 0.145}] $r1y [expr {$east + 0.145}] $hi
 load lo_driver -force
 set chain_dx [expr {-4.5 - $chain_x1}]
 set chain_dy -8.0
-# p bus over the chain, top shield 4.5 um up
+# p bus over the chain, top shield 4.5 um up, its drops at most 7 um west of the chain's input
 set bus_dy [expr {$chain_dy + 16.6}]
+set bus_out 7.0
 box values 0 0 0 0
 getcell lo_chain child 0 0 parent ${chain_dx}um ${chain_dy}um
 set tile_in [list [expr {[lindex $chain_in 0] + $chain_dx}] [expr {[lindex $chain_in 1] + $chain_dy}]]
@@ -488,14 +489,14 @@ set tile_vss [list [expr {$chain_dx - 0.5}] $chain_dy [expr {$chain_dy + 0.8}]]
 set tile_vdd [list [expr {$chain_dx - 0.5}] [expr {$chain_dy + $vdd_lo_y}] [expr {$chain_dy + $vdd_hi_y}]]
 
 # R_B
+# R1 sits as high as the vgb line under the p bus allows, so that R2 clears the vss link.
 set rb_x -2.5
-set rb_y 4.0
+set rb_top 8.1
 place rb rppd 0 30 n w $rb_w l $rb_l bar 0 guard 0
 lassign [at rb/R1] r1x r1y
-lassign [at rb/R2] r2x r2y
 select cell rb
 lassign [box values] bx0 by0
-move to [snap [expr {$bx0 + $rb_x - $r1x}]]um [snap [expr {$by0 + $rb_y - ($r1y + $r2y) / 2.0}]]um
+move to [snap [expr {$bx0 + $rb_x - $r1x}]]um [snap [expr {$by0 + $rb_top - $r1y}]]um
 lassign [at rb/R1] r1x r1y
 lassign [at rb/R2] r2x r2y
 r m2 [expr {$r2x - 0.15}] [expr {$r2y - 0.15}] 0.15 [expr {$r2y + 0.15}]
@@ -504,28 +505,28 @@ vias 2 4 [expr {$r1x - 0.4}] [expr {$r1y - 0.1}] [expr {$r1x + 0.4}] [expr {$r1y
 set tile_vgb [list $r1x $r1y]
 
 # C_c
-# Two plates side by side over the p bus. The plates are joined by short bridges across their
-# gaps rather than by bars along their edges, which would add to the gate's and drv's capacitance.
+# One plate over the p bus, its east edge by the feed. A single plate gets no TopMetal1 tabs from
+# the generator, so the gate riser lands on the top plate itself.
 set cap_y [expr {$bus_dy + 5.0}]
-lassign [place cc cap_cmim 0 40 n w $cc_side l $cc_side nx 2 ny 1] cx0 cy0 cx1 cy1
+lassign [place cc cap_cmim 0 40 n w $cc_side l $cc_side] cx0 cy0 cx1 cy1
 set cap_wide [expr {$cx1 - $cx0}]
 set cap_tall [expr {$cy1 - $cy0}]
 set cap_x1 -1.0
 set cap_x0 [expr {$cap_x1 - $cap_wide}]
 select cell cc
 move to [snap $cap_x0]um ${cap_y}um
-set cap_gap [expr {$cap_x0 + $cap_wide / 2.0}]
 set plate_y [expr {$cap_y + 0.8}]
 set join_y [expr {$plate_y + 1.64}]
 
-# bridges, gate riser onto the near top plate, drv riser
-r m6 [expr {$cap_gap - 1.2}] $plate_y [expr {$cap_gap + 1.2}] $join_y
-r m5 [expr {$cap_gap - 0.4}] $cap_y [expr {$cap_gap + 0.4}] [expr {$cap_y + 1.0}]
+# gate riser onto the top plate, drv riser
 r m6 [expr {$cap_x1 - 0.9}] $plate_y 0.82 $join_y
 r m6 -0.82 0 0.82 $join_y
 lassign $chain_drv drv_x drv_y
 set drv_x [expr {$drv_x + $chain_dx}]
 r m5 [expr {$drv_x - 0.7}] [expr {$drv_y + $chain_dy - 0.7}] [expr {$drv_x + 0.7}] [expr {$cap_y + 0.5}]
+
+# west edge of the tile and its p bus
+set tile_x0 [expr {min($cap_x0, [lindex $tile_in 0] - $bus_out)}]
 
 # nor2: link A west, link B east
 load nor2 -force
@@ -686,7 +687,7 @@ set gb_nets {vss vcm_copy vrep copy_mirror sink_gate vcm copy_tail ibg cascode_b
              cascode_stack vgb miller vdd}
 
 # block frame: east trunk of the core plus a lane for the feeds from the replica
-set east_trunk [expr {-($riser_x(2) + $cap_x0 - 3.2)}]
+set east_trunk [expr {-($riser_x(2) + $tile_x0 - 3.2)}]
 set gbx [expr {$east_trunk + 14.0}]
 # as low as the bb pins, which C2 then ends level with
 set gb_ntop -19.5
@@ -999,9 +1000,9 @@ vias 1 2 -0.1 [expr {$tap_y - 0.1}] 0.1 [expr {$tap_y + 0.1}]
 vias 1 2 -0.1 [expr {$pg_y + 0.3}] 0.1 [expr {$pg_y + 0.5}]
 
 # vdd_lo trunks
-lassign [tile_xy 2 $cap_x0 [expr {$cap_y + $cap_tall}]] cap_west -
+lassign [tile_xy 2 $tile_x0 0] tile_west
 lassign [tile_xy 0 $cap_x0 [expr {$cap_y + $cap_tall}]] - cap_top
-set trunk_x [expr {$cap_west - 3.2}]
+set trunk_x [expr {$tile_west - 3.2}]
 set bar_y [expr {$cap_top + 2.0}]
 foreach s {1 -1} {
     r m5 [expr {$s * $trunk_x - 1.0}] [expr {-$bar_y}] [expr {$s * $trunk_x + 1.0}] [expr {$bar_y + 2.0}]
@@ -1045,7 +1046,7 @@ r m5 [expr {-$trunk_x - 1.0}] [expr {$y - 0.5}] [expr {$x + 0.35}] [expr {$y + 0
 # We run p0 and p1 on below their taps, so that all four lines are as long as a south one.
 set out_y [expr {$pg_y + ($nor_out_lo + $nor_out_hi) / 2.0}]
 set drop [expr {$out_y - $bus_y0}]
-set corner [expr {min([lindex [tile_xy 0 {*}$tile_in] 0], [lindex [tile_xy 2 {*}$tile_in] 0]) - 7.0}]
+set corner [expr {min([lindex [tile_xy 0 {*}$tile_in] 0], [lindex [tile_xy 2 {*}$tile_in] 0]) - $bus_out}]
 foreach s {1 -1} {
     set signals [expr {$s > 0 ? {0 2} : {1 3}}]
     foreach path $signals j {1 3} {

@@ -197,20 +197,11 @@ l=27.5e-6
 m=1
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 1000 120 1 0 {name=CC2
-model=cap_cmim
-w=27.5e-6
-l=27.5e-6
-m=1
-spiceprefix=X
-}
 N 900 0 970 0 {lab=drv}
-N 970 0 970 120 {lab=drv}
-N 1030 0 1030 120 {lab=gate}
 N 1030 0 1140 0 {lab=gate}
 C {sg13g2_pr/rppd.sym} 1100 -100 0 0 {name=RB
 w=2e-6
-l=7.4e-6
+l=14.4e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -222,8 +213,8 @@ N 1100 -130 1100 -180 {lab=vgb}
 N 1100 -180 1220 -180 {lab=vgb}
 C {ipin.sym} 1220 -180 0 1 {name=p4 lab=vgb}
 C {opin.sym} 1140 0 0 0 {name=p5 lab=gate}
-T {C_c: 2 squares of 27.5 um, 2.3 pF, about 5 times the switch gate and its line: the gate keeps} 940 470 0 0 0.15 0.15 {}
-T {about 82 % of the swing, which holds V_GS under 1.32 V when the LO starts from a held legal state} 940 485 0 0 0.15 0.15 {}
+T {C_c: one 27.5 um square, 1.1 pF: the gate keeps} 940 470 0 0 0.15 0.15 {}
+T {about 85 % of the swing, which holds V_GS under 1.32 V when the LO starts from a held legal state} 940 485 0 0 0.15 0.15 {}
 T {bottom plate (MINUS) on drv, so its substrate capacitance loads the driver, not the gate} 940 500 0 0 0.15 0.15 {}
 T {R_B 2 x 7.4 um, about 1 kOhm: with C_c and the gate, 2.5 ns to settle from vgb} 1120 -130 0 0 0.15 0.15 {}
 T {tapered chain, even stage count: the gate pulse follows the phase's polarity} -120 -340 0 0 0.3 0.3 {}
