@@ -213,8 +213,8 @@ N 1100 -130 1100 -180 {lab=vgb}
 N 1100 -180 1220 -180 {lab=vgb}
 C {ipin.sym} 1220 -180 0 1 {name=p4 lab=vgb}
 C {opin.sym} 1140 0 0 0 {name=p5 lab=gate}
-T {C_c: one 27.5 um square, 1.1 pF: the gate keeps} 940 470 0 0 0.15 0.15 {}
-T {about 85 % of the swing, which holds V_GS under 1.32 V when the LO starts from a held legal state} 940 485 0 0 0.15 0.15 {}
+T {C_c: one 27.5 um square, 1.1 pF: the gate keeps about 80 % of vdd_lo as its swing,} 940 470 0 0 0.15 0.15 {}
+T {which holds V_GS under 1.32 V when the LO starts from a held legal state} 940 485 0 0 0.15 0.15 {}
 T {bottom plate (MINUS) on drv, so its substrate capacitance loads the driver, not the gate} 940 500 0 0 0.15 0.15 {}
-T {R_B 2 x 7.4 um, about 1 kOhm: with C_c and the gate, 2.5 ns to settle from vgb} 1120 -130 0 0 0.15 0.15 {}
+T {R_B 2 x 14.4 um, about 1.9 kOhm: with C_c and the gate, about 3 ns to settle from vgb} 1120 -130 0 0 0.15 0.15 {}
 T {tapered chain, even stage count: the gate pulse follows the phase's polarity} -120 -340 0 0 0.3 0.3 {}
