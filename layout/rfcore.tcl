@@ -677,8 +677,8 @@ set gb_nmos {
 }
 # rhigh {name plus minus segments length}, all w 0.5; both ends of each chain at the bottom
 set gb_res {
-    {R2 vrep ref 2 73.5} {R3 ref vss 8 93.5} {R4 ref vss 2 49.0}
-    {R6 vdd fb 8 93.5} {R7 fb vss 2 49.0} {R5 vgb fb 2 73.5}
+    {R2 vrep ref 2 64.2} {R3 ref vss 8 93.5} {R4 ref vss 2 49.0}
+    {R6 vdd fb 8 93.5} {R7 fb vss 2 49.0} {R5 vgb fb 2 64.2}
 }
 # cap_cmim {name plus minus side}
 set gb_caps {{C3 fb vgb 9} {C1 sink_gate miller 20} {C2 ref vss 25}}

@@ -336,7 +336,7 @@ C {lab_wire.sym} 700 200 0 0 {name=l19 sig_type=std_logic lab=vrep}
 C {lab_wire.sym} 700 600 0 0 {name=l20 sig_type=std_logic lab=vcm_copy}
 C {sg13g2_pr/rhigh.sym} 840 330 0 0 {name=R2
 w=0.5u
-l=147u
+l=128.4u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -460,13 +460,13 @@ m=1}
 T {R_b 318k:\ninput common\nmode 0.27 V} 1380 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1520 390 0 0 {name=R5
 w=0.5u
-l=147u
+l=128.4u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1}
-T {R_f\n476k} 1528 375 0 0 0.2 0.2 {}
+T {R_f\n416k} 1528 375 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 390 2 0 {name=C3
 model=cap_cmim
 w=9u
@@ -641,5 +641,5 @@ spiceprefix=X}
 T {9.6 pF as 16 squares of 20 um,\nthe layout generator's limit being 30 um:\na vgb droop takes\nits charge out of out_gate\nthrough M18, so M21 turns\non at once} 2110 590 0 0 0.2 0.2 {}
 T {bias mirror, replica and V_cm copy} 120 -80 0 0 0.4 0.4 {}
 T {level shift} 840 -80 0 0 0.4 0.4 {}
-T {vgb = V_rep - c vdd with c = R5 / R6.\nR2 to R4 copy R5 to R7 with vdd taken to vss,\nso V_rep passes with a gain of exactly 1:\nchange R6 and R3 together.\nc = 0.197 puts the pulse mid-swing at V_cm + V_th:\nthe replica sits about 40 mV under V_th.} 840 -40 0 0 0.2 0.2 {}
+T {vgb = V_rep - c vdd with c = R5 / R6.\nR2 to R4 copy R5 to R7 with vdd taken to vss,\nso V_rep passes with a gain of exactly 1:\nchange R5 and R2 together.\nc = 0.172 puts the pulse mid-swing at V_cm + V_th:\nthe replica sits about 40 mV under V_th,\nand the gate keeps about 80 % of vdd_lo.} 840 -40 0 0 0.2 0.2 {}
 T {amplifier and vgb buffer} 1120 -80 0 0 0.4 0.4 {}
