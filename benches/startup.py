@@ -1,5 +1,7 @@
 """Start-up bench: supply ramp from 0 V in three cases, common-mode error at 10 us and the switches' peak gate voltage."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 from nampath import blocks, codes, commonmode, spice
 
 RAMP = 1e-6
@@ -81,15 +83,23 @@ def gate_peak(log):
     return max(spice.measured(log, f"{kind}_peak{k}") for kind in ("vgs", "vgd") for k in range(SWITCHES))
 
 
+def simulate(conditions, code, case):
+    folder = conditions.folder / case
+    folder.mkdir(exist_ok=True)
+    return spice.run(deck(conditions, code, case), "startup", folder)
+
+
 def main():
     conditions = spice.Conditions()
     conditions.require_extracted("rfcore")
     code = codes.lookup(conditions.process, conditions.temp)
+
+    # the cases run side by side, one ngspice each
+    with ThreadPoolExecutor(len(CASES)) as pool:
+        logs = dict(zip(CASES, pool.map(lambda case: simulate(conditions, code, case), CASES)))
+
     errors, peaks = {}, {}
-    for case in CASES:
-        folder = conditions.folder / case
-        folder.mkdir(exist_ok=True)
-        log = spice.run(deck(conditions, code, case), "startup", folder)
+    for case, log in logs.items():
         for window in WINDOWS:
             errors[f"{case}_{window}"] = cm_error(log, window) * 1e3
         peaks[case] = gate_peak(log)

@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each failure met while sizing the first cut, with its cause and the fix that went in. The runs named
-here are schematic runs of single blocks at one corner unless stated.
+Each failure met while sizing the design, with its cause and the fix that went in. The first part
+covers the first cut, whose runs are schematic runs of single blocks at one corner unless stated. The
+second part covers the threshold-tracking gate drive and the drawn core; its runs are named where
+they are given.
 
 Switch width and the RF-node capacitance
 ----------------------------------------
@@ -144,3 +146,145 @@ has no ``.subckt`` line.
 
 In the ngspice control language, ``<`` inside ``let`` is read as a redirection. The benches use
 ``lt`` and ``ge``.
+
+Threshold-tracking gate drive and the drawn core
+================================================
+
+The first cut drove each switch gate straight from its driver, so the switch turned on at 55 % of
+vdd_lo at ff_cold and at 77 % at ss_cold, and the windows spread from 21.3 % to 26.5 %. Each gate is
+now AC-coupled through C_c and takes its DC from vgb through R_B. gate_bias makes vgb from a
+diode-connected replica of a switch unit whose source sits on its own copy of V_cm, so that the gate
+pulse's mid-swing sits at V_cm + V_th at every corner and the window equals the pulse width at half
+swing. The notes below are in the order in which the failures were met.
+
+Pulse width across the corners
+------------------------------
+
+With the gate replica-biased, the first cut's chain gave pulses of 25.8 to 26.6 % at half swing
+(scratch runs with an ideal vgb, 224 um switches). Every sizing change in the NOR or the chain moved the
+slow corners 1.4 to 1.9 times as far as tt and the fast corner 0.7 times as far, because each one
+changes a delay that scales with the corner's speed. No mix of such changes could bring tt, ss and
+ff_cold within 0.5 % of 25 % together. A coordinate search over the NOR and chain widths in scratch
+reached 25.1 / 24.8 / 24.5 / 25.5 % at best.
+
+A resistor in series with a drain adds a delay that is set partly by a fixed RC, so it narrows the
+corners more alike. Three places were tried. An rsil in the last stage's pull-up with an rppd in the
+third stage's pull-down met the width on the schematic (25.1 / 25.1 / 24.6 / 25.4 % at tt / ss_hot /
+ss_cold / ff_cold), but it slowed the gate's rising edge to 45 to 49 ps at the slow corners, and the
+effective R_SW at ss_hot rose from 6.3 to 7.8 ohm. The fix moved the fixed delay to the second stage,
+whose slope the next two stages restore: an rsil of 2 x 22.4 um (about 82 ohm) in its pull-up, with a
+120/56 um last stage and no other resistor. rsil rises with temperature, which narrows the hot corner
+more and balances ss_hot against ss_cold; an rppd there narrowed ss_cold most. The gate edges are
+21 to 33 ps (20 to 80 %).
+
+Gate bias level
+---------------
+
+With c = 0.23 the pulses sat 32 to 45 mV under V_cm + V_th at the four corners, because the replica,
+run at 40 uA in 2 x 4 um, sits 31 to 53 mV under the extrapolated threshold. c was lowered to 0.197,
+and again to 0.172 once C_c shrank (below), by changing R_f and its copy on the replica side together,
+which keeps the replica's gain at exactly 1.
+
+Overshoot when the LO starts from a held state
+----------------------------------------------
+
+With the LO held in a legal state, three drivers are low and their coupling capacitors hold 0 - vgb
+instead of the running value. When the LO starts, their first pulses come out high by about the duty
+times the gate swing. With C_c at 4.5 pF the start-up bench gave V_GS peaks of 1.36 / 1.29 / 1.35 /
+1.41 V at tt / ss_hot / ss_cold / ff_cold (schematic), over the lv oxide's 1.32 V. C_c was cut to
+2.3 pF, which gave 1.31 / 1.27 / 1.33 / 1.35 V on the extracted core: the gate's capacitance is small
+while the switch is off, so the swing fell only from 93 % to 92 % of vdd_lo. With one 27.5 um plate
+(1.1 pF) the gate keeps about 80 % of vdd_lo and the peaks are 1.25 / 1.22 / 1.28 / 1.26 V. R_B became
+1.9 kOhm to keep the settling near 3 ns. The effective R_SW at ss_hot rose from 6.2 to 6.75 ohm
+(extracted), inside the 8 ohm row with the straps' 0.48 ohm added.
+
+gate_bias takes every current from ibg. While ibg is absent its output stage is unbiased and vgb drifts
+(0.2 to 0.4 V in scratch runs, up to 1.1 V in one with the bias block present and iref missing). If
+the LO ran in that state the gate tops could reach 2 V, so iref must be present before the LO starts.
+The start-up cases all start the LO after iref.
+
+gate_bias loops
+---------------
+
+A plain two-stage amplifier with a Miller capacitor on the output PMOS recovered vgb with a 15 to
+20 ns time constant after the LO start, and its first stage wound up while slewing, which left an 18
+to 34 mV overshoot decaying over about 60 ns. A decoupling capacitor on vgb made it slower. The output
+gate is now pulled straight from vgb through C4 into a cascode source, so a droop turns the output
+PMOS on at once. A PMOS-side cascode had only 20 mV of V_SD and was removed. Extra cascode current taken
+from a separate source and sink unbalanced the first stage by about 100 mV, so the currents now come
+from matched mirror ratios. Without a cascode on the reference-side mirror the input offset was
+-10 mV, which put vgb 12 to 40 mV off; cascoding it brought the error to 1 to 4 mV. The cascode bias
+first sat at 0.98 V at ss_cold, where M23 left saturation; wider stack devices put it at 0.88 V.
+
+DC block
+--------
+
+cap_cmim's model leaves the plate-to-substrate network to extraction, which dc_block never gets.
+C_dc is now four cap_rfcmim with the bottom plate on rf. Its network (0.16 pF with 0.36 mS at tt) then
+appears in simulation and raised the tt loss of the first cut from 3.24 to 3.43 dB (filter bench,
+schematic, tt).
+
+Z_in equation
+-------------
+
+The plain shunt R_sh = 4.3 (R_th + R_SW) gave |Z_in| at 1940 MHz of 64.4 ohm against 51 measured.
+R_sh is now summed harmonic by harmonic with each harmonic's own source impedance. A plain truncated
+sum converges only as 1/N once C_rf shorts the high harmonics, so nampath.zin sums 64 harmonics either
+side and adds the rest in closed form with the harmonics shorted.
+
+Extracted netlist
+-----------------
+
+Magic writes each finger as a device of its own: 906 devices for rfcore, which made the phases bench
+seven times slower (5.6 min against 47 s at tt) and would have put the filter bench near 30 min a
+corner. nampath.fingers joins the fingers of each transistor into one device with ng fingers, as the
+schematic has them, with the junctions summed, and the benches take that netlist. The per-finger
+netlist gave pulses about 0.6 % narrower at tt than the joined one, on the same layout; a single
+inverter showed 1 to 3 ps of difference with small loads, so the kit's model treats a lone finger's
+edges differently from a finger inside a multi-finger device. The cause was not pinned down further.
+
+The switch bench measured C_rf on the schematic switch bank with frozen gates, which misses the drawn
+wiring. It now adds the extracted capacitors on rf_sw and bb0 from the core's netlist.
+
+C_rf of the drawn core
+----------------------
+
+The first drawing added 276 fF at rf_sw, most of it between the rf_sw and bb fingers. Three changes
+were tried:
+
+1. Finger Metal1 only as wide as the contacts, and the bb Via1 columns drawn at 0.21 um: 191 fF.
+2. Metal3 to Metal5 removed from under the rf_sw pin, and the spine's Metal2 to Metal4 set back from
+   the bb fingers: 180 fF.
+3. Metal2 removed from most of each bb finger: 23 fF less, but 0.14 ohm more strap resistance at the
+   high metal corner, over the 0.5 ohm budget, so it was not kept.
+
+A diagnostic extraction with the rf fingers' Metal1 removed showed about 113 fF of the 180 fF to sit in
+the finger Metal1 at the device's own pitch. C_rf on the extracted core is 0.81 pF against the 0.75 pF
+budget (switch bench, all corners). A narrower switch would reach 0.75 pF near 208 um, where R_SW at
+ss_hot would sit at about 7.75 ohm with the straps, against the 8 ohm row, so the width was kept. The
+binding rows hold with this C_rf: loss at ff_cold is 3.20 / 3.23 dB against 3.5 dB.
+
+Layout
+------
+
+- Magic's generator stops at 30 um for cap_cmim, and netgen compares parallel capacitors by area and
+  perimeter, so a capacitor split in the layout is split the same way in the schematic (C4 of
+  gate_bias is 16 squares of 20 um).
+- Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD; gds_fix.py adds them.
+- Magic's serpentine rhigh extracts as one device of the wrong width, so rhigh is drawn as straight
+  segments in series.
+- ``goto`` on a missing label does not fail and leaves the box on the cell, which floated the drains
+  of one-finger devices. The script now rejects any result wider than a point.
+- A via anchored with "+" in the generator's viadrn lands at the south end, not the north.
+- Metal2 on both finger sets coupled rf_sw to bb by 1.30 fF per finger gap; with the rf fingers on
+  Metal1 under the spine it is 0.68 fF.
+- The first strap figure was 0.63 ohm at the high metal corner, mostly from the Metal5 exit and the
+  TopVia2 at the joins. A TopMetal1 spine carrying the pin, TopMetal2 bb columns and taller joins
+  brought it to 0.48 ohm.
+- A single cap_cmim plate has no TopMetal1 tabs, since the generator adds them only for ny > 1; the gate
+  riser runs onto the plate's own TopMetal1.
+- The layout fault first went uncaught because ``make layout`` also extracts, and signoff's extract
+  refuses a mismatching layout, so the faulted copy never built. The fault now builds only the GDS and
+  the LVS netlist.
+- The NOR fault is planted in the schematic and the layout script alike, since the benches simulate the
+  extracted core.
