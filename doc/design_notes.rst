@@ -288,3 +288,23 @@ Layout
   the LVS netlist.
 - The NOR fault is planted in the schematic and the layout script alike, since the benches simulate the
   extracted core.
+
+Crossings
+---------
+
+The blocks' short benches were run once outside CI, on the extracted core, at three crossings of the
+specification's ranges: fast and hot at low supply (ff, 1.08 V, 85 C, bcs passives), slow transistors
+with bcs passives (ss, 1.08 V, -30 C) and fast transistors with wcs passives (ff, 1.32 V, -30 C). The
+benches were phases, switch, gate_bias, gm, cmfb, kick and trim. Everything held except:
+
+- pulse_width_max: 25.82 % at ff/1.08 V/85 C and 25.63 % at ss with bcs passives, against 25.5 %.
+  The windows stay inside 24 to 26 % and the overlaps under 5 ps (4.3 ps at ff/1.08 V/85 C).
+- load_headroom: 24.0 mV at ff/1.08 V/85 C against 25 mV; the gm_cell's outputs sit at 0.176 V there.
+- centre_trim: the committed table is keyed by process and temperature, and its ss and ff entries were
+  set with passives that follow the transistors. With the passives the other way, its code gives
+  24.2 MHz (ss, bcs) and 16.5 MHz (ff, wcs). Code 7 brings the fast part back to 20.3 MHz, which is
+  what the production step (the entry with the least loss) finds.
+- The table has no entry for ff at 85 C, so the trim bench stops there.
+- rf_node_capacitance misses by the same 0.05 pF as at the four corners.
+
+These cases are listed here and gate nothing.

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any sizing by working concrete cases through it at the worst corner.
-Every finding below was accepted and its fix is in the first cut. The last column names the run of
-this project that shows the case, or the row of ``signoff/pending`` that holds it until the part
-that brings it is built.
+The plan was reviewed before any sizing by working concrete cases through it at the worst corner,
+and again after the first cut. Every finding below was accepted and its fix is in the design. The
+last column names the run of this project that shows the case, or the row of ``signoff/pending``
+that holds it until the part that brings it is built.
 
 Findings of the first review
 ----------------------------
@@ -38,8 +38,8 @@ Findings of the first review
        switch conducts about 19 % of the period and R_SW at 1780 MHz is 10 to 12 ohm.
      - blocking
      - Window, gaps and overlaps judged at V_cm + V_th from switch current, and the driver chain
-       sized for a 25 % window at tt. V_cm is 0.20 V. The windows still spread from 21 % at ss_cold to
-       26.5 % at ff_cold, which is listed as open.
+       sized for a 25 % window at tt. V_cm is 0.20 V. The remaining spread was closed by the
+       replica-biased gates of F1.
      - phases bench, rows ``conduction_window``, ``switch_gap``, ``switch_overlap``; switch bench, row
        ``switch_resistance``; filter bench ``supp_1780_db`` at ss_cold
    * - R4
@@ -53,8 +53,8 @@ Findings of the first review
      - Loss is worst at ff_cold, where R_q is at its low end. With C_rf of 1.5 pF, trim residual and
        edges it reaches 3.5 dB.
      - major
-     - Z_BB peak at least 900 ohm at every corner's code, C_rf at most 1.5 pF, loss split reported at
-       ff_cold.
+     - Z_BB peak at least 900 ohm at every corner's code, C_rf budgeted (0.75 pF extracted since F8),
+       loss split printed by the filter bench at every corner.
      - filter bench loss rows at ff_cold; row ``rf_node_capacitance``
    * - R6
      - A start-up limit of 25 mV against a V_cm allowed to wander 50 mV either fails a good design or,
@@ -102,16 +102,17 @@ Findings of the second review
      - Confirmed with ideal gates before sizing. Passband loss rose from 2.5 dB at W = 200 um to 4.0 dB
        at W = 600 um at tt, faster than R_SW and C_rf in the equation predict. The switch width is chosen
        at ss_cold (supp_1780) and ff_cold (loss) together, not from the equation alone, and the loss
-       split at ff_cold is kept in the design notes. At W = 300 um, C_rf is 0.85 pF and the switched
-       circuit adds 0.72 dB over the equation. ff_cold still misses 3.5 dB, mostly from switch overlap.
+       split at ff_cold is kept in the design notes. In the first cut (W = 300 um, C_rf 0.85 pF) the
+       switched circuit added 0.72 dB over the equation; the switches are now 224 um (F8, F9).
      - filter bench loss rows at ff_cold; switch bench, row ``rf_node_capacitance``
    * - S2
      - The loss and suppression rows can pass on a schematic core while the drawn core, with its wire
        resistance in series with each switch, misses them.
      - major
-     - Once the core is drawn, the filter, switch and phases benches take the rfcore netlist extracted
-       from the layout in the same run, with wire resistance and capacitance, and fail if it is missing.
-     - held with the drawn core, listed as ``layout`` in ``signoff/pending``
+     - The benches that hold the core take its netlist extracted in the same run (capacitance only)
+       and fail when it is missing or is the schematic. The straps' resistance, which that extraction
+       leaves out, is computed by the layout script and held to 0.5 ohm a path.
+     - filter, switch, phases and start-up benches; ``tests/test_spice.py``; ``make straps``
    * - S3
      - A table applied by temperature alone gives a slow and a fast part at -30 C the same code, which
        leaves one of them several MHz off centre.
@@ -119,3 +120,75 @@ Findings of the second review
      - The code table is keyed by process and temperature. In production the process entry of a part
        is found once, as the entry whose code gives the least loss at 1940 and 1980 MHz.
      - trim bench at ss_cold and ff_cold, which share -30 C and take their own entries
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut was reviewed from its netlists, its CI run and two scratch checks, and the revised plan
+was read once more for faults between the parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - The switch turns on at 55 % of vdd_lo at ff_cold and 77 % at ss_cold, so a fixed pulse gives
+       windows from 21.3 % to 26.5 %.
+     - blocking
+     - Gates AC-coupled through C_c and biased through R_B from vgb, which gate_bias makes from a
+       switch replica on its own copy of V_cm.
+     - phases bench on the extracted core, rows ``conduction_window``, ``conduction_window_max``,
+       ``switch_gap``, ``switch_overlap`` and ``gate_midswing`` at four corners
+   * - F2
+     - With R_sh = 4.3 (R_th + R_SW) the equation misses Z_in by 21 % at tt, because C_rf and the
+       load shunt the LO's harmonics.
+     - blocking
+     - R_sh summed harmonic by harmonic; the filter bench prints the loss split.
+     - ``tests/test_zin.py`` and ``tests/test_split.py``; filter bench, row ``zin_equation`` at tt
+   * - F3
+     - cap_cmim leaves C_dc's plate-to-substrate capacitance unsimulated.
+     - major
+     - C_dc is cap_rfcmim with its bottom plate on rf.
+     - filter bench at four corners, ``c_plate_pf``
+   * - F4
+     - The leaf schematics were grids of devices joined by labels.
+     - major
+     - switch_bank, phase_gen, lo_driver and gate_bias redrawn as wired circuits with the sizing
+       reasons beside the devices; gm_cell, res_caps, cap_bank and bias are not redrawn yet.
+     - read at the next review
+   * - F5
+     - With the gate replica-biased, the first cut's pulses of 26.2 to 27.0 % overlap by 6 to 10 ps.
+     - blocking
+     - Pulse width at half swing retargeted to 25.0 % with a fixed delay in the second driver stage.
+     - phases bench, rows ``pulse_width`` and ``pulse_width_max``
+   * - F6
+     - The replica's current would flow into the 4.8 kOhm V_cm divider.
+     - major
+     - The replica's source sits on gate_bias's own copy of V_cm, which draws nothing from vcm.
+     - gate_bias bench, rows ``vcm_copy_error`` and ``vcm_copy_stability``; start-up bench
+   * - F7
+     - When the LO starts, every coupling capacitor holds the wrong charge; from a held legal state
+       the first pulses overshoot past 1.32 V.
+     - major
+     - R_B (C_c + C_gate) about 3 ns, vgb buffered with a current-buffer output, C_c cut to one
+       1.1 pF plate so that the gate keeps about 80 % of vdd_lo.
+     - start-up bench, rows ``startup`` and ``gate_overstress`` in three cases; gate_bias bench,
+       rows ``gate_bias_stability`` and ``gate_buffer_stability``
+   * - F8
+     - With the bottom plate on rf_sw, C_rf exceeds the loss budget.
+     - major
+     - Bottom plate on rf; switches 224 um; C_rf budget 0.75 pF extracted. The drawn core gives
+       0.81 pF, listed as unmet with three attempts in the design notes.
+     - switch bench, row ``rf_node_capacitance``; filter bench loss rows at ff_cold
+   * - F9
+     - With the overdrive at half the swing, ss_hot has the highest R_SW, and a C-only extraction
+       hides the straps' resistance.
+     - major
+     - Switches sized at ss_hot; the layout script computes each path's strap resistance.
+     - switch bench, row ``switch_resistance``; ``make straps`` against 0.5 ohm at the high metal
+       corner
