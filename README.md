@@ -7,6 +7,10 @@ RF. The node's impedance is high 20 MHz either side of the LO, so the carriers a
 pass, and low elsewhere, so the transmitter leak at 1860 MHz and blockers below it are shunted to the
 baseband capacitors.
 
+Each switch gate is AC-coupled to its driver, and takes its DC level from a bias (vgb) made by a
+replica of a switch unit, so the switch turns on at the middle of the gate pulse at every corner and
+conducts for the pulse's width at half swing.
+
 ```
  rf ──┬──────────────────────────────────────── LNA (50 ohm || 0.2 pF)
       │
@@ -19,10 +23,14 @@ baseband capacitors.
       │         │         │         │
       └─ resonator I ─────┘         │           x_p = bb0, x_n = bb2
                 └──────── resonator Q ┘         x_p = bb1, x_n = bb3
- g0..g3 <── lo_driver x4 <── phase_gen <── lo_ip lo_in lo_qp lo_qn
+ g0..g3 <──C_c── lo_driver x4 <── phase_gen <── lo_ip lo_in lo_qp lo_qn
+    └──R_B── vgb <── gate_bias (switch replica at V_cm) <── vcm, ibg
  resonator = gm_cell (x to y) + gm_cell (y to x, inverted) + res_caps + cap_bank
- bias: iref ──> tail bias and the 0.20 V common-mode reference
+ bias: iref ──> tail bias, the 0.20 V common-mode reference and ibg
 ```
+
+The drawn core, rfcore, holds switch_bank, phase_gen, the four lo_drivers with their coupling
+capacitors and bias resistors, and gate_bias. The resonators, dc_block and bias are schematic.
 
 ## Ports
 
@@ -41,47 +49,70 @@ The cap code comes from `data/cap_codes.csv`, keyed by process and junction temp
 process entry is found once in production, as the entry whose code gives the least loss at 1940 and
 1980 MHz. The system then applies that entry's code for the die temperature.
 
-## Results at typical
+## Results
 
-Every figure below is from the schematic netlists (leaf cells from xschem, with junction areas and
-estimated wire loads), simulated by `signoff run signoff/twinband.toml`. None is from an extracted
-layout, because the core is not drawn yet, and none is from the model, which is not built yet.
+Every figure below is from `signoff sim signoff/twinband.toml BENCH` runs of this design, the decks
+that `signoff run` judges. The benches that hold the core (filter, switch, phases, startup) simulate
+rfcore extracted from its layout with capacitance only, its fingers joined by `nampath.fingers`; the
+resonators, dc_block and bias are schematic netlists from xschem with junction areas. None is from the
+model, which is not built yet.
 
 | figure | tt | limit | bench |
 |---|---|---|---|
-| passband loss at 1940 / 1980 MHz | 3.24 / 3.20 dB | at most 3.5 dB | filter |
-| suppression at 1860 MHz | 11.8 dB | at least 7 dB | filter |
-| suppression at 1780 MHz | 13.3 dB | at least 9 dB | filter |
-| Z_in against the equation | 21.4 % | at most 15 % (unmet) | filter |
-| total power (vdd_lo / vdd_a) | 22.2 mW (17.9 / 4.3) | at most 24 mW | filter |
-| LO leakage at rf | -85.6 dBm | at most -60 dBm (stretch, asked of the extracted core) | filter |
-| resonator centre at the table's code | 20.03 MHz (code 5) | 18.5 to 21.5 MHz | trim |
-| resonator Q, Z_BB peak | 8.7, 1091 ohm | | trim |
-| common-mode error after start-up | 1.1 mV | at most 25 mV | startup |
+| passband loss at 1940 / 1980 MHz | 2.97 / 2.91 dB | at most 3.5 dB | filter |
+| suppression at 1860 MHz | 10.8 dB | at least 7 dB | filter |
+| suppression at 1780 MHz | 12.0 dB | at least 9 dB | filter |
+| Z_in against the equation | 13.5 % | at most 15 % | filter |
+| total power (vdd_lo / vdd_a) | 18.5 mW (14.2 / 4.3) | at most 24 mW | filter |
+| LO leakage at rf | -87.9 dBm | at most -60 dBm (stretch) | filter |
+| resonator centre at the table's code | 20.04 MHz (code 5) | 18.5 to 21.5 MHz | trim |
+| resonator Q, Z_BB peak | 8.7, 1091 ohm | 7 to 12, at least 900 ohm | trim |
+| common-mode error after start-up | 0.97 mV | at most 25 mV | startup |
+| peak V_GS or V_GD of a switch in start-up | 1.25 V | at most 1.32 V | startup |
 | CMFB phase margin | 72 degrees | at least 45 degrees | cmfb |
-| ring-down over 1 us | 52.9 dB | at least 20 dB | kick |
-| R_SW effective at 1780 MHz, C_rf | 3.66 ohm, 0.85 pF | | switch |
-| conduction window at V_cm + V_th | 25.4 % | 24 to 26 % | phases |
-| gm_cell load and tail above saturation | 72 mV, 373 mV | at least 25 mV | gm |
+| ring-down over 1 us | 53 dB | at least 20 dB | kick |
+| gate bias loops' phase margins | 105, 78, 86 degrees | at least 45 degrees | gate_bias |
+| R_SW effective at 1780 MHz, C_rf | 4.87 ohm, 0.81 pF | at most 8 ohm, 0.75 pF (unmet) | switch |
+| gate pulse at half swing, window at V_cm + V_th | 25.0 %, 25.1 % | 24.5 to 25.5 %, 24 to 26 % | phases |
+| gate mid-swing against V_cm + V_th | 4.6 mV | at most 30 mV | phases |
 
-The binding rows across the corners, from the same run:
+The rows across the corners, from the same runs:
 
 | row | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| loss_1940 (dB) | 3.24 | 2.45 | 2.18 | 4.05 (unmet) |
-| loss_1980 (dB) | 3.20 | 2.52 | 2.28 | 4.03 (unmet) |
-| supp_1860 (dB) | 11.8 | 8.80 | 8.66 | 12.5 |
-| supp_1780 (dB) | 13.3 | 9.43 | 9.25 | 15.0 |
-| centre_trim (MHz) | 20.03 | 20.11 | 20.03 | 19.91 |
+| loss_1940 (dB) | 2.97 | 2.74 | 2.75 | 3.20 |
+| loss_1980 (dB) | 2.91 | 2.83 | 2.86 | 3.23 |
+| supp_1860 (dB) | 10.8 | 9.45 | 10.7 | 11.5 |
+| supp_1780 (dB) | 12.0 | 10.2 | 11.7 | 13.2 |
+| centre_trim (MHz) | 20.04 | 20.12 | 20.04 | 19.92 |
+| switch_resistance (ohm) | 4.87 | 6.75 | 5.19 | 3.75 |
+| rf_node_capacitance (pF) | 0.81 | 0.81 | 0.81 | 0.81 (unmet) |
+| pulse_width (%) | 25.0 | 24.9 | 25.0 | 25.5 |
+| conduction window (%) | 25.1 | 25.0 | 24.8 | 25.5 |
+| gate_midswing (mV) | 4.6 | 6.8 | 9.0 | 1.2 |
+| gate_overstress (V) | 1.25 | 1.22 | 1.28 | 1.27 |
+| startup (mV) | 0.97 | 4.6 | 1.0 | 6.9 |
 
-The loss at ff_cold misses because neighbouring switches conduct together for 7.5 ps there. The
-mismatch rows, the model's agreement and the noise estimate are not built yet. `signoff/pending`
-lists every open item with its reason.
+The filter bench prints the passband loss split term by term. At ff_cold (1940 MHz) it is 1.82 dB for
+the source's own re-radiation shunt, -0.26 dB for R_SW, 1.18 dB for the harmonics' capacitance,
+0.64 dB for the finite Z_BB, 0.12 dB for C_rf, C_dc and its plate at the carrier, and -0.30 dB for the
+switched circuit against the equation. The equation takes all of C_rf as a shunt, including its
+coupling to the bb nodes, which is why the last term is negative.
+
+The straps between rf_sw and the bb pins add 0.30 ohm a path (0.48 ohm at the kit's high metal
+corner), computed by the layout script from what it draws and held to 0.5 ohm by `make straps`.
+C_rf of the drawn core misses its 0.75 pF budget; the attempts are in the design notes, and the
+binding rows hold with it. The mismatch rows, the model's agreement and the noise estimate are not
+built yet. `signoff/pending` lists every open item with its reason.
+
+iref must be present before the LO starts: without it gate_bias is unbiased and vgb, and with it the
+switch gates, can drift high.
 
 ## Using it
 
-The project needs ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages of
-`requirements.txt`, and `signoff`, the sign-off command that judges every row of the specification.
+The project needs ngspice, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3
+with the packages of `requirements.txt`, and `signoff`, the sign-off command that judges every row of
+the specification.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`, which lists what is not met yet or not built yet.
 
@@ -93,20 +124,25 @@ Run the tests, then `signoff run` on each configuration in `signoff/`:
 
     make test
 
-`.ci/run` installs what is missing, builds the netlists from the schematics, runs `make test` and
-prints `signoff/pending`.
+`make test` builds the netlists and the layout (`make layout`: the GDS from `layout/rfcore.tcl`, the
+LVS netlist and the extracted core), runs the pytest tests, holds the straps to their limit
+(`make straps`) and runs `signoff run` on `signoff/twinband.toml` (every bench at four corners, on the
+extracted core) and `signoff/rfcore.toml` (DRC, LVS and one row of the drawn core alone). `.ci/run`
+installs what is missing, builds everything from source, runs `make test` and prints
+`signoff/pending`. `make layout-png` redraws `doc/rfcore_layout.png`.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: switch_bank, phase_gen, lo_driver, dc_block, gm_cell, res_caps, cap_bank, bias |
+| xschem/ | leaf cells: switch_bank, phase_gen, lo_driver, gate_bias, dc_block, gm_cell, res_caps, cap_bank, bias |
 | spice/ | the levels above them: rfcore, resonator, twinband |
 | benches/ | ngspice decks and the Python command benches |
-| nampath/ | measurement code: tone extraction, Z_in and its equation, power, trim search |
+| layout/ | the Magic script that draws rfcore, and the GDS and picture fix-ups |
+| nampath/ | measurement code: tone extraction, Z_in and its equation, loss split, power, trim search, the extracted core's fingers, the straps' check |
 | data/ | the cap-code table |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the layout picture |
 
 ## What has nothing to judge
 
