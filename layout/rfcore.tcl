@@ -79,6 +79,17 @@ proc place {name device x y orient args} {
 }
 
 # label centre
+# a device with its first strip (D0) at x and its centre at y; returns the strip pitch and the gate's y
+proc place_strips {name device x y args} {
+    lassign [place $name $device $x 20 n {*}$args] bx0 by0
+    lassign [at $name/D0] sx sy
+    select cell $name
+    move to [snap [expr {$bx0 + $x - $sx}]]um [snap [expr {$by0 + $y - $sy}]]um
+    lassign [at $name/S1] sx1
+    lassign [at $name/G] - gy
+    return [list [expr {$sx1 - $x}] $gy]
+}
+
 proc at {name} {
     goto $name
     lassign [box values] x1 y1 x2 y2
@@ -390,14 +401,8 @@ foreach stage $stages {
     set last $x0
     foreach {name device args centre} [list mp$i sg13_lv_pmos $mos_p [expr {$p_bottom + $fp / 2.0}] \
                                             mn$i sg13_lv_nmos $mos_n [expr {$n_top - $fn / 2.0}]] {
-        lassign [place $name $device $link 20 n {*}$args] bx0 by0
-        lassign [at $name/D0] sx sy
-        select cell $name
-        move to [snap [expr {$bx0 + $x0 - $sx}]]um [snap [expr {$by0 + $centre - $sy}]]um
-        lassign [at $name/S1] sx1
-        set pitch [expr {$sx1 - $x0}]
+        lassign [place_strips $name $device $x0 $centre {*}$args] pitch gy
         set dev_pitch($device) $pitch
-        lassign [at $name/G] - gy
         set nf [expr {$device eq "sg13_lv_pmos" ? $nfp : $nfn}]
         for {set k 0} {$k <= $nf} {incr k} {
             set xk [expr {$x0 + $k * $pitch}]
@@ -560,13 +565,7 @@ set right 0.0
 foreach {name device sx0 centre even odd} $devices {
     set args [expr {$device eq "sg13_lv_pmos" ? $mos_p : $mos_n}]
     set nf [expr {$device eq "sg13_lv_pmos" ? $nfp : $nfn}]
-    lassign [place $name $device $sx0 30 n {*}$args] bx0 by0
-    lassign [at $name/D0] sx sy
-    select cell $name
-    move to [snap [expr {$bx0 + $sx0 - $sx}]]um [snap [expr {$by0 + $centre - $sy}]]um
-    lassign [at $name/S1] sx1
-    set pitch [expr {$sx1 - $sx0}]
-    lassign [at $name/G] - gy
+    lassign [place_strips $name $device $sx0 $centre {*}$args] pitch gy
     set nor_gy($name) $gy
     set nor_gx($name) [list $sx0 [expr {$sx0 + $nf * $pitch}]]
     for {set k 0} {$k <= $nf} {incr k} {

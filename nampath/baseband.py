@@ -92,13 +92,20 @@ wrdata dc_block.dat zdc_r zdc_i yplate_r yplate_i
 """
 
 
+def table(data, columns, name):
+    """An .ac table of the given width, five rows or more, every value finite."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != columns or data.shape[0] < 5:
+        raise BasebandError(f"expected the {name} table to have {columns} columns of five rows or more, "
+                            f"found shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise BasebandError(f"the {name} table holds a value that is not finite")
+    return data
+
+
 def figures(data):
     """The impedances from the .ac columns: frequency, Z_BB (re, im), Z_cm (re, im), Im(Y_dc)."""
-    data = np.asarray(data, dtype=float)
-    if data.ndim != 2 or data.shape[1] != 6 or data.shape[0] < 5:
-        raise BasebandError(f"expected six columns of five rows or more, found shape {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise BasebandError("the table holds a value that is not finite")
+    data = table(data, 6, "baseband")
     frequency = data[:, 0]
     for low, high in (Z_BB_BAND, Z_CM_BAND):
         if frequency[0] > low or frequency[-1] < high:
@@ -122,11 +129,7 @@ def dc_block(data, low=BLOCK_START, high=BLOCK_STOP):
 
     Columns: frequency, Z_dc (re, im), Y_plate (re, im).
     """
-    data = np.asarray(data, dtype=float)
-    if data.ndim != 2 or data.shape[1] != 5 or data.shape[0] < 5:
-        raise BasebandError(f"expected five columns of five rows or more, found shape {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise BasebandError("the DC block table holds a value that is not finite")
+    data = table(data, 5, "DC block")
     frequency = data[:, 0]
     if frequency[0] > low or frequency[-1] < high:
         raise BasebandError(f"the DC block sweep, {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
