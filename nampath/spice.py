@@ -25,6 +25,12 @@ class SimulationError(RuntimeError):
 LEAVES = {"rfcore": ("switch_bank", "phase_gen", "lo_driver", "gate_bias")}
 
 
+def subcircuit(netlist, cell):
+    """The lines inside one subcircuit of a netlist's text, or None where it has none."""
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", netlist)
+    return found.group(0).splitlines()[1:-1] if found else None
+
+
 class Conditions:
     """The corner that signoff sets in the environment of a command bench."""
 
@@ -45,11 +51,9 @@ class Conditions:
 
     def require_extracted(self, cell):
         """Fail unless the netlist holds cell as drawn: flat, with wire capacitance."""
-        text = self.netlist.read_text() if self.netlist.is_file() else ""
-        found = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text)
-        if not found:
+        body = subcircuit(self.netlist.read_text() if self.netlist.is_file() else "", cell)
+        if body is None:
             raise SimulationError(f"{self.netlist} holds no {cell}")
-        body = found.group(0).splitlines()[1:-1]
         wires = [line for line in body if line[:1] in "Cc"]
         instances = [line for line in body if line[:1] in "Xx" and line.split()[-1] in LEAVES.get(cell, ())]
         if not wires or instances:

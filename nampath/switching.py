@@ -1,7 +1,6 @@
 """Switch-bank figures for the Z_in equation: R_SW static and effective, C_rf, C_bb and Z_cm of an x node."""
 
 import math
-import re
 
 import numpy as np
 
@@ -54,11 +53,11 @@ def capacitance(admittance, frequency):
 
 def wiring_capacitance(netlist, cell, node):
     """Sum of the extracted capacitors on one net of a cell, whatever their other end."""
-    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", netlist)
-    if not found:
+    body = spice.subcircuit(netlist, cell)
+    if body is None:
         raise SwitchingError(f"the netlist holds no {cell}")
     total = 0.0
-    for line in found.group(0).splitlines():
+    for line in body:
         fields = line.split()
         if line[:1] in "Cc" and node in fields[1:3]:
             if len(fields) != 4:
