@@ -159,7 +159,7 @@ ps=140.0u
 pd=131.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-T {120 um: gate edges 24 ps at tt, 35 ps at ss_hot} 755 -155 0 0 0.15 0.15 {}
+T {120 um: gate edges 21 ps at tt, 31 ps at ss_hot (20 to 80 %)} 755 -155 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 110 0 0 {name=MN3
 l=0.13u
 w=56u
@@ -173,7 +173,7 @@ ps=69.92u
 pd=61.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-T {56 um: C_c in series with the 224 um switch gate, about 0.5 pF} 755 65 0 0 0.15 0.15 {}
+T {56 um: drives C_c in series with the 224 um switch gate} 755 65 0 0 0.15 0.15 {}
 N 700 -110 700 0 {lab=stage3}
 N 700 0 700 110 {lab=stage3}
 N 660 0 700 0 {lab=stage3}
