@@ -235,7 +235,7 @@ side and adds the rest in closed form with the harmonics shorted.
 Extracted netlist
 -----------------
 
-Magic writes each finger as a device of its own: 906 devices for rfcore, which made the phases bench
+Magic writes each finger as a device of its own: 906 instances for rfcore, which made the phases bench
 seven times slower (5.6 min against 47 s at tt) and would have put the filter bench near 30 min a
 corner. nampath.fingers joins the fingers of each transistor into one device with ng fingers, as the
 schematic has them, with the junctions summed, and the benches take that netlist. The per-finger
