@@ -51,8 +51,8 @@ process entry is found once in production, as the entry whose code gives the lea
 
 ## Results
 
-Every figure below is from `signoff sim signoff/twinband.toml BENCH` runs of this design, the decks
-that `signoff run` judges. The benches that hold the core (filter, switch, phases, startup) simulate
+Every figure below is from `signoff run signoff/twinband.toml` in a run of `.ci/run` on a fresh clone
+of this design. The benches that hold the core (filter, switch, phases, startup) simulate
 rfcore extracted from its layout with capacitance only, its fingers joined by `nampath.fingers`; the
 resonators, dc_block and bias are schematic netlists from xschem with junction areas. None is from the
 model, which is not built yet.
@@ -101,8 +101,8 @@ coupling to the bb nodes, which is why the last term is negative.
 
 The straps between rf_sw and the bb pins add 0.30 ohm a path (0.48 ohm at the kit's high metal
 corner), computed by the layout script from what it draws and held to 0.5 ohm by `make straps`.
-C_rf of the drawn core misses its 0.75 pF budget; the attempts are in the design notes, and the
-binding rows hold with it. The mismatch rows, the model's agreement and the noise estimate are not
+C_rf of the drawn core misses its 0.75 pF budget; the three attempts are in `doc/attempts/` and the
+design notes, and the binding rows hold with it. The mismatch rows, the model's agreement and the noise estimate are not
 built yet. `signoff/pending` lists every open item with its reason.
 
 iref must be present before the LO starts: without it gate_bias is unbiased and vgb, and with it the
