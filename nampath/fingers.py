@@ -57,7 +57,7 @@ def merge(lines):
                 drain, source = source, drain
                 parameters["ad"], parameters["as"] = parameters["as"], parameters["ad"]
                 parameters["pd"], parameters["ps"] = parameters["ps"], parameters["pd"]
-            key = (drain, gate, source, body, model, parameters["l"],
+            key = (drain, gate, source, body, model,
                    tuple((k, v) for k, v in parameters.items() if k not in ("w", "ad", "as", "pd", "ps")))
             if key not in devices:
                 devices[key] = {"name": name, "count": 0, "w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
@@ -85,8 +85,9 @@ def merge(lines):
             name, value = capacitors[item]
             text.append(f"{name} {item[0]} {item[1]} {value:.6g}")
         else:
-            drain, gate, source, body, model, length, rest = item
+            drain, gate, source, body, model, rest = item
             device = devices[item]
+            length = dict(rest)["l"]
             extra = " ".join(f"{k}={v}" for k, v in rest if k != "l")
             text.append(f"{device['name']} {drain} {gate} {source} {body} {model} w={device['w'] * 1e6:.6g}u "
                         f"l={length} ng={device['count']} ad={device['ad'] * 1e12:.6g}p as={device['as'] * 1e12:.6g}p "

@@ -21,7 +21,10 @@ def read(text):
         found = re.fullmatch(r"\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*", line)
         if not found:
             raise StrapError(f"unreadable line: {line!r}")
-        value = float(found.group(2))
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            raise StrapError(f"unreadable value: {line!r}") from None
         if not math.isfinite(value) or value <= 0:
             raise StrapError(f"{found.group(1)} = {found.group(2)} is no resistance")
         figures[found.group(1)] = value

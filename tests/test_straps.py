@@ -35,6 +35,7 @@ def test_over_the_limit_fails(tmp_path):
                                   REPORT + "strap ohm high\n",
                                   REPORT.replace("0.468", "nan"),
                                   REPORT.replace("0.468", "-0.4"),
+                                  REPORT.replace("0.468", "1e"),
                                   ""])
 def test_missing_or_garbled_report_raises(text):
     with pytest.raises(straps.StrapError):
