@@ -10,7 +10,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout-png straps sim test pytest signoff clean
+.PHONY: all netlists layout layout-png straps model sim test pytest signoff clean
 
 all: netlists
 
@@ -53,18 +53,24 @@ build/layout/rfcore_fingers.spice: build/layout/rfcore.gds build/layout/rfcore.s
 layout-png: build/layout/rfcore.gds layout/rfcore_png.py
 	klayout -zz -r layout/rfcore_png.py -rd gds=build/layout/rfcore.gds -rd png=doc/rfcore_layout.png
 
+# the real-number model, built once for every bench and test that runs it
+model: build/model/twinband_model
+
+build/model/twinband_model: model/twinband_model.sv nampath/model.py
+	$(PYTHON) -m nampath.model build
+
 # whole filter at typical
-sim: netlists layout
+sim: netlists layout model
 	signoff sim $(CONFIG) filter --corner tt
 
-pytest:
+pytest: model
 	$(PYTHON) -m pytest -q tests
 
 # the straps' metal resistance, which C-only extraction leaves out and signoff cannot judge
 straps: build/layout/rfcore.gds
 	$(PYTHON) -m nampath.straps build/layout/rfcore_straps.txt
 
-signoff: netlists layout
+signoff: netlists layout model
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: netlists pytest straps signoff

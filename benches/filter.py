@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from nampath import baseband, blocks, codes, power, spice, split, switching, tones, zin
+from nampath import blocks, codes, model, power, spice, split, tones, zin
 from nampath import filter as figures
 
 TONES = (1780e6, 1860e6, 1900e6, 1940e6, 1980e6)
@@ -62,9 +62,11 @@ def main():
     conditions.require_extracted("rfcore")
     code = codes.lookup(conditions.process, conditions.temp)
 
-    # block runs for the equation
-    switch = switching.figures(conditions)
-    node, block = baseband.impedances(conditions, code)
+    # block runs for the equation and the model, then the model on the same tones
+    runs = model.from_blocks(conditions, code)
+    switch, node, block = runs.switch, runs.node, runs.block
+    model_gains = model.gains(runs.circuit, [(-30.0, frequency) for frequency in TONES], SETTLE, WINDOW,
+                              conditions.folder / "model_filter")
     equation = zin.Blocks(r_sw=switch["r_sw_eff_ohm"], z_bb=node.z_bb, z_cm=node.z_cm, c_rf=switch["c_rf_pf"] * 1e-12,
                           z_dc=block.z_dc, y_plate=block.y_plate, r_th=figures.R_THEVENIN, c_load=figures.C_LOAD)
 
@@ -80,6 +82,9 @@ def main():
     i = np.array([tones.phasor(time, i_rf, frequency, start, stop) for frequency in TONES])
     gains = figures.gains_db(v, AMPLITUDE, TONES)
     result = figures.figures(dict(zip(TONES, gains)))
+
+    carriers = [TONES.index(frequency) for frequency in figures.PASSBAND]
+    result["model_err_db"] = float(np.max(np.abs(model_gains[carriers] - gains[carriers])))
 
     measured = figures.zin(v, i)
     predicted = zin.equation(np.array(TONES), blocks.F_LO, equation)
@@ -109,6 +114,11 @@ def main():
         spice.report(f"gain_{tag}_db", gain)
         spice.report(f"zin_{tag}_ohm", abs(z_meas))
         spice.report(f"zeq_{tag}_ohm", abs(z_pred))
+    for frequency, gain in zip(TONES, model_gains):
+        spice.report(f"model_gain_{frequency / 1e6:.0f}_db", gain)
+    model_figures = figures.figures(dict(zip(TONES, model_gains)))
+    for name, value in model_figures.items():
+        spice.report(f"model_{name}", value)
     spice.report("r_sw_eff_ohm", switch["r_sw_eff_ohm"])
     spice.report("c_rf_pf", switch["c_rf_pf"])
     spice.report("zbb_peak_ohm", node.peak_ohm)

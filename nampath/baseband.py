@@ -40,7 +40,10 @@ class DcBlock:
 
 
 def deck(conditions, code):
-    """Two copies of the resonator at this code, one driven differentially and one in common mode."""
+    """Copies of the resonator at this code: the I and Q paths driven differentially, one in common mode.
+
+    Under mismatch the I and Q copies differ, which the model takes path by path.
+    """
     bits = codes.bits(code)
     return f"""* baseband impedances at code {code}
 {conditions.preamble("resonator")}
@@ -55,11 +58,15 @@ xbias iref vbp vcm vdd_a vdd_a 0 bias
 vsw rf_sw 0 {blocks.V_CM}
 xsw_dm rf_sw dp rf_sw dn rf_sw 0 0 0 0 0 switch_bank
 xsw_cm rf_sw cp rf_sw cn rf_sw 0 0 0 0 0 switch_bank
+xsw_q rf_sw qp rf_sw qn rf_sw 0 0 0 0 0 switch_bank
 
 * v(dp) - v(dn) is half the differential impedance; v(cp) is the per-node common-mode impedance
 xres_dm dp dn code3 code2 code1 code0 vbp vcm vdd_a 0 resonator
 idp 0 dp dc 0 ac 0.5
 idn 0 dn dc 0 ac -0.5
+xres_q qp qn code3 code2 code1 code0 vbp vcm vdd_a 0 resonator
+iqp 0 qp dc 0 ac 0.5
+iqn 0 qn dc 0 ac -0.5
 xres_cm cp cn code3 code2 code1 code0 vbp vcm vdd_a 0 resonator
 icp 0 cp dc 0 ac 1
 icn 0 cn dc 0 ac 1
@@ -79,6 +86,9 @@ let zcm_r = real(v(cp))
 let zcm_i = imag(v(cp))
 let ydc_i = imag(i(vdc_sense))
 wrdata baseband.dat zbb_r zbb_i zcm_r zcm_i ydc_i
+let zq_r = real(v(qp) - v(qn))
+let zq_i = imag(v(qp) - v(qn))
+wrdata baseband_q.dat zq_r zq_i zcm_r zcm_i ydc_i
 ac dec {BLOCK_PER_DECADE} {BLOCK_START:.6g} {BLOCK_STOP:.6g}
 let zdc = 1 / i(vdc_sense)
 let yplate = -i(vdc) - i(vdc_sense)
@@ -148,8 +158,9 @@ def dc_block(data, low=BLOCK_START, high=BLOCK_STOP):
 
 
 def impedances(conditions, code):
-    """Baseband impedances and the DC block from one run at this corner and code."""
+    """Baseband impedances of the I and Q paths and the DC block, from one run at this corner and code."""
     spice.run(deck(conditions, code), "baseband", conditions.folder)
     node = figures(spice.read_columns(conditions.folder / "baseband.dat", 6))
+    q_node = figures(spice.read_columns(conditions.folder / "baseband_q.dat", 6))
     block = dc_block(spice.read_columns(conditions.folder / "dc_block.dat", 5))
-    return node, block
+    return node, q_node, block

@@ -91,6 +91,87 @@ def gate_states(time, gates, instants):
     return np.column_stack([np.interp(instants, time, gates[:, k]) for k in range(gates.shape[1])])
 
 
+def crossings(time, values, level):
+    """Times where a waveform passes a level upwards and downwards, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(values, dtype=float) > level
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    rises, falls = [], []
+    for index in changes:
+        v0, v1 = values[index] - level, values[index + 1] - level
+        instant = time[index] + (time[index + 1] - time[index]) * v0 / (v0 - v1)
+        (rises if above[index + 1] else falls).append(instant)
+    return np.array(rises), np.array(falls)
+
+
+def gate_timing(time, gates, frequency, start, stop):
+    """Each gate's pulse at its own mid-swing over [start, stop), folded into one LO period.
+
+    Returns the mean rising and falling crossings of each gate (seconds into the period, the falling
+    one after its rising one) and the ramp: twice the conduction that the edges lose against an
+    instant step from mid-swing to the top, per edge. A linear edge from mid-swing to the top over
+    a time r gives r.
+    """
+    time = np.asarray(time, dtype=float)
+    gates = np.asarray(gates, dtype=float)
+    if gates.ndim != 2 or gates.shape[0] != time.size or time.size < 3 or np.any(np.diff(time) <= 0):
+        raise SwitchingError("need rising times and one row of gate voltages for each")
+    period = 1 / frequency
+    inside = (time >= start) & (time < stop)
+    periods = (stop - start) / period
+    rises, falls, ramps = [], [], []
+    for k in range(gates.shape[1]):
+        wave = gates[inside, k]
+        t = time[inside]
+        low, high = np.min(wave), np.max(wave)
+        if not high - low > 0.1:
+            raise SwitchingError(f"gate {k} swings {high - low:.3g} V, which is no pulse")
+        middle = (low + high) / 2
+        up, down = crossings(t, wave, middle)
+        if min(up.size, down.size) < periods - 1 or max(up.size, down.size) > periods + 1:
+            raise SwitchingError(f"gate {k} crosses its mid-swing {up.size} and {down.size} times "
+                                 f"in {periods:.0f} periods")
+        # circular means of the crossing phases
+        on = np.angle(np.mean(np.exp(2j * np.pi * up / period))) / (2 * np.pi) * period % period
+        width = np.angle(np.mean(np.exp(2j * np.pi * (down - on) / period))) / (2 * np.pi) * period % period
+        rises.append(on)
+        falls.append(on + width)
+
+        # conduction lost on the edges, against the pulse's own top
+        overdrive = np.clip((wave - middle) / (high - middle), 0.0, 1.0)
+        step = np.mean(np.diff(t))
+        lost = np.sum(np.where(wave > middle, 1.0 - overdrive, 0.0)) * step
+        ramps.append(2 * lost / (up.size + down.size))
+    return np.array(rises), np.array(falls), float(np.mean(ramps))
+
+
+def path_conductances(time, v_node, currents, rises, falls, frequency, start, stop):
+    """Each path's conductance over its own window, from its current against the node's swing.
+
+    The node's mean is its operating point; each path takes the samples inside its window.
+    """
+    time = np.asarray(time, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if currents.ndim != 2 or currents.shape != (time.size, len(rises)) or len(rises) != len(falls):
+        raise SwitchingError("need one current column and one window for each path")
+    inside = (time >= start) & (time < stop)
+    swing = np.asarray(v_node, dtype=float)[inside]
+    swing = swing - np.mean(swing)
+    phase = time[inside] % (1 / frequency)
+    result = []
+    for k, (on, off) in enumerate(zip(rises, falls)):
+        width = (off - on) % (1 / frequency)
+        conducting = (phase - on) % (1 / frequency) < width
+        power = np.sum(swing[conducting] ** 2)
+        if not power > 0:
+            raise SwitchingError(f"path {k} sees no swing in its window")
+        value = np.sum(currents[inside, k][conducting] * swing[conducting]) / power
+        if not (math.isfinite(value) and value > 0):
+            raise SwitchingError(f"path {k} conductance came out as {value:.4g} S")
+        result.append(value)
+    return np.array(result)
+
+
 # decks
 
 def static_deck(conditions):
@@ -108,6 +189,10 @@ print r_sw_static_ohm
 .endc
 .end
 """
+
+
+VECTORS = ("v(rf_sw) i(vsense) i(vdd_lo) v(xcore.g0) v(xcore.g1) v(xcore.g2) v(xcore.g3) "
+           "i(vbb0) i(vbb1) i(vbb2) i(vbb3)")
 
 
 def switching_deck(conditions):
@@ -132,11 +217,11 @@ xcore rf_sw bb0 bb1 bb2 bb3 lo_ip lo_in lo_qp lo_qn vcm ibg vdd_lo 0 rfcore
 
 .options method=gear reltol=1e-4
 .control
-save v(rf_sw) i(vsense) i(vdd_lo) v(xcore.g0) v(xcore.g1) v(xcore.g2) v(xcore.g3)
+save {VECTORS}
 tran {STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}
-linearize v(rf_sw) i(vsense) i(vdd_lo) v(xcore.g0) v(xcore.g1) v(xcore.g2) v(xcore.g3)
+linearize {VECTORS}
 set wr_singlescale
-wrdata switching.dat v(rf_sw) i(vsense) i(vdd_lo) v(xcore.g0) v(xcore.g1) v(xcore.g2) v(xcore.g3)
+wrdata switching.dat {VECTORS}
 .endc
 .end
 """
@@ -206,12 +291,22 @@ def figures(conditions):
 
     # real LO; one coherent window holds the test tone and the LO
     spice.run(switching_deck(conditions), "switching", folder)
-    data = spice.read_columns(folder / "switching.dat", 8)
+    data = spice.read_columns(folder / "switching.dat", 12)
     time, v_rf, i_rf, i_lo = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     start, stop = SETTLE, SETTLE + WINDOW
     tones.check_coherent((F_TEST, blocks.F_LO), start, stop)
     z_node = impedance(tones.phasor(time, v_rf, F_TEST, start, stop), tones.phasor(time, i_rf, F_TEST, start, stop))
     result["power_lo_mw"] = power.average_power(time, i_lo, conditions.vdd, start, stop) * 1e3
+
+    # windows at each gate's mid-swing, and each path's share of the conductance
+    rises, falls, ramp = gate_timing(time, data[:, 4:8], blocks.F_LO, start, stop)
+    shares = path_conductances(time, v_rf, data[:, 8:12], rises, falls, blocks.F_LO, start, stop)
+    period = 1 / blocks.F_LO
+    for k in range(4):
+        result[f"on_{k}_ps"] = rises[k] * 1e12
+        result[f"window_{k}_pct"] = (falls[k] - rises[k]) / period * 100
+        result[f"g_share_{k}"] = shares[k] / np.mean(shares)
+    result["ramp_ps"] = ramp * 1e12
 
     # capacitances averaged over one LO period
     states = gate_states(time, data[:, 4:8], sample_times(start, 1 / blocks.F_LO))

@@ -107,3 +107,72 @@ def test_wiring_on_a_net():
 def test_garbled_wiring_raises(netlist):
     with pytest.raises(switching.SwitchingError):
         switching.wiring_capacitance(netlist, "rfcore", "rf_sw")
+
+
+# gate timing and path shares
+
+F_LO = 1960e6
+PERIOD = 1 / F_LO
+
+
+def trapezoid_gates(time, offset=10e-12, edge=40e-12, low=0.25, high=1.25, widths=(0.25, 0.25, 0.25, 0.25)):
+    """Four pulses a quarter period apart with linear edges; each is at mid-swing edge/2 into its edge."""
+    gates = []
+    for k, width in enumerate(widths):
+        start = offset + k * PERIOD / 4 - edge / 2
+        phase = (time - start) % PERIOD
+        top = width * PERIOD
+        rising = np.clip(phase / edge, 0, 1)
+        falling = np.clip((top + edge / 2 - phase) / edge + 0.5, 0, 1)
+        gates.append(low + (high - low) * np.minimum(rising, falling))
+    return np.column_stack(gates)
+
+
+def test_gate_timing_reads_crossings_widths_and_ramp():
+    time = np.arange(0, 40 * PERIOD, 0.5e-12)
+    gates = trapezoid_gates(time, widths=(0.25, 0.24, 0.26, 0.25))
+    rises, falls, ramp = switching.gate_timing(time, gates, F_LO, 10 * PERIOD, 30 * PERIOD)
+    assert rises == pytest.approx([10e-12 + k * PERIOD / 4 for k in range(4)], abs=0.3e-12)
+    assert (falls - rises) / PERIOD == pytest.approx([0.25, 0.24, 0.26, 0.25], abs=1e-3)
+    # mid-swing to the top is half of a 40 ps edge
+    assert ramp == pytest.approx(20e-12, rel=0.05)
+
+
+def test_gate_timing_takes_its_rise_from_the_rising_edge():
+    time = np.arange(0, 40 * PERIOD, 0.5e-12)
+    inverted = 1.5 - trapezoid_gates(time)
+    rises, falls, _ = switching.gate_timing(time, inverted, F_LO, 10 * PERIOD, 30 * PERIOD)
+    # an inverted pulse is high for three quarters of the period
+    assert (falls - rises) / PERIOD == pytest.approx([0.75] * 4, abs=1e-3)
+
+
+def test_gate_timing_rejects_a_dead_gate():
+    time = np.arange(0, 40 * PERIOD, 0.5e-12)
+    gates = trapezoid_gates(time)
+    gates[:, 2] = 0.3
+    with pytest.raises(switching.SwitchingError, match="gate 2"):
+        switching.gate_timing(time, gates, F_LO, 10 * PERIOD, 30 * PERIOD)
+
+
+def test_path_conductances_read_each_path_in_both_orders():
+    time = np.arange(0, 100 * PERIOD, 0.5e-12)
+    gates = trapezoid_gates(time, edge=1e-12)
+    rises, falls, _ = switching.gate_timing(time, gates, F_LO, 10 * PERIOD, 98 * PERIOD)
+    node = 0.2 + 0.005 * np.sin(2 * np.pi * 1780e6 * time)
+    for shares in ((0.2, 0.25, 0.2, 0.25), (0.25, 0.2, 0.25, 0.2)):
+        currents = np.column_stack([share * (node - 0.2) * (gates[:, k] > 0.75) for k, share in enumerate(shares)])
+        found = switching.path_conductances(time, node, currents, rises, falls, F_LO, 10 * PERIOD, 98 * PERIOD)
+        assert found == pytest.approx(shares, rel=0.02)
+
+
+def test_path_conductances_reject_a_reversed_current():
+    time = np.arange(0, 50 * PERIOD, 0.5e-12)
+    gates = trapezoid_gates(time, edge=1e-12)
+    rises, falls, _ = switching.gate_timing(time, gates, F_LO, 10 * PERIOD, 48 * PERIOD)
+    node = 0.2 + 0.005 * np.sin(2 * np.pi * 1780e6 * time)
+    currents = np.column_stack([0.2 * (node - 0.2) * (gates[:, k] > 0.75) for k in range(4)])
+    currents[:, 1] *= -1
+    with pytest.raises(switching.SwitchingError, match="path 1"):
+        switching.path_conductances(time, node, currents, rises, falls, F_LO, 10 * PERIOD, 48 * PERIOD)
+    with pytest.raises(switching.SwitchingError):
+        switching.path_conductances(time, node, currents[:, :3], rises, falls, F_LO, 10 * PERIOD, 48 * PERIOD)
