@@ -7,10 +7,11 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+comma    := ,
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout-png straps model sim test pytest signoff clean
+.PHONY: all netlists layout layout-png straps model records sim test pytest signoff clean
 
 all: netlists
 
@@ -58,6 +59,19 @@ model: build/model/twinband_model
 
 build/model/twinband_model: model/twinband_model.sv nampath/model.py
 	$(PYTHON) -m nampath.model build
+
+# records too long for CI, on the model at the four corners; doc/records keeps them, failures too
+RECORD_CORNERS := tt ss_hot ss_cold ff_cold
+RECORDS := suppression compression tuning
+records: netlists layout model
+	signoff sim records/records.toml records --corner $(subst $(eval) ,$(comma),$(RECORD_CORNERS)) \
+		-j 4 --out build/records | tee build/records.log
+	@mkdir -p doc/records
+	for corner in $(RECORD_CORNERS); do \
+		folder=build/records/spec/records/$$corner; \
+		for record in $(RECORDS); do cp $$folder/$$record.csv doc/records/$${record}_$$corner.csv || exit 1; done; \
+		grep ' = ' $$folder/command.log > doc/records/figures_$$corner.txt || exit 1; \
+	done
 
 # whole filter at typical
 sim: netlists layout model

@@ -145,30 +145,27 @@ def gate_timing(time, gates, frequency, start, stop):
     return np.array(rises), np.array(falls), float(np.mean(ramps))
 
 
-def path_conductances(time, v_node, currents, rises, falls, frequency, start, stop):
-    """Each path's conductance over its own window, from its current against the node's swing.
+def path_conductances(time, v_node, currents, widths, frequency, start, stop):
+    """Each path's conductance while it conducts, from its current at the test tone against the node's.
 
-    The node's mean is its operating point; each path takes the samples inside its window.
+    A path that conducts a share d of the period with conductance g carries about d g V at the tone, so
+    g is the in-phase part of I/V over d. Currents flow from the node into the paths.
     """
-    time = np.asarray(time, dtype=float)
     currents = np.asarray(currents, dtype=float)
-    if currents.ndim != 2 or currents.shape != (time.size, len(rises)) or len(rises) != len(falls):
-        raise SwitchingError("need one current column and one window for each path")
-    inside = (time >= start) & (time < stop)
-    swing = np.asarray(v_node, dtype=float)[inside]
-    swing = swing - np.mean(swing)
-    phase = time[inside] % (1 / frequency)
+    widths = np.asarray(widths, dtype=float)
+    if currents.ndim != 2 or currents.shape[1] != widths.size or currents.shape[0] != np.size(time):
+        raise SwitchingError("need one current column and one window width for each path")
+    if not np.all((widths > 0) & (widths < 1)):
+        raise SwitchingError(f"window widths {widths} must be shares of the period")
+    v = tones.phasor(time, v_node, frequency, start, stop)
+    if abs(v) == 0:
+        raise SwitchingError("the node has no swing at the test tone")
     result = []
-    for k, (on, off) in enumerate(zip(rises, falls)):
-        width = (off - on) % (1 / frequency)
-        conducting = (phase - on) % (1 / frequency) < width
-        power = np.sum(swing[conducting] ** 2)
-        if not power > 0:
-            raise SwitchingError(f"path {k} sees no swing in its window")
-        value = np.sum(currents[inside, k][conducting] * swing[conducting]) / power
-        if not (math.isfinite(value) and value > 0):
-            raise SwitchingError(f"path {k} conductance came out as {value:.4g} S")
-        result.append(value)
+    for k in range(widths.size):
+        admittance = tones.phasor(time, currents[:, k], frequency, start, stop) / v
+        if not admittance.real > 0:
+            raise SwitchingError(f"path {k} takes {admittance.real:.4g} S at the test tone, which is no conductance")
+        result.append(admittance.real / widths[k])
     return np.array(result)
 
 
@@ -300,8 +297,8 @@ def figures(conditions):
 
     # windows at each gate's mid-swing, and each path's share of the conductance
     rises, falls, ramp = gate_timing(time, data[:, 4:8], blocks.F_LO, start, stop)
-    shares = path_conductances(time, v_rf, data[:, 8:12], rises, falls, blocks.F_LO, start, stop)
     period = 1 / blocks.F_LO
+    shares = path_conductances(time, v_rf, data[:, 8:12], (falls - rises) / period, F_TEST, start, stop)
     for k in range(4):
         result[f"on_{k}_ps"] = rises[k] * 1e12
         result[f"window_{k}_pct"] = (falls[k] - rises[k]) / period * 100

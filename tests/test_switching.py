@@ -155,24 +155,34 @@ def test_gate_timing_rejects_a_dead_gate():
 
 
 def test_path_conductances_read_each_path_in_both_orders():
-    time = np.arange(0, 100 * PERIOD, 0.5e-12)
+    time = np.arange(0, 110 * PERIOD, 0.5e-12)
+    start, stop = 10 * PERIOD, 10 * PERIOD + 50e-9
     gates = trapezoid_gates(time, edge=1e-12)
-    rises, falls, _ = switching.gate_timing(time, gates, F_LO, 10 * PERIOD, 98 * PERIOD)
     node = 0.2 + 0.005 * np.sin(2 * np.pi * 1780e6 * time)
     for shares in ((0.2, 0.25, 0.2, 0.25), (0.25, 0.2, 0.25, 0.2)):
         currents = np.column_stack([share * (node - 0.2) * (gates[:, k] > 0.75) for k, share in enumerate(shares)])
-        found = switching.path_conductances(time, node, currents, rises, falls, F_LO, 10 * PERIOD, 98 * PERIOD)
+        found = switching.path_conductances(time, node, currents, [0.25] * 4, 1780e6, start, stop)
         assert found == pytest.approx(shares, rel=0.02)
 
 
+def test_path_conductance_is_taken_per_share_of_the_period():
+    time = np.arange(0, 110 * PERIOD, 0.5e-12)
+    start, stop = 10 * PERIOD, 10 * PERIOD + 50e-9
+    gates = trapezoid_gates(time, edge=1e-12, widths=(0.25, 0.125, 0.25, 0.25))
+    node = 0.2 + 0.005 * np.sin(2 * np.pi * 1780e6 * time)
+    currents = np.column_stack([0.2 * (node - 0.2) * (gates[:, k] > 0.75) for k in range(4)])
+    found = switching.path_conductances(time, node, currents, [0.25, 0.125, 0.25, 0.25], 1780e6, start, stop)
+    assert found == pytest.approx([0.2] * 4, rel=0.03)
+
+
 def test_path_conductances_reject_a_reversed_current():
-    time = np.arange(0, 50 * PERIOD, 0.5e-12)
+    time = np.arange(0, 110 * PERIOD, 0.5e-12)
+    start, stop = 10 * PERIOD, 10 * PERIOD + 50e-9
     gates = trapezoid_gates(time, edge=1e-12)
-    rises, falls, _ = switching.gate_timing(time, gates, F_LO, 10 * PERIOD, 48 * PERIOD)
     node = 0.2 + 0.005 * np.sin(2 * np.pi * 1780e6 * time)
     currents = np.column_stack([0.2 * (node - 0.2) * (gates[:, k] > 0.75) for k in range(4)])
     currents[:, 1] *= -1
     with pytest.raises(switching.SwitchingError, match="path 1"):
-        switching.path_conductances(time, node, currents, rises, falls, F_LO, 10 * PERIOD, 48 * PERIOD)
+        switching.path_conductances(time, node, currents, [0.25] * 4, 1780e6, start, stop)
     with pytest.raises(switching.SwitchingError):
-        switching.path_conductances(time, node, currents[:, :3], rises, falls, F_LO, 10 * PERIOD, 48 * PERIOD)
+        switching.path_conductances(time, node, currents[:, :3], [0.25] * 4, 1780e6, start, stop)

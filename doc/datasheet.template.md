@@ -1,0 +1,93 @@
+# nampath-twinband datasheet
+
+nampath-twinband is a dual-passband 4-path input filter, hard IP in IHP SG13G2 for an LTE band-2
+handset receiver. It hangs off the RF node between the antenna port and the LNA and passes the two
+downlink carriers at 1940 and 1980 MHz together, while it shunts the transmitter leak at 1860 MHz
+and blockers below it. Four nMOS switches, clocked by 25 % phases of a 1960 MHz LO, transfer a
+differential gyrator-C resonator centred at 20 MHz up to RF, so the node's impedance is high
+20 MHz either side of the LO and low elsewhere. The centre is set by a 4-bit code per corner.
+
+Every figure below comes from {{run}}, unless it is marked as a model record. A figure marked
+extracted comes from transistors with the drawn core (rfcore) extracted, capacitance only, and
+the other blocks as schematics. Schematic means transistor schematics throughout. Model means the
+real-number SystemVerilog model in Verilator, with its parameters taken from block runs of the same
+corner.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| rf | inout | RF node shared by the antenna port and the LNA input, 0 V DC |
+| lo_ip, lo_in | input | LO I, differential, rail-to-rail at vdd_lo |
+| lo_qp, lo_qn | input | LO Q, 90 degrees behind I |
+| code3 .. code0 | input | cap code, static CMOS levels at vdd_a |
+| iref | input | 20 µA reference current into the IP |
+| vdd_lo | supply | phase generator and drivers, 1.08 to 1.32 V |
+| vdd_a | supply | resonators and bias, 1.08 to 1.32 V |
+| vss | ground | one ground, which also taps the substrate |
+
+Each LO pin drives one NOR input of each of two phases. The LO must be rail-to-rail at vdd_lo with
+edges of about 30 ps. The table gives the pin's input capacitance, as the charge taken from the
+source over the high half period divided by vdd, and the power that a CMOS buffer at vdd_lo spends
+charging it (C V² f), from the lo_pins bench with the core extracted.
+
+{{pins}}
+
+iref must be present before the LO starts. With all four LO pins low, every phase is high and
+every switch is off, which is the LO-absent state. The code is applied by temperature from the
+committed table data/cap_codes.csv.
+
+## Power
+
+Power per supply, averaged over the whole-filter bench's 50 ns window with the five test tones,
+core extracted.
+
+{{power}}
+
+## Rows
+
+Each row of the specification and each own row, at every corner. Rows marked stretch are printed and
+gate nothing. The mismatch rows give the worst of their 40 fixed-seed samples.
+
+{{rows}}
+
+## Passband loss split
+
+The whole-filter bench splits the loss at 1940 MHz by adding the Z_in equation's terms one at a
+time: R_SW, R_sh's resistive part, the capacitance that shunts the LO harmonics, Z_BB with its Q,
+and C_rf at the carrier. The last line is the transistors' loss less the equation's, which holds
+the switched circuit and the clock edges. A negative entry means that the term lowers the loss.
+
+{{split}}
+
+## Curves
+
+The passband response is the model's gain at each corner with the extracted transistors' five
+tones as points.
+
+![passband](datasheet_passband.png)
+
+Suppression against frequency, from 1.7 to 2.1 GHz, against the weaker passband (model).
+
+![suppression](datasheet_suppression.png)
+
+Blocker compression: the weaker passband's gain against the power of a blocker at 1860 MHz. The
+model limits the transconductors only; the switches are linear in it, so this curve is the
+resonators' compression.
+
+![compression](datasheet_compression.png)
+
+LO tuning from 1930 to 1990 MHz with the code held at the corner's entry. The carriers are taken
+20 MHz either side of the LO and the transmitter leak 100 MHz below it.
+
+![tuning](datasheet_tuning.png)
+
+The drawn core:
+
+![layout](rfcore_layout.png)
+
+## Logic
+
+The phase generator is the IP's only logic. It is custom static CMOS, simulated at transistor level
+in every whole-circuit run. The IP has no synthesised logic, so there is no RTL bench, no reset
+test and no place-and-route flow to report.
