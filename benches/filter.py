@@ -13,13 +13,15 @@ MAX_STEP = 2e-12
 AMPLITUDE = figures.source_amplitude(-30.0)
 
 
-def deck(conditions, code):
+def deck(conditions, code, frequencies=TONES, name="filter"):
+    """The whole filter with these tones at -30 dBm; wrdata writes name.dat."""
     bits = codes.bits(code)
     stop = SETTLE + WINDOW
     sources = "\n".join(
         f"vtone{index} tone{index} tone{index + 1} sin(0 {AMPLITUDE:.6g} {frequency:.6g})"
-        for index, frequency in enumerate(TONES))
-    return f"""* whole filter, five tones
+        for index, frequency in enumerate(frequencies))
+    listed = ", ".join(f"{frequency / 1e6:.0f}" for frequency in frequencies)
+    return f"""* whole filter, tones at {listed} MHz
 {conditions.preamble("resonator", "twinband")}
 
 * supplies, reference current, cap code
@@ -32,9 +34,9 @@ iref ref_supply iref {blocks.IREF}
 * quadrature LO through 50 ohm, 30 ps edges
 {blocks.lo_sources(blocks.F_LO)}
 
-* antenna: five tones in series behind 50 ohm
+* antenna: the tones in series behind 50 ohm
 {sources}
-vtone{len(TONES)} tone{len(TONES)} 0 0
+vtone{len(frequencies)} tone{len(frequencies)} 0 0
 rsource tone0 rf 50
 
 * LNA input
@@ -51,7 +53,7 @@ save v(rf) i(vsense) i(vdd_lo) i(vdd_a) i(vref_supply)
 tran {STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}
 linearize v(rf) i(vsense) i(vdd_lo) i(vdd_a) i(vref_supply)
 set wr_singlescale
-wrdata filter.dat v(rf) i(vsense) i(vdd_lo) i(vdd_a) i(vref_supply)
+wrdata {name}.dat v(rf) i(vsense) i(vdd_lo) i(vdd_a) i(vref_supply)
 .endc
 .end
 """

@@ -75,7 +75,9 @@ Findings of the first review
        the other. The 3 to 5 ps difference is about 1 degree of quadrature error.
      - minor
      - Inputs rotated so that every pulse rises through the same position.
-     - phases bench, row ``pulse_centres``; the planted fault ``swap_nor_input`` must fail it
+     - phases bench, row ``pulse_centres``; the planted fault ``swap_nor_input`` must fail it;
+       image bench, row ``image_rejection`` at tt: a single 1980 MHz tone through the whole filter
+       and the 1940 MHz bin at rf
    * - R9
      - Faults judged on whole-filter rows at every corner cost about 220 CPU minutes.
      - major

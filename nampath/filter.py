@@ -1,8 +1,10 @@
-"""Gains, suppressions and input impedance from the whole-filter transient."""
+"""Gains, suppressions, input impedance and image rejection from the whole-filter transient."""
 
 import math
 
 import numpy as np
+
+from nampath import tones
 
 R_SOURCE = 50.0
 R_LOAD = 50.0
@@ -69,3 +71,22 @@ def zin(phasor_v, phasor_i):
     if not (np.all(np.isfinite(phasor_v)) and np.all(np.isfinite(phasor_i)) and np.all(np.abs(phasor_i) > 0)):
         raise FigureError("phasors must be finite, currents non-zero")
     return phasor_v / phasor_i
+
+
+def image_frequency(tone, lo):
+    """The tone mirrored about the LO."""
+    if not (math.isfinite(tone) and math.isfinite(lo) and 0 < tone < 2 * lo and tone != lo):
+        raise FigureError(f"{tone} Hz has no image about an LO at {lo} Hz")
+    return 2 * lo - tone
+
+
+def image_levels(time, value, tone, lo, start, stop):
+    """Levels of the tone and of its image bin in dBm (50 ohm), and the tone over the image in dB.
+
+    The window must hold whole cycles of the tone, its image and the LO.
+    """
+    image = image_frequency(tone, lo)
+    tones.check_coherent((tone, image, lo), start, stop)
+    tone_dbm, image_dbm = (tones.dbm(abs(tones.phasor(time, value, frequency, start, stop)))
+                           for frequency in (tone, image))
+    return {"tone_dbm": tone_dbm, "image_dbm": image_dbm, "rejection_db": tone_dbm - image_dbm}
