@@ -308,3 +308,85 @@ benches were phases, switch, gate_bias, gm, cmfb, kick and trim. Everything held
 - rf_node_capacitance misses by the same 0.05 pF as at the four corners.
 
 These cases are listed here and gate nothing.
+
+Noise figure estimate
+---------------------
+
+noise_figure is an estimate, not a simulation of the switched circuit. ngspice has no periodic noise
+analysis and its devices are silent in transient, so the noise bench runs .noise on the
+time-averaged linear equivalent of the filter at each passband centre. It takes three steps, all at
+the corner's temperature and committed code, with the block figures from runs inside the bench.
+
+1. The resonator as the trim bench builds it (bias, and the switch bank off as the x-node load), with
+   a 1 A differential test current at x. At the passbands' 20 MHz offset, the excess noise factor
+   F_bb = S_v / (4 k T Re Z_x) compares the differential noise density at x with the thermal noise of
+   the port's own resistance. The bench fails unless every poly resistor in the resonator (R_q, rppd,
+   and the eight rhigh of the gm_cells) shows non-zero thermal noise in the log. At tt, R_q's share
+   (2.4 %) is what its resistance predicts, (Z_x / R_q) / F_bb. The deck sets ``.options sparse``,
+   since KLU gives no .noise output at all here, and the bench fails unless every analysis in the log
+   reports "Using SPARSE 1.3".
+2. The shunt at rf, R_SW + (0.203 Z_BB(f - f_LO) || R_sh) plus the common-mode terms, C_rf, and C_dc
+   with its plate network. Each term is from nampath.zin and is realised exactly at the analysis
+   frequency as one resistor and one reactance. The 50 ohm source is at 290 K. The LNA load is
+   ``noisy=0``, because a two-port's noise figure leaves out the load's own noise. R_SW, C_dc and the
+   common-mode terms are at the junction temperature. The resonator's resistor is at F_bb times it,
+   set through the resistor's dtemp. An .ac of the same deck must match the Z_in equation's loss
+   within 0.01 dB.
+3. NF = 10 log10(total output noise at rf / the source resistor's part), at 1940 and 1980 MHz. nf_db
+   is the larger.
+
+R_sh does not simply take the source's temperature. Each LO harmonic sees R_SW + Z_ext, and C_rf
+shunts much of Z_ext, so part of R_sh's power goes into R_SW. Harmonic by harmonic, the bench gives
+the source's share of Re Z_ext 290 K, R_SW and the DC block's loss the junction temperature, and the
+load's share no noise. That puts R_sh at 205 to 286 K. Keeping it at 290 K would raise nf_db by
+0.05 dB at tt and 0.12 dB at ff_cold.
+
+.. list-table:: noise bench, ``signoff sim signoff/twinband.toml noise`` (extracted core, schematic resonators)
+   :header-rows: 1
+
+   * - corner
+     - nf_db (1940 / 1980 MHz)
+     - F_bb
+     - shares of output noise at 1940 MHz: resonator, source, R_sh, R_SW
+   * - tt
+     - 9.29 / 9.29 dB
+     - 36.9
+     - 81.3, 11.8, 5.8, 0.9 %
+   * - ss_hot
+     - 10.35 / 10.36 dB
+     - 41.3
+     - 85.0, 9.2, 4.6, 1.0 %
+   * - ss_cold
+     - 8.82 / 8.82 dB
+     - 47.6
+     - 80.5, 13.1, 5.4, 0.8 %
+   * - ff_cold
+     - 8.32 / 8.31 dB
+     - 32.1
+     - 77.5, 14.7, 6.7, 0.8 %
+
+The row misses its 6 dB at every corner, and the resonator is the reason. F_bb is 15 to 17 dB, and at
+tt 97 % of the resonator's noise comes from the transistors of the two gm_cells (57 % x to y, 41 % y to
+x). By kind, PSP's channel noise is 72 %, its induced gate noise 23 %, flicker 2 % and the resistors
+2.5 %. Across the 25 ohm of source and load, 0.203 Re Z_BB is only about 220 ohm. The resonator's part
+of the noise factor is then about (50 / 220 ohm) F_bb T / 290 K, or 8.7 at tt, less the 17 % that
+R_SW takes beside R_sh. The run gives 6.9. Both that part and the passband loss fall as Z_BB rises,
+but across the corners a larger Z_BB comes with a larger F_bb, since both follow Q (1288 ohm and 47.6 at
+ss_cold, 1037 ohm and 32.1 at ff_cold).
+
+The estimate leaves out:
+
+- The switched circuit's own departure from the equation. The filter bench's transient puts the loss
+  0.35 dB under the equation at tt. The equivalent follows the equation, so its loss (3.32 dB at
+  1940 MHz, tt) is the equation's, not the transient's.
+- Noise of the switches as time-varying devices. R_SW is a resistor at the junction temperature, and
+  the channel noise while a switch turns on or off, the gates' induced noise and flicker noise carried
+  up by the LO are missing.
+- The LO chain: phase noise and jitter of the phase generator and drivers, reciprocal mixing with
+  blockers, and the noise of the gate bias (vgb through R_B) modulating R_SW.
+- The resonator's noise at other frequencies that the LO harmonics fold onto the passband. The
+  resonator is a single excess factor at 20 MHz, and its common-mode noise near the RF band is taken
+  as thermal noise of Z_cm.
+- The LNA load's noise folded from the harmonics, which the two-port definition sets aside in the
+  same way as its noise at the carrier.
+- Mismatch. Every run is at the corner's nominal devices.
