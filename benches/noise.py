@@ -6,11 +6,11 @@ from nampath import baseband, blocks, codes, noise, resonance, spice, split, swi
 from nampath import filter as figures
 
 START, STOP, PER_DECADE = 4e6, 80e6, 300
-# both passbands lie this far from the LO
+# passbands' offset from the LO
 OFFSET = 20e6
 # R_q of res_caps
 R_Q = "n.xres.xcaps.xr1.nr1"
-# agreement of the equivalent's .ac loss with the Z_in equation
+# equivalent against the equation
 LOSS_TOLERANCE_DB = 0.01
 
 BASEBAND_GROUPS = {
@@ -90,7 +90,7 @@ def main():
     kelvin = conditions.temp + noise.KELVIN
     analyses = []
 
-    # resonator: excess noise over its own resistance at the passbands' offset
+    # resonator excess noise factor
     log = spice.run(baseband_deck(conditions, code), "noise_baseband", conditions.folder)
     bb = checked(log, conditions, analyses)
     sweep = spice.read_columns(conditions.folder / "noise_baseband.dat", 3)
@@ -105,7 +105,7 @@ def main():
     equation = zin.Blocks(r_sw=switch["r_sw_eff_ohm"], z_bb=node.z_bb, z_cm=node.z_cm, c_rf=switch["c_rf_pf"] * 1e-12,
                           z_dc=block.z_dc, y_plate=block.y_plate, r_th=figures.R_THEVENIN, c_load=figures.C_LOAD)
 
-    # the linear equivalent at each passband centre
+    # equivalent at each passband
     preamble = f'.include "{conditions.header}"'
     nf, details = {}, {}
     for frequency in figures.PASSBAND:
@@ -121,7 +121,7 @@ def main():
         nf[tag] = noise.noise_figure_db(rf, "rsource")
         details[tag] = (model, rf, loss)
 
-    # figures, then the detail behind them
+    # figures, then detail
     worst_tag, worst_nf = noise.worst(nf)
     spice.report("nf_db", worst_nf)
     for tag, value in nf.items():

@@ -11,14 +11,14 @@ from nampath import zin
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
-# the source's temperature in a noise figure (IEEE)
+# IEEE source temperature
 T_REFERENCE = 290.0
 
 ENTRY = re.compile(r"(?m)^[ \t]*onoise_(\S.*?)[ \t]*=[ \t]*(\S+)[ \t]*$")
 SOLVER = re.compile(r"(?m)^\s*Using (.+?) as Direct Linear Solver")
 TEMPERATURE = re.compile(r"(?m)^\s*Doing analysis at TEMP = (\S+)")
 TOTAL = "spectrum"
-# the r3_cmc instance inside the kit's rppd, rhigh and rsil
+# r3_cmc inside rppd, rhigh, rsil
 POLY = re.compile(r"(^|\.)xr[^.]*\.nr1$")
 
 MECHANISMS = {
@@ -63,7 +63,7 @@ def spectrum(log, tolerance=1e-3):
         raise NoiseError(f"expected one onoise_{TOTAL} in the log, found {len(totals)}")
     total = totals[0]
 
-    # a source is a device's name, an underscore and more
+    # sources: device name, underscore, more
     names = {name for name, _ in entries if name != TOTAL}
     devices, parts = {}, {}
     for name, value in entries:
@@ -190,7 +190,7 @@ def worst(values):
     return key, values[key]
 
 
-# elements of the linear equivalent, each exact at one frequency
+# elements exact at one frequency
 
 def noise_setting(kelvin, circuit_kelvin):
     """A resistor's noise: noiseless for None or 0 K, else dtemp from the circuit's temperature."""
@@ -268,12 +268,12 @@ def shunt_temperature(frequency, f_lo, equation, circuit_kelvin, source=figures.
     conductance = branch.real / np.abs(branch) ** 2 / n ** 2
     heat = conductance * (equation.r_sw * circuit_kelvin + r_source * source_kelvin + rest * circuit_kelvin) / branch.real
 
-    # the kit's DC block turns slightly active far above its range; a trace is let through
+    # DC block slightly active far out
     negative = np.sum(conductance * np.minimum(rest, 0.0) * circuit_kelvin / branch.real)
     if -negative > 1e-3 * np.sum(heat):
         raise NoiseError("the source and the load account for more than the real part of Z_ext")
 
-    # past the explicit harmonics, as zin takes them
+    # far harmonics, as in zin
     far = equation.far
     if equation.r_sw + far == 0:
         raise NoiseError("the far harmonics see no resistance")
