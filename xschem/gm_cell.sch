@@ -4,15 +4,160 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=inp}
-C {ipin.sym} -200 40 0 0 {name=p2 lab=inn}
-C {iopin.sym} -200 80 0 0 {name=p3 lab=outp}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=outn}
-C {ipin.sym} -200 160 0 0 {name=p5 lab=vbp}
-C {ipin.sym} -200 200 0 0 {name=p6 lab=vcm}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -200 280 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M1
+C {ipin.sym} 100 -160 0 0 {name=p1 lab=inp}
+C {ipin.sym} 100 -80 0 0 {name=p2 lab=inn}
+C {iopin.sym} 1560 240 0 0 {name=p3 lab=outp}
+C {iopin.sym} 1560 -40 0 0 {name=p4 lab=outn}
+C {ipin.sym} 100 -320 0 0 {name=p5 lab=vbp}
+C {ipin.sym} 2200 -160 0 1 {name=p6 lab=vcm}
+C {iopin.sym} 100 -400 0 1 {name=p7 lab=vdd}
+C {iopin.sym} 100 560 0 1 {name=p8 lab=vss}
+N 100 -400 640 -400 {lab=vdd}
+N 640 -400 1960 -400 {lab=vdd}
+N 1960 -400 2200 -400 {lab=vdd}
+N 100 560 280 560 {lab=vss}
+N 280 560 480 560 {lab=vss}
+N 480 560 800 560 {lab=vss}
+N 800 560 1000 560 {lab=vss}
+N 1000 560 1840 560 {lab=vss}
+N 1840 560 2080 560 {lab=vss}
+N 2080 560 2200 560 {lab=vss}
+N 640 -350 640 -370 {lab=vdd}
+N 640 -370 640 -400 {lab=vdd}
+N 640 -320 680 -320 {lab=vdd}
+N 680 -320 680 -370 {lab=vdd}
+N 680 -370 640 -370 {lab=vdd}
+N 100 -320 600 -320 {lab=vbp}
+N 640 -290 640 -240 {lab=tail}
+N 480 -240 640 -240 {lab=tail}
+N 640 -240 800 -240 {lab=tail}
+N 480 -190 480 -210 {lab=tail}
+N 480 -210 480 -240 {lab=tail}
+N 800 -190 800 -210 {lab=tail}
+N 800 -210 800 -240 {lab=tail}
+N 480 -160 520 -160 {lab=tail}
+N 520 -160 520 -210 {lab=tail}
+N 520 -210 480 -210 {lab=tail}
+N 800 -160 760 -160 {lab=tail}
+N 760 -160 760 -210 {lab=tail}
+N 760 -210 800 -210 {lab=tail}
+N 100 -160 440 -160 {lab=inp}
+N 100 -80 880 -80 {lab=inn}
+N 880 -80 880 -160 {lab=inn}
+N 880 -160 840 -160 {lab=inn}
+N 480 -130 480 -40 {lab=outn}
+N 480 -40 480 0 {lab=outn}
+N 480 0 480 50 {lab=outn}
+N 480 50 480 270 {lab=outn}
+N 800 -130 800 0 {lab=outp}
+N 800 0 800 50 {lab=outp}
+N 800 50 800 270 {lab=outp}
+N 480 0 280 0 {lab=outn}
+N 280 0 280 270 {lab=outn}
+N 800 0 1000 0 {lab=outp}
+N 1000 0 1000 270 {lab=outp}
+N 280 330 280 350 {lab=vss}
+N 280 350 280 560 {lab=vss}
+N 280 300 320 300 {lab=vss}
+N 320 300 320 350 {lab=vss}
+N 320 350 280 350 {lab=vss}
+N 480 330 480 350 {lab=vss}
+N 480 350 480 560 {lab=vss}
+N 480 300 440 300 {lab=vss}
+N 440 300 440 350 {lab=vss}
+N 440 350 480 350 {lab=vss}
+N 800 330 800 350 {lab=vss}
+N 800 350 800 560 {lab=vss}
+N 800 300 840 300 {lab=vss}
+N 840 300 840 350 {lab=vss}
+N 840 350 800 350 {lab=vss}
+N 1000 330 1000 350 {lab=vss}
+N 1000 350 1000 560 {lab=vss}
+N 1000 300 960 300 {lab=vss}
+N 960 300 960 350 {lab=vss}
+N 960 350 1000 350 {lab=vss}
+N 240 300 200 300 {lab=cmfb}
+N 1040 300 1080 300 {lab=cmfb}
+N 480 50 540 50 {lab=outn}
+N 540 50 540 80 {lab=outn}
+N 540 140 540 180 {lab=crossp}
+N 540 180 760 180 {lab=crossp}
+N 760 180 760 300 {lab=crossp}
+N 800 50 740 50 {lab=outp}
+N 740 50 740 80 {lab=outp}
+N 740 140 740 210 {lab=crossn}
+N 740 210 520 210 {lab=crossn}
+N 520 210 520 300 {lab=crossn}
+N 520 300 520 360 {lab=crossn}
+N 760 300 760 360 {lab=crossp}
+N 520 420 520 450 {lab=cmfb}
+N 520 450 640 450 {lab=cmfb}
+N 640 450 760 450 {lab=cmfb}
+N 760 450 760 420 {lab=cmfb}
+N 640 450 640 490 {lab=cmfb}
+N 480 -40 1260 -40 {lab=outn}
+N 1260 -40 1440 -40 {lab=outn}
+N 1440 -40 1560 -40 {lab=outn}
+N 1000 0 1160 0 {lab=outp}
+N 1160 0 1160 240 {lab=outp}
+N 1160 240 1260 240 {lab=outp}
+N 1260 240 1440 240 {lab=outp}
+N 1440 240 1560 240 {lab=outp}
+N 1440 -40 1440 -10 {lab=outn}
+N 1260 -40 1260 -10 {lab=outn}
+N 1440 240 1440 210 {lab=outp}
+N 1260 240 1260 210 {lab=outp}
+N 1440 50 1440 100 {lab=sense}
+N 1260 50 1260 100 {lab=sense}
+N 1440 150 1440 100 {lab=sense}
+N 1260 150 1260 100 {lab=sense}
+N 1960 -350 1960 -370 {lab=vdd}
+N 1960 -370 1960 -400 {lab=vdd}
+N 1960 -320 2000 -320 {lab=vdd}
+N 2000 -320 2000 -370 {lab=vdd}
+N 2000 -370 1960 -370 {lab=vdd}
+N 1920 -320 1880 -320 {lab=vbp}
+N 1960 -290 1960 -240 {lab=ctail}
+N 1840 -240 1960 -240 {lab=ctail}
+N 1960 -240 2080 -240 {lab=ctail}
+N 1840 -190 1840 -210 {lab=ctail}
+N 1840 -210 1840 -240 {lab=ctail}
+N 2080 -190 2080 -210 {lab=ctail}
+N 2080 -210 2080 -240 {lab=ctail}
+N 1840 -160 1880 -160 {lab=ctail}
+N 1880 -160 1880 -210 {lab=ctail}
+N 1880 -210 1840 -210 {lab=ctail}
+N 2080 -160 2040 -160 {lab=ctail}
+N 2040 -160 2040 -210 {lab=ctail}
+N 2040 -210 2080 -210 {lab=ctail}
+N 1260 100 1440 100 {lab=sense}
+N 1440 100 1560 100 {lab=sense}
+N 1560 100 1760 100 {lab=sense}
+N 1760 100 1760 -160 {lab=sense}
+N 1760 -160 1800 -160 {lab=sense}
+N 2200 -160 2120 -160 {lab=vcm}
+N 1840 -130 1840 0 {lab=dummy}
+N 1840 0 1840 240 {lab=dummy}
+N 1840 240 1840 270 {lab=dummy}
+N 1800 300 1800 240 {lab=dummy}
+N 1800 240 1840 240 {lab=dummy}
+N 2080 -130 2080 100 {lab=cmfb}
+N 2080 100 2080 240 {lab=cmfb}
+N 2080 240 2080 270 {lab=cmfb}
+N 2120 300 2120 240 {lab=cmfb}
+N 2120 240 2080 240 {lab=cmfb}
+N 2080 100 2200 100 {lab=cmfb}
+N 1840 330 1840 350 {lab=vss}
+N 1840 350 1840 560 {lab=vss}
+N 1840 300 1880 300 {lab=vss}
+N 1880 300 1880 350 {lab=vss}
+N 1880 350 1840 350 {lab=vss}
+N 2080 330 2080 350 {lab=vss}
+N 2080 350 2080 560 {lab=vss}
+N 2080 300 2040 300 {lab=vss}
+N 2040 300 2040 350 {lab=vss}
+N 2040 350 2080 350 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -320 0 0 {name=M1
 l=1u
 w=336u
 ng=32
@@ -24,12 +169,7 @@ ad=6.3840e-11
 ps=3.6976e-04
 pd=3.4816e-04
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {tail 672 uA, 33.6x the bias diode} 180 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 0 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -160 0 0 {name=M2
 l=0.5u
 w=800u
 ng=80
@@ -41,12 +181,7 @@ ad=1.5200e-10
 ps=8.5100e-04
 pd=8.3040e-04
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 480 -30 0 1 {name=l5 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 480 30 0 1 {name=l7 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=tail}
-T {gm 6.3 mS at ss_hot; well to source} 440 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=M3
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -160 0 1 {name=M3
 l=0.5u
 w=800u
 ng=80
@@ -58,12 +193,7 @@ ad=1.5200e-10
 ps=8.5100e-04
 pd=8.3040e-04
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 740 30 0 1 {name=l11 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=tail}
-T {gm 6.3 mS at ss_hot; well to source} 700 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 0 0 0 {name=M4
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 300 0 1 {name=M4
 l=1u
 w=400u
 ng=40
@@ -75,12 +205,7 @@ ad=7.6000e-11
 ps=4.3580e-04
 pd=4.1520e-04
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1000 -30 0 1 {name=l13 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 960 0 0 0 {name=l14 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 1000 30 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {load, saturated at V_DS 0.2 V} 960 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 0 0 0 {name=M5
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 300 0 0 {name=M5
 l=1u
 w=400u
 ng=40
@@ -92,12 +217,7 @@ ad=7.6000e-11
 ps=4.3580e-04
 pd=4.1520e-04
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1260 -30 0 1 {name=l17 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1220 0 0 0 {name=l18 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 1260 30 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1260 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {load, saturated at V_DS 0.2 V} 1220 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M6
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 300 0 0 {name=M6
 l=1u
 w=19u
 ng=2
@@ -109,12 +229,7 @@ ad=3.6100e-12
 ps=3.9360e-05
 pd=1.9760e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1520 -30 0 1 {name=l21 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=crossp}
-C {lab_pin.sym} 1520 30 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {cancels most of the output conductance} 1480 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 0 0 0 {name=M7
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 1 {name=M7
 l=1u
 w=19u
 ng=2
@@ -126,30 +241,19 @@ ad=3.6100e-12
 ps=3.9360e-05
 pd=1.9760e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1780 -30 0 1 {name=l25 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1740 0 0 0 {name=l26 sig_type=std_logic lab=crossn}
-C {lab_pin.sym} 1780 30 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1780 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {cancels most of the output conductance} 1740 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2020 0 0 0 {name=C1
+C {sg13g2_pr/cap_cmim.sym} 540 110 0 0 {name=C1
 model=cap_cmim
 w=25.8u
 l=25.8u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l29 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2020 30 0 1 {name=l30 sig_type=std_logic lab=crossp}
-T {1 pF coupling} 2000 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=C2
+C {sg13g2_pr/cap_cmim.sym} 740 110 0 1 {name=C2
 model=cap_cmim
 w=25.8u
 l=25.8u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 200 170 0 0 {name=l31 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 200 230 0 1 {name=l32 sig_type=std_logic lab=crossn}
-T {1 pF coupling} 180 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 460 200 0 0 {name=R1
+C {sg13g2_pr/rhigh.sym} 760 390 2 1 {name=R1
 w=0.5u
 l=169u
 model=rhigh
@@ -157,10 +261,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 460 170 0 0 {name=l33 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 460 230 0 1 {name=l34 sig_type=std_logic lab=crossp}
-T {500k gate bias} 440 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 720 200 0 0 {name=R2
+C {sg13g2_pr/rhigh.sym} 520 390 2 0 {name=R2
 w=0.5u
 l=169u
 model=rhigh
@@ -168,10 +269,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 720 170 0 0 {name=l35 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 720 230 0 1 {name=l36 sig_type=std_logic lab=crossn}
-T {500k gate bias} 700 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 980 200 0 0 {name=R3
+C {sg13g2_pr/rhigh.sym} 1440 180 2 1 {name=R3
 w=0.5u
 l=67.6u
 model=rhigh
@@ -179,10 +277,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 980 170 0 0 {name=l37 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 980 230 0 1 {name=l38 sig_type=std_logic lab=sense}
-T {200k common-mode sense} 960 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1240 200 0 0 {name=R4
+C {sg13g2_pr/rhigh.sym} 1440 20 0 0 {name=R4
 w=0.5u
 l=67.6u
 model=rhigh
@@ -190,28 +285,19 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1240 170 0 0 {name=l39 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1240 230 0 1 {name=l40 sig_type=std_logic lab=sense}
-T {200k common-mode sense} 1220 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 200 0 0 {name=C3
+C {sg13g2_pr/cap_cmim.sym} 1260 180 2 1 {name=C3
 model=cap_cmim
 w=25.8u
 l=25.8u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1500 170 0 0 {name=l41 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1500 230 0 1 {name=l42 sig_type=std_logic lab=sense}
-T {1 pF sense bypass} 1480 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1760 200 0 0 {name=C4
+C {sg13g2_pr/cap_cmim.sym} 1260 20 0 0 {name=C4
 model=cap_cmim
 w=25.8u
 l=25.8u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1760 170 0 0 {name=l43 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1760 230 0 1 {name=l44 sig_type=std_logic lab=sense}
-T {1 pF sense bypass} 1740 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 200 0 0 {name=M8
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -320 0 0 {name=M8
 l=1u
 w=67.2u
 ng=8
@@ -223,12 +309,7 @@ ad=1.2768e-11
 ps=8.7640e-05
 pd=7.0240e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2040 170 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2000 200 0 0 {name=l46 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2040 230 0 1 {name=l47 sig_type=std_logic lab=ctail}
-C {lab_pin.sym} 2040 200 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {common-mode amplifier tail, a fifth of the main tail} 2000 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=M9
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -160 0 1 {name=M9
 l=0.5u
 w=160u
 ng=16
@@ -240,12 +321,7 @@ ad=3.0400e-11
 ps=1.8668e-04
 pd=1.6608e-04
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 370 0 1 {name=l49 sig_type=std_logic lab=ctail}
-C {lab_pin.sym} 180 400 0 0 {name=l50 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 220 430 0 1 {name=l51 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 220 400 0 1 {name=l52 sig_type=std_logic lab=ctail}
-T {same current density as the input pair} 180 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 400 0 0 {name=M10
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -160 0 0 {name=M10
 l=0.5u
 w=160u
 ng=16
@@ -257,11 +333,7 @@ ad=3.0400e-11
 ps=1.8668e-04
 pd=1.6608e-04
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 480 370 0 1 {name=l53 sig_type=std_logic lab=ctail}
-C {lab_pin.sym} 440 400 0 0 {name=l54 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 480 430 0 1 {name=l55 sig_type=std_logic lab=dummy}
-C {lab_pin.sym} 480 400 0 1 {name=l56 sig_type=std_logic lab=ctail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=M11
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 1 {name=M11
 l=1u
 w=78u
 ng=8
@@ -273,12 +345,7 @@ ad=1.4820e-11
 ps=1.0114e-04
 pd=8.1040e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 740 370 0 1 {name=l57 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 700 400 0 0 {name=l58 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 740 430 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 400 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {mirror to the loads, 419/78 allows for V_DS} 700 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 400 0 0 {name=M12
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 300 0 0 {name=M12
 l=1u
 w=78u
 ng=8
@@ -290,9 +357,41 @@ ad=1.4820e-11
 ps=1.0114e-04
 pd=8.1040e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1000 370 0 1 {name=l61 sig_type=std_logic lab=dummy}
-C {lab_pin.sym} 960 400 0 0 {name=l62 sig_type=std_logic lab=dummy}
-C {lab_pin.sym} 1000 430 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 400 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {matches the drain of M10} 960 445 0 0 0.15 0.15 {}
-T {PMOS-input transconductor, nMOS loads held at vcm by the common-mode loop} -200 -120 0 0 0.3 0.3 {}
+C {lab_wire.sym} 640 -240 0 0 {name=l1 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 200 300 0 0 {name=l2 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 1080 300 0 1 {name=l3 sig_type=std_logic lab=cmfb}
+C {lab_wire.sym} 760 180 0 0 {name=l4 sig_type=std_logic lab=crossp}
+C {lab_wire.sym} 520 210 0 0 {name=l5 sig_type=std_logic lab=crossn}
+C {lab_pin.sym} 640 490 0 0 {name=l6 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 1880 -320 0 0 {name=l7 sig_type=std_logic lab=vbp}
+C {lab_wire.sym} 1960 -240 0 0 {name=l8 sig_type=std_logic lab=ctail}
+C {lab_wire.sym} 1560 100 0 0 {name=l9 sig_type=std_logic lab=sense}
+C {lab_wire.sym} 1840 0 0 0 {name=l10 sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 2200 100 0 1 {name=l11 sig_type=std_logic lab=cmfb}
+T {transconductor} 200 -520 0 0 0.4 0.4 {}
+T {common-mode sense} 1180 -520 0 0 0.4 0.4 {}
+T {common-mode amplifier} 1700 -520 0 0 0.4 0.4 {}
+T {336/1 um: tail 672 uA,
+33.6 x the bias diode} 700 -390 0 0 0.2 0.2 {}
+T {800/0.5 um pair:
+gm 6.3 mS at ss_hot;
+well to source} 230 -240 0 0 0.2 0.2 {}
+T {400/1 um loads:
+saturated at V_DS 0.2 V} 140 390 0 0 0.2 0.2 {}
+T {19/1 um: cancels most
+of the output conductance} 860 430 0 0 0.2 0.2 {}
+T {25.8 um squares, 1 pF:
+AC coupling} 565 -10 0 0 0.2 0.2 {}
+T {rhigh 0.5 x 169 um,
+500k: gate bias} 655 465 0 0 0.2 0.2 {}
+T {rhigh 0.5 x 67.6 um,
+200k: common-mode sense} 1400 260 0 0 0.2 0.2 {}
+T {1 pF: sense bypass} 1200 -75 0 0 0.2 0.2 {}
+T {67.2/1 um: a fifth
+of the main tail} 2000 -390 0 0 0.2 0.2 {}
+T {160/0.5 um pair: the input
+pair's current density} 1850 -90 0 0 0.2 0.2 {}
+T {78/1 um: mirror to the loads,
+419/78 allows for V_DS} 2020 380 0 0 0.2 0.2 {}
+T {dummy diode: matches
+the drain of M10} 1640 380 0 0 0.2 0.2 {}
