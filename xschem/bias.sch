@@ -4,13 +4,77 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=iref}
-C {opin.sym} -200 40 0 0 {name=p2 lab=vbp}
-C {opin.sym} -200 80 0 0 {name=p3 lab=vcm}
-C {opin.sym} -200 120 0 0 {name=p6 lab=ibg}
-C {iopin.sym} -200 160 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -200 200 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1
+C {ipin.sym} 40 60 0 0 {name=p1 lab=iref}
+C {opin.sym} 900 -60 0 0 {name=p2 lab=vbp}
+C {opin.sym} 1300 -130 0 0 {name=p3 lab=vcm}
+C {opin.sym} 40 140 0 1 {name=p6 lab=ibg}
+C {iopin.sym} 40 -300 0 1 {name=p4 lab=vdd}
+C {iopin.sym} 40 300 0 1 {name=p5 lab=vss}
+N 40 -300 620 -300 {lab=vdd}
+N 620 -300 820 -300 {lab=vdd}
+N 820 -300 1020 -300 {lab=vdd}
+N 1020 -300 1360 -300 {lab=vdd}
+N 40 300 160 300 {lab=vss}
+N 160 300 380 300 {lab=vss}
+N 380 300 620 300 {lab=vss}
+N 620 300 1020 300 {lab=vss}
+N 1020 300 1180 300 {lab=vss}
+N 1180 300 1360 300 {lab=vss}
+N 200 200 270 200 {lab=iref}
+N 270 200 340 200 {lab=iref}
+N 40 60 270 60 {lab=iref}
+N 270 60 270 100 {lab=iref}
+N 270 100 270 200 {lab=iref}
+N 270 100 380 100 {lab=iref}
+N 380 100 580 100 {lab=iref}
+N 580 100 580 200 {lab=iref}
+N 380 170 380 100 {lab=iref}
+N 160 170 160 140 {lab=ibg}
+N 160 140 40 140 {lab=ibg}
+N 160 230 160 250 {lab=vss}
+N 160 250 160 300 {lab=vss}
+N 160 200 120 200 {lab=vss}
+N 120 200 120 250 {lab=vss}
+N 120 250 160 250 {lab=vss}
+N 380 230 380 250 {lab=vss}
+N 380 250 380 300 {lab=vss}
+N 380 200 420 200 {lab=vss}
+N 420 200 420 250 {lab=vss}
+N 420 250 380 250 {lab=vss}
+N 620 230 620 250 {lab=vss}
+N 620 250 620 300 {lab=vss}
+N 620 200 660 200 {lab=vss}
+N 660 200 660 250 {lab=vss}
+N 660 250 620 250 {lab=vss}
+N 660 -200 720 -200 {lab=vbp}
+N 720 -200 780 -200 {lab=vbp}
+N 720 -200 720 -120 {lab=vbp}
+N 720 -120 620 -120 {lab=vbp}
+N 620 170 620 -60 {lab=vbp}
+N 620 -60 620 -120 {lab=vbp}
+N 620 -120 620 -170 {lab=vbp}
+N 620 -60 900 -60 {lab=vbp}
+N 620 -230 620 -250 {lab=vdd}
+N 620 -250 620 -300 {lab=vdd}
+N 620 -200 580 -200 {lab=vdd}
+N 580 -200 580 -250 {lab=vdd}
+N 580 -250 620 -250 {lab=vdd}
+N 820 -230 820 -250 {lab=vdd}
+N 820 -250 820 -300 {lab=vdd}
+N 820 -200 860 -200 {lab=vdd}
+N 860 -200 860 -250 {lab=vdd}
+N 860 -250 820 -250 {lab=vdd}
+N 1020 -230 1020 -300 {lab=vdd}
+N 820 -170 820 -130 {lab=vcm}
+N 820 -130 1020 -130 {lab=vcm}
+N 1020 -130 1180 -130 {lab=vcm}
+N 1180 -130 1300 -130 {lab=vcm}
+N 1020 -170 1020 -130 {lab=vcm}
+N 1020 -130 1020 -30 {lab=vcm}
+N 1180 -130 1180 -30 {lab=vcm}
+N 1020 30 1020 300 {lab=vss}
+N 1180 30 1180 300 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 200 0 0 {name=M1
 l=2u
 w=10u
 ng=2
@@ -22,12 +86,7 @@ ad=1.9000e-12
 ps=2.1360e-05
 pd=1.0760e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {20 uA reference} 180 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M2
 l=2u
 w=10u
 ng=2
@@ -39,11 +98,7 @@ ad=1.9000e-12
 ps=2.1360e-05
 pd=1.0760e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 480 -30 0 1 {name=l5 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 480 30 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 200 0 0 {name=M5
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 200 0 1 {name=M5
 l=2u
 w=10u
 ng=2
@@ -55,12 +110,7 @@ ad=1.9000e-12
 ps=2.1360e-05
 pd=1.0760e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 480 170 0 1 {name=l23 sig_type=std_logic lab=ibg}
-C {lab_pin.sym} 440 200 0 0 {name=l24 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 480 230 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 200 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {20 uA sunk from gate_bias} 440 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=M3
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -200 0 1 {name=M3
 l=1u
 w=10u
 ng=1
@@ -72,12 +122,7 @@ ad=3.4000e-12
 ps=2.0680e-05
 pd=2.0680e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 740 30 0 1 {name=l11 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {unit of the tails} 700 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 0 0 0 {name=M4
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M4
 l=1u
 w=10u
 ng=1
@@ -89,12 +134,7 @@ ad=3.4000e-12
 ps=2.0680e-05
 pd=2.0680e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1000 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 960 0 0 0 {name=l14 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1000 30 0 1 {name=l15 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1000 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {20 uA into the vcm divider} 960 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1240 0 0 0 {name=R1
+C {sg13g2_pr/rppd.sym} 1020 -200 0 0 {name=R1
 w=0.5u
 l=116.5u
 model=rppd
@@ -102,10 +142,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1240 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1240 30 0 1 {name=l18 sig_type=std_logic lab=vcm}
-T {60k} 1220 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=R2
+C {sg13g2_pr/rppd.sym} 1020 0 0 1 {name=R2
 w=0.5u
 l=10.06u
 model=rppd
@@ -113,16 +150,20 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l19 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1500 30 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {5.31k} 1480 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1760 0 0 0 {name=C1
+C {sg13g2_pr/cap_cmim.sym} 1180 0 0 1 {name=C1
 model=cap_cmim
 w=36.5u
 l=36.5u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1760 -30 0 0 {name=l21 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1760 30 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {2 pF} 1740 45 0 0 0.15 0.15 {}
-T {vcm is half vdd divider, half iref into rppd, so the supply and sheet spreads partly cancel} -200 -120 0 0 0.3 0.3 {}
+T {20 uA sunk
+from gate_bias} 55 255 0 0 0.2 0.2 {}
+T {10/2 um diode:
+20 uA reference} 400 115 0 0 0.2 0.2 {}
+T {10/1 um diode: unit of the tails} 400 -288 0 0 0.2 0.2 {}
+T {20 uA into the vcm divider} 860 -118 0 0 0.2 0.2 {}
+T {rppd 0.5 x 116.5 um, 60k} 1040 -290 0 0 0.2 0.2 {}
+T {rppd 0.5 x 10.06 um, 5.31k} 1040 45 0 0 0.2 0.2 {}
+T {2 pF} 1200 45 0 0 0.2 0.2 {}
+T {vcm 0.20 V: half vdd divider, half iref into rppd,
+so the supply and sheet spreads partly cancel} 680 130 0 0 0.2 0.2 {}
