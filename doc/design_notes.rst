@@ -227,7 +227,7 @@ schematic, tt).
 Z_in equation
 -------------
 
-The plain shunt R_sh = 4.3 (R_th + R_SW) gave |Z_in| at 1940 MHz of 64.4 ohm against 51 measured.
+The plain shunt R_sh = 4.3 (R_th + R_SW) gave a magnitude of Z_in at 1940 MHz of 64.4 ohm against 51 measured.
 R_sh is now summed harmonic by harmonic with each harmonic's own source impedance. A plain truncated
 sum converges only as 1/N once C_rf shorts the high harmonics, so nampath.zin sums 64 harmonics either
 side and adds the rest in closed form with the harmonics shorted.
@@ -310,7 +310,7 @@ benches were phases, switch, gate_bias, gm, cmfb, kick and trim. Everything held
 These cases are listed here and gate nothing.
 
 Noise figure estimate
----------------------
+=====================
 
 noise_figure is an estimate, not a simulation of the switched circuit. ngspice has no periodic noise
 analysis and its devices are silent in transient, so the noise bench runs .noise on the
@@ -390,3 +390,41 @@ The estimate leaves out:
 - The LNA load's noise folded from the harmonics, which the two-port definition sets aside in the
   same way as its noise at the carrier.
 - Mismatch. Every run is at the corner's nominal devices.
+
+Real-number model
+=================
+
+The model in model/twinband_model.sv steps the whole filter in time with the trapezoidal rule: the
+50 ohm source and the LNA load, C_dc with its plate, C_rf, four switches and the two gyrators with
+their common mode. Each bench that uses it first runs the blocks at its own corner (the resonators
+and DC block in .ac, the switch bank on the extracted core with the real drivers, the gm cell), and
+nampath.model turns their figures into elements. The switches' on-conductance is then scaled until
+the model, run as the switch bench runs the transistors, gives the measured effective R_SW.
+
+Path shares
+-----------
+
+The first measure of each path's conductance correlated the path's current with rf_sw's swing over
+its window. On the nominal core at tt it read the four paths 4 % apart, and under mismatch up to
+12 %, because the charge that C_rf hands from path to path and the gate feedthrough are correlated
+with that swing too. Each path's share is now the in-phase part of its current at the 1780 MHz test
+tone over the node's, divided by its window. On the nominal core the four shares agree within
+0.1 % and give back R_SW of 4.87 ohm each (filter bench at tt).
+
+C_rf in the model
+-----------------
+
+The model takes C_rf from the switch bench's frozen-gate .ac, not from the imaginary part of the
+switched node's admittance. Run as the switch bench, the model reads 0.97 pF at rf_sw for its 0.805 pF
+of C_rf, while the transistors read 0.70 pF for the same 0.805 pF (tt, scratch runs outside CI). Fitting
+C_rf to the node's susceptance would take about 0.3 pF off the model's C_rf, so the frozen value is
+kept, and the model's passband gains stay within 0.03 dB of the transistors' at tt.
+
+Model fault
+-----------
+
+A finger width entered as the unit's total in only one view never reaches a bench, because the
+extraction refuses a layout that does not match its schematic. A finger narrower than its contacts
+cannot be drawn by the layout script at all: at 0.285 um the finger Metal1 shorts rf_sw to every bb
+pin. The planted fault therefore takes the unit's 56 um total as its finger width in both the
+schematic and the layout script, which LVS accepts and which only a performance figure can catch.

@@ -201,7 +201,8 @@ ps=2.6120e-05
 pd=1.7520e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 200 100 0 1 {name=l6 sig_type=std_logic lab=vdd}
-T {ibg diode, 20 uA\n4 um per 5 uA in every mirror} 210 95 0 0 0.2 0.2 {}
+T {ibg diode, 20 uA
+4 um per 5 uA in every mirror} 210 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=M2
 l=1u
 w=4u
@@ -229,7 +230,8 @@ ps=2.1360e-05
 pd=1.0760e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 260 0 1 {name=l8 sig_type=std_logic lab=copy_tail}
-T {10/1 pair, weak inversion:\ntail saturated at ss_cold} 50 325 0 0 0.2 0.2 {}
+T {10/1 pair, weak inversion:
+tail saturated at ss_cold} 50 325 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 1 {name=M4
 l=1u
 w=10u
@@ -286,7 +288,8 @@ ps=4.3640e-05
 pd=3.5040e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 700 100 0 1 {name=l15 sig_type=std_logic lab=vdd}
-T {40 uA: V_rep sits 30 to 55 mV\nunder V_cm + V_th at the corners} 710 95 0 0 0.2 0.2 {}
+T {40 uA: V_rep sits 30 to 55 mV
+under V_cm + V_th at the corners} 710 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 420 0 0 {name=M8
 l=0.13u
 w=8u
@@ -300,7 +303,8 @@ ps=1.7360e-05
 pd=8.7600e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 700 420 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {replica: a switch unit,\n2 x 4 um, L 0.13 um} 710 415 0 0 0.2 0.2 {}
+T {replica: a switch unit,
+2 x 4 um, L 0.13 um} 710 415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 760 0 0 {name=M9
 l=1u
 w=64u
@@ -314,7 +318,8 @@ ps=8.3640e-05
 pd=6.7040e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 700 760 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {16 x M5: sinks the replica\ncurrent at V_DS = 0.2 V} 710 825 0 0 0.2 0.2 {}
+T {16 x M5: sinks the replica
+current at V_DS = 0.2 V} 710 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 510 0 0 {name=R1
 w=0.5u
 l=3.85u
@@ -409,7 +414,8 @@ ps=3.2120e-05
 pd=2.1520e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 260 0 0 {name=l24 sig_type=std_logic lab=tail}
-T {20/0.5 pair:\ninputs near 0.27 V} 1198 325 0 0 0.2 0.2 {}
+T {20/0.5 pair:
+inputs near 0.27 V} 1198 325 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1260 200 0 0 {name=l25 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 760 0 1 {name=M13
 l=0.5u
@@ -448,7 +454,8 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-T {R_a\n2.42M} 1448 355 0 0 0.2 0.2 {}
+T {R_a
+2.42M} 1448 355 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1480 450 0 0 {name=R7
 w=0.5u
 l=98u
@@ -457,7 +464,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-T {R_b 318k:\ninput common\nmode 0.27 V} 1380 510 0 0 0.2 0.2 {}
+T {R_b 318k:
+input common
+mode 0.27 V} 1380 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1520 390 0 0 {name=R5
 w=0.5u
 l=128.4u
@@ -466,14 +475,17 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-T {R_f\n416k} 1528 375 0 0 0.2 0.2 {}
+T {R_f
+416k} 1528 375 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 390 2 0 {name=C3
 model=cap_cmim
 w=9u
 l=9u
 m=1
 spiceprefix=X}
-T {0.12 pF: cancels\nthe pair's input\ncapacitance} 1610 270 0 0 0.2 0.2 {}
+T {0.12 pF: cancels
+the pair's input
+capacitance} 1610 270 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1420 420 0 0 {name=l30 sig_type=std_logic lab=fb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 100 0 1 {name=M20
 l=0.5u
@@ -528,7 +540,9 @@ ps=1.7360e-05
 pd=8.7600e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1800 600 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {0.13 um cascodes:\nlow-impedance\nsource for C4} 1670 425 0 0 0.2 0.2 {}
+T {0.13 um cascodes:
+low-impedance
+source for C4} 1670 425 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 760 0 0 {name=M15
 l=0.5u
 w=12u
@@ -601,7 +615,9 @@ ps=4.6800e-06
 pd=4.6800e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1940 760 0 1 {name=l43 sig_type=std_logic lab=vss}
-T {cascode bias: holds\ncascode_source near 0.3 V,\nM15 and M18 saturated} 1950 845 0 0 0.2 0.2 {}
+T {cascode bias: holds
+cascode_source near 0.3 V,
+M15 and M18 saturated} 1950 845 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1940 250 0 0 {name=l44 sig_type=std_logic lab=cascode_bias}
 C {lab_wire.sym} 1940 660 0 0 {name=l45 sig_type=std_logic lab=cascode_stack}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 100 0 0 {name=M21
@@ -617,7 +633,8 @@ ps=2.1884e-04
 pd=2.1024e-04
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2100 100 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {192/0.13: 5 mA at ss_cold\nwith out_gate at 0.3 V} 2110 95 0 0 0.2 0.2 {}
+T {192/0.13: 5 mA at ss_cold
+with out_gate at 0.3 V} 2110 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 760 0 0 {name=M22
 l=0.5u
 w=32u
@@ -638,8 +655,19 @@ w=20u
 l=20u
 m=1
 spiceprefix=X}
-T {9.6 pF as 16 squares of 20 um,\nthe layout generator's limit being 30 um:\na vgb droop takes\nits charge out of out_gate\nthrough M18, so M21 turns\non at once} 2110 590 0 0 0.2 0.2 {}
+T {9.6 pF as 16 squares of 20 um,
+the layout generator's limit being 30 um:
+a vgb droop takes
+its charge out of out_gate
+through M18, so M21 turns
+on at once} 2110 590 0 0 0.2 0.2 {}
 T {bias mirror, replica and V_cm copy} 120 -80 0 0 0.4 0.4 {}
 T {level shift} 840 -80 0 0 0.4 0.4 {}
-T {vgb = V_rep - c vdd with c = R5 / R6.\nR2 to R4 copy R5 to R7 with vdd taken to vss,\nso V_rep passes with a gain of exactly 1:\nchange R5 and R2 together.\nc = 0.172 puts the pulse mid-swing at V_cm + V_th:\nthe replica sits about 40 mV under V_th,\nand the gate keeps about 80 % of vdd_lo.} 840 -40 0 0 0.2 0.2 {}
+T {vgb = V_rep - c vdd with c = R5 / R6.
+R2 to R4 copy R5 to R7 with vdd taken to vss,
+so V_rep passes with a gain of exactly 1:
+change R5 and R2 together.
+c = 0.172 puts the pulse mid-swing at V_cm + V_th:
+the replica sits about 40 mV under V_th,
+and the gate keeps about 80 % of vdd_lo.} 840 -40 0 0 0.2 0.2 {}
 T {amplifier and vgb buffer} 1120 -80 0 0 0.4 0.4 {}
