@@ -36,13 +36,13 @@ def compression_point(blocker_dbm, gain_db, drop_db=COMPRESSION_DB):
         raise RecordError("need a gain for each blocker power, two or more")
     if np.any(np.diff(blocker_dbm) <= 0) or not (np.all(np.isfinite(blocker_dbm)) and np.all(np.isfinite(gain_db))):
         raise RecordError("blocker powers must rise and every value be finite")
+    if not (np.isfinite(drop_db) and drop_db > 0):
+        raise RecordError(f"the drop must be a positive number of dB, not {drop_db}")
     drop = gain_db[0] - gain_db
     beyond = np.flatnonzero(drop >= drop_db)
     if beyond.size == 0:
         return None
     index = beyond[0]
-    if index == 0:
-        raise RecordError("the gain has already dropped at the smallest blocker")
     return float(np.interp(drop_db, drop[index - 1:index + 1], blocker_dbm[index - 1:index + 1]))
 
 
