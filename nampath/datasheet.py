@@ -35,7 +35,10 @@ def figures(path):
     for line in path.read_text().splitlines():
         match = FIGURE.match(line)
         if match:
-            found[match.group(1).lower()] = float(match.group(2))
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise DatasheetError(f"{path}: {line.strip()!r} is not a number") from None
     if not found:
         raise DatasheetError(f"{path} holds no figures")
     return found
@@ -61,9 +64,12 @@ def rows(values_csv):
         raise DatasheetError(f"{path} is not a table of rows, corners and values")
     result = {}
     for line in table:
+        key = (line["row"], line["where"])
+        if key in result:
+            raise DatasheetError(f"{path}: {line['row']} has two values at {line['where']}")
         try:
-            result[(line["row"], line["where"])] = float(line["value"])
-        except ValueError:
+            result[key] = float(line["value"])
+        except (TypeError, ValueError):
             raise DatasheetError(f"{path}: {line['row']} at {line['where']} is {line['value']!r}") from None
     return result
 
@@ -108,6 +114,12 @@ def bound(spec):
     return " and ".join(parts)
 
 
+def margin(spec, value):
+    """How far inside its limits a value is; the least is the worst, and with no limit the largest value."""
+    sides = ([value - spec["min"]] if "min" in spec else []) + ([spec["max"] - value] if "max" in spec else [])
+    return min(sides) if sides else -value
+
+
 def number(value, digits=4):
     return f"{value:.{digits}g}" if math.isfinite(value) else "–"
 
@@ -123,10 +135,10 @@ def rows_table(specs, values, samples):
                 found = [value for (row, where), value in values.items()
                          if row == name and where.startswith(corner)]
                 if corner in spec.get("corners", CORNERS) and found:
-                    worst = min(found) if "min" in spec else max(found)
+                    worst = min(found, key=lambda value: margin(spec, value))
                     cells.append(f"{number(worst)} (worst of {len(found)}) {verdict(spec, worst)}")
                 else:
-                    cells.append("")
+                    cells.append("" if corner not in spec.get("corners", CORNERS) else "not run")
                 continue
             value = values.get((name, corner))
             if value is None:
@@ -162,9 +174,12 @@ def record(path):
     if not table:
         raise DatasheetError(f"{path} is empty")
     try:
-        return {key: np.array([float(line[key]) for line in table]) for key in table[0]}
+        columns = {key: np.array([float(line[key]) for line in table]) for key in table[0]}
     except (TypeError, ValueError):
         raise DatasheetError(f"{path} holds a value that is not a number") from None
+    if not all(np.all(np.isfinite(column)) for column in columns.values()):
+        raise DatasheetError(f"{path} holds a value that is not finite")
+    return columns
 
 
 def plots(records, filter_logs, out, run_name):
