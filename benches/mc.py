@@ -14,7 +14,7 @@ def main():
     code = codes.lookup(conditions.process, conditions.temp)
 
     # block runs of this sample, then the model
-    runs = model.from_blocks(conditions, code)
+    runs = model.from_blocks(conditions, code, short=True)
     gains = model.gains(runs.circuit, [(-30.0, frequency) for frequency in TONES], SETTLE, WINDOW,
                         conditions.folder / "model_filter")
     result = figures.figures(dict(zip(TONES, gains)))

@@ -81,8 +81,11 @@ Findings of the first review
    * - R9
      - Faults judged on whole-filter rows at every corner cost about 220 CPU minutes.
      - major
-     - Each fault is judged on a short bench, and the filter transient has a fixed maximum step.
-     - ``.ci/run`` timed; per-bench times in the signoff logs
+     - Each fault is judged on a short bench, and the filter transient has a fixed maximum step. The
+       model is built once by make. The switch-width fault is judged on one model run at ss_hot
+       without mismatch, and the mismatch samples take the switch bank's 25 ns run.
+     - ``.ci/run`` timed; per-bench times in the signoff logs; fault ``switch_width_per_finger``
+       against row ``model_supp_1860``
 
 Findings of the second review
 -----------------------------
@@ -160,8 +163,9 @@ was read once more for faults between the parts.
    * - F4
      - The leaf schematics were grids of devices joined by labels.
      - major
-     - switch_bank, phase_gen, lo_driver and gate_bias redrawn as wired circuits with the sizing
-       reasons beside the devices; gm_cell, res_caps, cap_bank and bias are not redrawn yet.
+     - Every leaf cell redrawn as a wired circuit, signal left to right and supply on top, with the
+       sizing reasons beside the devices. The netlists that xschem writes from the new drawings of
+       gm_cell, res_caps, cap_bank, bias and dc_block are byte-identical to the old ones.
      - read at the next review
    * - F5
      - With the gate replica-biased, the first cut's pulses of 26.2 to 27.0 % overlap by 6 to 10 ps.

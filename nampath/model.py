@@ -285,16 +285,21 @@ class Blocks:
     gm_cell: dict
 
 
-def from_blocks(conditions, code, f_lo=None):
-    """Resonator, DC block, switch-bank and gm cell runs at this corner, then the calibrated model."""
+def from_blocks(conditions, code, short=False):
+    """Resonator, DC block, switch-bank and gm cell runs at this corner, then the calibrated model.
+
+    short takes the switch bank's shorter run, at its own test tone, for both the bench and the model.
+    """
     from nampath import baseband, blocks, switching, transconductor
 
+    f_test, window = ((switching.F_TEST_SHORT, switching.WINDOW_SHORT) if short
+                      else (switching.F_TEST, switching.WINDOW))
     node, q_node, block = baseband.impedances(conditions, code)
-    switch = switching.figures(conditions)
+    switch = switching.figures(conditions, f_test, window)
     gm_cell = transconductor.figures(conditions)
-    circuit = calibrate(circuit_of(switch, node, block, gm_cell, f_lo or blocks.F_LO, q_node),
-                        switch["r_sw_eff_ohm"], switching.F_TEST, conditions.folder / "model_switch",
-                        switching.SETTLE, switching.WINDOW)
+    circuit = calibrate(circuit_of(switch, node, block, gm_cell, blocks.F_LO, q_node),
+                        switch["r_sw_eff_ohm"], f_test, conditions.folder / "model_switch",
+                        switching.SETTLE, window)
     return Blocks(circuit=circuit, switch=switch, node=node, q_node=q_node, block=block, gm_cell=gm_cell)
 
 

@@ -14,6 +14,10 @@ MAX_STEP = 2e-12
 # the AC-coupled gates settle through R_B in about 15 ns
 SETTLE = 49 / blocks.F_LO
 WINDOW = 50e-9
+# a shorter run for the mismatch samples: 1800 and 1960 MHz share a 25 ns window, the shortest that
+# holds whole LO periods on the 1 ps grid
+F_TEST_SHORT = 1800e6
+WINDOW_SHORT = 25e-9
 TEST_CURRENT = 1e-3
 SAMPLES = 16
 
@@ -192,8 +196,8 @@ VECTORS = ("v(rf_sw) i(vsense) i(vdd_lo) v(xcore.g0) v(xcore.g1) v(xcore.g2) v(x
            "i(vbb0) i(vbb1) i(vbb2) i(vbb3)")
 
 
-def switching_deck(conditions):
-    stop = SETTLE + WINDOW
+def switching_deck(conditions, f_test=F_TEST, window=WINDOW):
+    stop = SETTLE + window
     return f"""* switches clocked by the real LO and drivers, baseband held at V_cm, test current at rf_sw
 {conditions.preamble()}
 vdd_lo vdd_lo 0 {{vdd}}
@@ -208,7 +212,7 @@ vbb0 bb0 cm 0
 vbb1 bb1 cm 0
 vbb2 bb2 cm 0
 vbb3 bb3 cm 0
-itest 0 test sin(0 {TEST_CURRENT:.6g} {F_TEST:.6g})
+itest 0 test sin(0 {TEST_CURRENT:.6g} {f_test:.6g})
 vsense test rf_sw 0
 xcore rf_sw bb0 bb1 bb2 bb3 lo_ip lo_in lo_qp lo_qn vcm ibg vdd_lo 0 rfcore
 
@@ -224,13 +228,13 @@ wrdata switching.dat {VECTORS}
 """
 
 
-def capacitance_deck(conditions, states):
+def capacitance_deck(conditions, states, f_test=F_TEST):
     """C_rf and C_bb in .ac with the gates frozen at each sampled instant."""
     lines = []
     for index, state in enumerate(states):
         lines += [f"alter vg{k} dc = {value:.6f}" for k, value in enumerate(state)]
         lines += ["alter vrf ac = 1", "alter vbb0 ac = 0",
-                  f"ac lin 1 {F_TEST:.6g} {F_TEST:.6g}",
+                  f"ac lin 1 {f_test:.6g} {f_test:.6g}",
                   f"let y_rf_{index} = -i(vrf)",
                   f"print real(y_rf_{index}) imag(y_rf_{index})",
                   "alter vrf ac = 0", "alter vbb0 ac = 1",
@@ -278,7 +282,8 @@ ryn yn 0 1g
 
 # figures
 
-def figures(conditions):
+def figures(conditions, f_test=F_TEST, window=WINDOW):
+    """The switch bench's figures; f_test and window may be shortened, the same in the model's calibration."""
     conditions.require_extracted("rfcore")
     folder = conditions.folder
     result = {}
@@ -287,18 +292,18 @@ def figures(conditions):
     result["r_sw_static_ohm"] = spice.measured(log, "r_sw_static_ohm")
 
     # real LO; one coherent window holds the test tone and the LO
-    spice.run(switching_deck(conditions), "switching", folder)
+    spice.run(switching_deck(conditions, f_test, window), "switching", folder)
     data = spice.read_columns(folder / "switching.dat", 12)
     time, v_rf, i_rf, i_lo = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
-    start, stop = SETTLE, SETTLE + WINDOW
-    tones.check_coherent((F_TEST, blocks.F_LO), start, stop)
-    z_node = impedance(tones.phasor(time, v_rf, F_TEST, start, stop), tones.phasor(time, i_rf, F_TEST, start, stop))
+    start, stop = SETTLE, SETTLE + window
+    tones.check_coherent((f_test, blocks.F_LO), start, stop)
+    z_node = impedance(tones.phasor(time, v_rf, f_test, start, stop), tones.phasor(time, i_rf, f_test, start, stop))
     result["power_lo_mw"] = power.average_power(time, i_lo, conditions.vdd, start, stop) * 1e3
 
     # windows at each gate's mid-swing, and each path's share of the conductance
     rises, falls, ramp = gate_timing(time, data[:, 4:8], blocks.F_LO, start, stop)
     period = 1 / blocks.F_LO
-    shares = path_conductances(time, v_rf, data[:, 8:12], (falls - rises) / period, F_TEST, start, stop)
+    shares = path_conductances(time, v_rf, data[:, 8:12], (falls - rises) / period, f_test, start, stop)
     for k in range(4):
         result[f"on_{k}_ps"] = rises[k] * 1e12
         result[f"window_{k}_pct"] = (falls[k] - rises[k]) / period * 100
@@ -307,9 +312,9 @@ def figures(conditions):
 
     # capacitances averaged over one LO period
     states = gate_states(time, data[:, 4:8], sample_times(start, 1 / blocks.F_LO))
-    log = spice.run(capacitance_deck(conditions, states), "switch_capacitance", folder)
+    log = spice.run(capacitance_deck(conditions, states, f_test), "switch_capacitance", folder)
     c_rf = np.mean([capacitance(complex(spice.measured(log, f"real(y_rf_{index})"),
-                                        spice.measured(log, f"imag(y_rf_{index})")), F_TEST)
+                                        spice.measured(log, f"imag(y_rf_{index})")), f_test)
                     for index in range(len(states))])
     c_bb = np.mean([capacitance(complex(spice.measured(log, f"real(y_bb_{index})"),
                                         spice.measured(log, f"imag(y_bb_{index})")), F_BASEBAND)
@@ -321,7 +326,7 @@ def figures(conditions):
     result["c_rf_pf"] = c_rf * 1e12
     result["c_bb_pf"] = c_bb * 1e12
 
-    z_switch = without_capacitance(z_node, c_rf, F_TEST)
+    z_switch = without_capacitance(z_node, c_rf, f_test)
     result["r_sw_eff_ohm"] = z_switch.real
     result["x_sw_eff_ohm"] = z_switch.imag
 
