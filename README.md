@@ -110,9 +110,9 @@ switch gates, can drift high.
 
 ## Using it
 
-The project needs ngspice, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3
-with the packages of `requirements.txt`, and `signoff`, the sign-off command that judges every row of
-the specification.
+The project needs ngspice, xschem, Magic, netgen, KLayout, Verilator, the IHP SG13G2 kit under
+`PDK_ROOT`, Python 3 with the packages of `requirements.txt` (cocotb among them), and `signoff`, the
+sign-off command that judges every row of the specification.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`, which lists what is not met yet or not built yet.
 
@@ -131,6 +131,13 @@ extracted core) and `signoff/rfcore.toml` (DRC, LVS and one row of the drawn cor
 installs what is missing, builds everything from source, runs `make test` and prints
 `signoff/pending`. `make layout-png` redraws `doc/rfcore_layout.png`.
 
+`make model` builds the real-number model (`model/twinband_model.sv`) in Verilator once; every bench
+and test that runs it uses that build through cocotb. `make records` runs the records that are too
+long for transistors (suppression from 1.7 to 2.1 GHz, blocker compression at 1860 MHz, LO tuning
+from 1930 to 1990 MHz) on the model at the four corners, each from its own corner's block runs, and
+copies them to `doc/records/`. `make datasheet RUN=folder NAME="..."` writes `doc/datasheet.md` and
+its plots from a signoff run's output folder and those records.
+
 ## Layout of the project
 
 | folder | contents |
@@ -139,10 +146,12 @@ installs what is missing, builds everything from source, runs `make test` and pr
 | spice/ | the levels above them: rfcore, resonator, twinband |
 | benches/ | ngspice decks and the Python command benches |
 | layout/ | the Magic script that draws rfcore, and the GDS and picture fix-ups |
-| nampath/ | measurement code: tone extraction, Z_in and its equation, loss split, power, trim search, the extracted core's fingers, the straps' check |
+| model/ | the real-number SystemVerilog model and the cocotb test that runs it |
+| records/ | the configuration of the model records that `make records` runs |
+| nampath/ | measurement code: tone extraction, Z_in and its equation, loss split, power, trim search, the gm cell's figures, the model's parameters, the noise estimate, the records, the datasheet, the extracted core's fingers, the straps' check |
 | data/ | the cap-code table |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet, design review, design notes, the model records and the layout picture |
 
 ## What has nothing to judge
 
