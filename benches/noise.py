@@ -101,7 +101,7 @@ def main():
 
     # block figures at this corner
     switch = switching.figures(conditions)
-    node, block = baseband.impedances(conditions, code)
+    node, _, block = baseband.impedances(conditions, code)
     equation = zin.Blocks(r_sw=switch["r_sw_eff_ohm"], z_bb=node.z_bb, z_cm=node.z_cm, c_rf=switch["c_rf_pf"] * 1e-12,
                           z_dc=block.z_dc, y_plate=block.y_plate, r_th=figures.R_THEVENIN, c_load=figures.C_LOAD)
 
