@@ -391,6 +391,17 @@ The estimate leaves out:
   same way as its noise at the carrier.
 - Mismatch. Every run is at the corner's nominal devices.
 
+Image run
+=========
+
+The image bench sends one 1980 MHz tone through the whole filter at tt and reads the 1940 MHz bin,
+which is the tone's image about the LO. With the filter bench's 60 ns of settling it gives 56 dB
+(the tone at -33.0 dBm at rf, the bin at -89.0 dBm). The figure is set by what is left of the tone's
+switch-on transient in the window, not by quadrature error: with no tone the bin sits at -135 dBm,
+and in later 50 ns windows of a 160 ns run the rejection is 65 to 68 dB (scratch runs outside CI).
+The bench keeps the filter bench's timing, so its figure is a lower bound, and the 30 dB row holds
+with 26 dB to spare.
+
 Real-number model
 =================
 

@@ -1,8 +1,8 @@
 // Real-number model of the 4-path filter, stepped in time by the trapezoidal rule.
 //
-// Each rising ramp of clk advances the circuit by dt. The nodes are rf, rf_sw, the four baseband
-// x nodes and the four y nodes of the two gyrators; the unknowns are their voltages about the
-// operating point. We write C dv/dt + G(t) v = s(t, v) and take, every step,
+// Once start is high, each rising edge of clk advances the circuit by dt. The nodes are rf, rf_sw,
+// the four baseband x nodes and the four y nodes of the two gyrators; the unknowns are their
+// voltages about the operating point. We write C dv/dt + G(t) v = s(t, v) and take, every step,
 //   (C/dt + G(t+dt)/2) v(t+dt) = (C/dt - G(t)/2) v(t) + (s(t+dt) + s(t))/2,
 // where the switches make G move with time and the tanh-limited transconductors sit in s,
 // evaluated at the midpoint extrapolated from the last two steps.

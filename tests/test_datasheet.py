@@ -58,6 +58,9 @@ def test_limits_of_the_configurations():
     assert specs["loss_1940"]["max"] == 3.5 and "min" not in specs["loss_1940"]
     assert specs["supp_1860"]["min"] == 7 and "max" not in specs["supp_1860"]
     assert "gate_centres" in specs
+    # the drawn core's configuration has three corners of its own
+    assert specs["gate_centres"]["corners"] == ["tt", "ss_hot", "ff_cold"]
+    assert specs["loss_1940"]["corners"] == list(datasheet.CORNERS)
 
 
 def test_source_of_each_kind_of_row():
@@ -78,7 +81,7 @@ def test_verdict_on_each_side_of_the_limits():
     assert datasheet.verdict(CENTRE, 18.4) == "missed"
     assert datasheet.verdict(CENTRE, 21.6) == "missed"
     assert datasheet.verdict(CENTRE, 20.0) == "met"
-    assert datasheet.verdict(KICK, 15.0) == "printed (stretch)"
+    assert datasheet.verdict(KICK, 15.0) == "missed (stretch, gates nothing)"
     assert datasheet.verdict(KICK, 25.0) == "met"
     assert datasheet.verdict(LOSS, float("nan")) == "not measured"
 
@@ -98,7 +101,7 @@ def test_rows_table_gives_each_corner_its_own_value():
                                          "ss_cold": "not run", "ff_cold": "3.5 met", "from": "extracted"}
     assert cells(table, "power") == {"limit": "≤ 24", "unit": "mW", "tt": "19.87 met", "ss_hot": "", "ss_cold": "",
                                      "ff_cold": "", "from": "extracted"}
-    assert cells(table, "kick")["tt"] == "15 printed (stretch)"
+    assert cells(table, "kick")["tt"] == "15 missed (stretch, gates nothing)"
     assert cells(table, "supp_1860")["tt"] == "– not measured"
 
 

@@ -51,32 +51,38 @@ process entry is found once in production, as the entry whose code gives the lea
 
 ## Results
 
-Every figure below is from `signoff run signoff/twinband.toml` in a run of `.ci/run` on a fresh clone
-of this design. The benches that hold the core (filter, switch, phases, startup) simulate
-rfcore extracted from its layout with capacitance only, its fingers joined by `nampath.fingers`; the
-resonators, dc_block and bias are schematic netlists from xschem with junction areas. None is from the
-model, which is not built yet.
+Every figure below is from the CI run (`.ci/run`) of commit e45b512 in a fresh clone, which ran
+`signoff run` on `signoff/twinband.toml` and `signoff/rfcore.toml`, unless it is marked as a model
+record. The benches that hold the core (filter, switch, phases, startup, image, lo_pins, noise, mc)
+simulate rfcore extracted from its layout with capacitance only, its fingers joined by
+`nampath.fingers`. The resonators, dc_block and bias are schematic netlists from xschem with junction
+areas. Figures marked model come from the real-number model with its parameters from block runs of the
+same corner. `doc/datasheet.md` gives every row at every corner from the same run.
 
-| figure | tt | limit | bench |
+| figure | tt | limit | from |
 |---|---|---|---|
-| passband loss at 1940 / 1980 MHz | 2.97 / 2.91 dB | at most 3.5 dB | filter |
-| suppression at 1860 MHz | 10.8 dB | at least 7 dB | filter |
-| suppression at 1780 MHz | 12.0 dB | at least 9 dB | filter |
-| Z_in against the equation | 13.5 % | at most 15 % | filter |
-| total power (vdd_lo / vdd_a) | 18.5 mW (14.2 / 4.3) | at most 24 mW | filter |
-| LO leakage at rf | -87.9 dBm | at most -60 dBm (stretch) | filter |
-| resonator centre at the table's code | 20.04 MHz (code 5) | 18.5 to 21.5 MHz | trim |
-| resonator Q, Z_BB peak | 8.7, 1091 ohm | 7 to 12, at least 900 ohm | trim |
-| common-mode error after start-up | 0.97 mV | at most 25 mV | startup |
-| peak V_GS or V_GD of a switch in start-up | 1.25 V | at most 1.32 V | startup |
-| CMFB phase margin | 72 degrees | at least 45 degrees | cmfb |
-| ring-down over 1 us | 53 dB | at least 20 dB | kick |
-| gate bias loops' phase margins | 105, 78, 86 degrees | at least 45 degrees | gate_bias |
-| R_SW effective at 1780 MHz, C_rf | 4.87 ohm, 0.81 pF | at most 8 ohm, 0.75 pF (unmet) | switch |
-| gate pulse at half swing, window at V_cm + V_th | 25.0 %, 25.1 % | 24.5 to 25.5 %, 24 to 26 % | phases |
-| gate mid-swing against V_cm + V_th | 4.6 mV | at most 30 mV | phases |
+| passband loss at 1940 / 1980 MHz | 2.97 / 2.91 dB | at most 3.5 dB | filter, extracted |
+| suppression at 1860 MHz | 10.8 dB | at least 7 dB | filter, extracted |
+| suppression at 1780 MHz | 12.0 dB | at least 9 dB | filter, extracted |
+| Z_in against the equation | 13.5 % | at most 15 % | filter, extracted |
+| total power (vdd_lo / vdd_a) | 18.5 mW (14.2 / 4.3) | at most 24 mW | filter, extracted |
+| model's passband gain against the transistors' | 0.03 dB | at most 0.5 dB | filter, model against extracted |
+| LO leakage at rf | -87.9 dBm | at most -60 dBm (stretch) | filter, extracted |
+| noise figure, estimate from .noise | 9.3 dB | at most 6 dB (stretch, missed) | noise, extracted |
+| image of a 1980 MHz tone in the 1940 MHz bin | 56 dB down | at least 30 dB | image, extracted |
+| LO pin input capacitance | 0.133 pF | at most 0.2 pF | lo_pins, extracted |
+| resonator centre at the table's code | 20.04 MHz (code 5) | 18.5 to 21.5 MHz | trim, schematic |
+| resonator Q, Z_BB peak | 8.7, 1091 ohm | 7 to 12, at least 900 ohm | trim, schematic |
+| common-mode error after start-up | 0.97 mV | at most 25 mV | startup, extracted |
+| peak V_GS or V_GD of a switch in start-up | 1.25 V | at most 1.32 V | startup, extracted |
+| CMFB phase margin | 72 degrees | at least 45 degrees | cmfb, schematic |
+| ring-down over 1 us | 53 dB | at least 20 dB | kick, schematic |
+| gate bias loops' phase margins | 105, 78, 86 degrees | at least 45 degrees | gate_bias, schematic |
+| R_SW effective at 1780 MHz, C_rf | 4.87 ohm, 0.81 pF | at most 8 ohm, 0.75 pF (unmet) | switch, extracted |
+| gate pulse at half swing, window at V_cm + V_th | 25.0 %, 25.1 % | 24.5 to 25.5 %, 24 to 26 % | phases, extracted |
+| gate mid-swing against V_cm + V_th | 4.6 mV | at most 30 mV | phases, extracted |
 
-The rows across the corners, from the same runs:
+The rows across the corners, from the same run:
 
 | row | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -84,14 +90,20 @@ The rows across the corners, from the same runs:
 | loss_1980 (dB) | 2.91 | 2.83 | 2.86 | 3.23 |
 | supp_1860 (dB) | 10.8 | 9.45 | 10.7 | 11.5 |
 | supp_1780 (dB) | 12.0 | 10.2 | 11.7 | 13.2 |
+| model_agreement (dB) | 0.030 | 0.114 | 0.068 | 0.034 |
 | centre_trim (MHz) | 20.04 | 20.12 | 20.04 | 19.92 |
 | switch_resistance (ohm) | 4.87 | 6.75 | 5.19 | 3.75 |
 | rf_node_capacitance (pF) | 0.81 | 0.81 | 0.81 | 0.81 (unmet) |
 | pulse_width (%) | 25.0 | 24.9 | 25.0 | 25.5 |
-| conduction window (%) | 25.1 | 25.0 | 24.8 | 25.5 |
 | gate_midswing (mV) | 4.6 | 6.8 | 9.0 | 1.2 |
 | gate_overstress (V) | 1.25 | 1.22 | 1.28 | 1.27 |
 | startup (mV) | 0.97 | 4.6 | 1.0 | 6.9 |
+| power, vdd_lo / vdd_a (mW) | 14.2 / 4.3 | 11.1 / 3.6 | 11.2 / 3.5 | 17.7 / 5.1 |
+| noise_figure, estimate (dB) | 9.3 | 10.4 | 8.8 | 8.3 |
+
+The 40 mismatch samples at ss_hot, each with its own resonator and switch-bank runs on the extracted
+core and then the model, give a worst loss of 2.88 dB (limit 4.0) and a worst supp_1860 of 9.04 dB
+(limit 6). The same run without mismatch gives 9.55 dB (row model_supp_1860).
 
 The filter bench prints the passband loss split term by term. At ff_cold (1940 MHz) it is 1.82 dB for
 the source's own re-radiation shunt, -0.26 dB for R_SW, 1.18 dB for the harmonics' capacitance,
@@ -99,11 +111,24 @@ the source's own re-radiation shunt, -0.26 dB for R_SW, 1.18 dB for the harmonic
 switched circuit against the equation. The equation takes all of C_rf as a shunt, including its
 coupling to the bb nodes, which is why the last term is negative.
 
+The model records in `doc/records/` (suppression from 1.7 to 2.1 GHz, blocker compression, LO tuning
+from 1930 to 1990 MHz, at the four corners, from `make records`) are model figures. With the code held at each
+corner's entry, the passbands follow the LO from 1930 to 1990 MHz: across the range the loss moves by
+at most 0.03 dB and the suppression 100 MHz below the LO by at most 0.16 dB. The transconductors compress the weaker passband by 1 dB for a blocker at 1860 MHz of
++3.3 to +6.1 dBm available power; the switches are linear in the model, so this is the resonators'
+compression only.
+
 The straps between rf_sw and the bb pins add 0.30 ohm a path (0.48 ohm at the kit's high metal
 corner), computed by the layout script from what it draws and held to 0.5 ohm by `make straps`.
 C_rf of the drawn core misses its 0.75 pF budget; the three attempts are in `doc/attempts/` and the
-design notes, and the binding rows hold with it. The mismatch rows, the model's agreement and the noise estimate are not
-built yet. `signoff/pending` lists every open item with its reason.
+design notes, and the binding rows hold with it. The noise figure estimate misses its 6 dB stretch
+target at every corner, because the gm_cells' channel noise makes the resonator about 16 dB noisier
+than its own resistance; the design notes give the split. `signoff/pending` lists every open item
+with its reason.
+
+The CI run took 34.5 minutes on 8 cores, over the 30 minutes aimed at. Of the benches' run time in
+that run (from the run folders' timestamps), the 41 runs of the mc bench take about a quarter and the
+start-up bench, with its three cases side by side, about a third.
 
 iref must be present before the LO starts: without it gate_bias is unbiased and vgb, and with it the
 switch gates, can drift high.
