@@ -34,8 +34,9 @@ def main():
         found = gains_at(circuit, [(WANTED_DBM, f) for f in frequencies], folder / f"sweep_{index}")
         response.update(zip(frequencies, found))
     weaker = min(response[f] for f in figures.PASSBAND)
-    records.write(folder / "suppression.csv", ["frequency_mhz", "gain_db", "suppression_db"],
-          [[f"{f / 1e6:.0f}", f"{response[f]:.3f}", f"{weaker - response[f]:.3f}"] for f in SWEEP], conditions.corner)
+    rows = [[f"{f / 1e6:.0f}", f"{response[f]:.3f}", f"{weaker - response[f]:.3f}"] for f in SWEEP]
+    records.write(folder / "suppression.csv", ["frequency_mhz", "gain_db", "suppression_db"], rows,
+                  conditions.corner)
     spice.report("sweep_supp_1860_db", weaker - response[1860e6])
     spice.report("sweep_supp_min_below_1880_db", min(weaker - response[f] for f in SWEEP if f <= 1880e6))
 
@@ -46,8 +47,8 @@ def main():
         found = gains_at(circuit, tone_list, folder / f"blocker_{level:+.0f}", window=50e-9)
         wanted.append(min(found[:2]))
         rows.append([f"{level:.1f}", f"{found[0]:.3f}", f"{found[1]:.3f}", f"{found[2]:.3f}"])
-    records.write(folder / "compression.csv", ["blocker_dbm", "gain_1940_db", "gain_1980_db", "gain_1860_db"], rows,
-          conditions.corner)
+    records.write(folder / "compression.csv", ["blocker_dbm", "gain_1940_db", "gain_1980_db", "gain_1860_db"],
+                  rows, conditions.corner)
     point = records.compression_point(BLOCKER_DBM, wanted)
     if point is None:
         spice.report("blocker_p1db_above_dbm", float(BLOCKER_DBM[-1]))
@@ -58,11 +59,13 @@ def main():
     rows = []
     for lo in LO_TUNING:
         offsets = (-20e6, 20e6, -100e6)
-        found = gains_at(records.retuned(circuit, lo), [(WANTED_DBM, lo + offset) for offset in offsets], folder / f"lo_{lo / 1e6:.0f}")
+        tone_list = [(WANTED_DBM, lo + offset) for offset in offsets]
+        found = gains_at(records.retuned(circuit, lo), tone_list, folder / f"lo_{lo / 1e6:.0f}")
         rows.append([f"{lo / 1e6:.0f}", f"{found[0]:.3f}", f"{found[1]:.3f}", f"{min(found[:2]) - found[2]:.3f}"])
         spice.report(f"tuning_{lo / 1e6:.0f}_loss_db", -min(found[:2]))
         spice.report(f"tuning_{lo / 1e6:.0f}_supp_db", min(found[:2]) - found[2])
-    records.write(folder / "tuning.csv", ["lo_mhz", "gain_low_db", "gain_high_db", "suppression_tx_db"], rows, conditions.corner)
+    records.write(folder / "tuning.csv", ["lo_mhz", "gain_low_db", "gain_high_db", "suppression_tx_db"], rows,
+                  conditions.corner)
     spice.report("code", code)
 
 

@@ -412,6 +412,12 @@ and DC block in .ac, the switch bank on the extracted core with the real drivers
 nampath.model turns their figures into elements. The switches' on-conductance is then scaled until
 the model, run as the switch bench runs the transistors, gives the measured effective R_SW.
 
+In the CI run of commit e45b512 the model's passband gains lie within 0.030, 0.114, 0.068 and
+0.034 dB of the extracted transistors' at tt, ss_hot, ss_cold and ff_cold, with no fitted term. The
+harmonic re-radiation needs none: a model test puts the model's passband gain within 0.15 dB of the Z_in
+equation with R_sh taken harmonic by harmonic, and more than 0.5 dB away from the plain
+4.3 (R_th + R_SW).
+
 Path shares
 -----------
 

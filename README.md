@@ -126,8 +126,9 @@ target at every corner, because the gm_cells' channel noise makes the resonator 
 than its own resistance; the design notes give the split. `signoff/pending` lists every open item
 with its reason.
 
-The CI run took 34.5 minutes on 8 cores, over the 30 minutes aimed at. Of the benches' run time in
-that run (from the run folders' timestamps), the 41 runs of the mc bench take about a quarter and the
+The CI run of commit e45b512 took 34.5 minutes on 8 cores, over the 30 minutes aimed at, and that
+of commit 6f90445, which gave the same table of rows, took 28.5 minutes. Of the benches' run time in
+the first run (from the run folders' timestamps), the 41 runs of the mc bench take about a quarter and the
 start-up bench, with its three cases side by side, about a third.
 
 iref must be present before the LO starts: without it gate_bias is unbiased and vgb, and with it the
