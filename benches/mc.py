@@ -1,11 +1,8 @@
 """Mismatch bench: one sample's resonator and switch-bank runs, then the model with that sample's figures."""
 
+from benches.filter import SETTLE, TONES, WINDOW
 from nampath import codes, model, spice, switching, tones
 from nampath import filter as figures
-
-TONES = (1780e6, 1860e6, 1900e6, 1940e6, 1980e6)
-SETTLE = 60e-9
-WINDOW = 50e-9
 
 
 def main():

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from nampath import baseband, blocks, switching, tones, transconductor
 from nampath import filter as figures
-from nampath import tones
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "twinband_model.sv"
@@ -235,15 +235,14 @@ def effective_resistance(circuit, frequency, folder, settle, window, step=STEP):
     x nodes stay at their operating point.
     """
     big_r = 1e6
-    held = {key: 1.0 for key in ("c_xg",)}
     bench = replace(circuit, r_source=big_r, r_load=1e12, c_load=0.0, c_plate=0.0, g_plate=0.0, c_dc=1.0,
-                    i_path=replace(circuit.i_path, **held), q_path=replace(circuit.q_path, **held))
+                    i_path=replace(circuit.i_path, c_xg=1.0), q_path=replace(circuit.q_path, c_xg=1.0))
     amplitude = big_r * 1e-3
     time, v_rf = run(bench, [(amplitude, frequency)], settle, window, folder, step)
-    (v,) = phasors(time, v_rf, [frequency, circuit.switches.f_lo], settle, window)[:1]
+    v = phasors(time, v_rf, [frequency, circuit.switches.f_lo], settle, window)[0]
+    # a sine source is -j times its amplitude as a phasor
     current = (-1j * amplitude - v) / big_r
-    admittance = current / v - 2j * math.pi * frequency * circuit.c_rf
-    return (1 / admittance).real
+    return switching.without_capacitance(switching.impedance(v, current), circuit.c_rf, frequency).real
 
 
 def calibrate(circuit, r_target, frequency, folder, settle, window, step=STEP):
@@ -265,12 +264,10 @@ def calibrate(circuit, r_target, frequency, folder, settle, window, step=STEP):
 
 def gains(circuit, tone_list, settle, window, folder, step=STEP):
     """Gain of each tone at rf against the source driving the load directly, in dB."""
-    time, v_rf = run(circuit, [(figures.source_amplitude(level), frequency) for level, frequency in tone_list],
-                     settle, window, folder, step)
-    frequencies = [frequency for _, frequency in tone_list]
-    v = phasors(time, v_rf, frequencies + [circuit.switches.f_lo], settle, window)[:len(frequencies)]
-    # the source is a sine, the phasor a cosine reference
     amplitudes = np.array([figures.source_amplitude(level) for level, _ in tone_list])
+    frequencies = [frequency for _, frequency in tone_list]
+    time, v_rf = run(circuit, list(zip(amplitudes, frequencies)), settle, window, folder, step)
+    v = phasors(time, v_rf, frequencies + [circuit.switches.f_lo], settle, window)[:len(frequencies)]
     return 20 * np.log10(np.abs(v) / amplitudes / np.abs(figures.reference(frequencies)))
 
 
@@ -290,8 +287,6 @@ def from_blocks(conditions, code, short=False):
 
     short takes the switch bank's shorter run, at its own test tone, for both the bench and the model.
     """
-    from nampath import baseband, blocks, switching, transconductor
-
     f_test, window = ((switching.F_TEST_SHORT, switching.WINDOW_SHORT) if short
                       else (switching.F_TEST, switching.WINDOW))
     node, q_node, block = baseband.impedances(conditions, code)
