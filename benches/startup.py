@@ -6,7 +6,9 @@ from nampath import blocks, codes, commonmode, spice
 
 RAMP = 1e-6
 STOP = 10e-6
-LO_START = 9.8e-6
+# The LO runs for the last 100 ns: the pair averages settle within 30 ns of its start, and a 200 ns
+# run gave the same figures within 0.002 mV at twice the CPU (design notes, Start-up figure)
+LO_START = STOP - 100e-9
 IREF_LATE = 5e-6
 # 49 LO periods, so the average holds no LO ripple
 AVERAGE = 49 / blocks.F_LO

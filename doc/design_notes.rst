@@ -108,6 +108,15 @@ kicks the resonators differentially, and 200 ns is barely more than one ring-dow
 bench took each node on its own, which counts that ringing as common-mode error. It now averages
 each pair before comparing with the 0.20 V target.
 
+The LO first ran for the last 200 ns of the 10 us. In the CI run of commit 0385652 (from the run
+folders' timestamps) the start-up bench at ff_cold began 8 minutes into the filter configuration's
+benches and ended last, 25 minutes in, its three cases having taken 17 minutes side by side. In a
+run of the legal-state case at tt outside CI, with the pair averages written out, every pair settled
+within 30 ns of the LO's start and then stayed within 0.01 mV. The LO now runs for the last 100 ns.
+The same case at tt gave 0.9657 mV of error against 0.9652 mV with 200 ns, and 1.249 V of peak V_GS
+in both; ``signoff sim`` of the bench at ff_cold gave 6.874 mV and 1.265 V against the CI run's
+6.875 mV and 1.265 V. One case took 197 s of CPU alone, against 373 s.
+
 Output resistance of the gm_cell
 --------------------------------
 
