@@ -51,7 +51,7 @@ process entry is found once in production, as the entry whose code gives the lea
 
 ## Results
 
-Every figure below is from the CI run (`.ci/run`) of commit e45b512 in a fresh clone, which ran
+Every figure below is from the CI run (`.ci/run`) of commit 57d669c in a fresh clone, which ran
 `signoff run` on `signoff/twinband.toml` and `signoff/rfcore.toml`, unless it is marked as a model
 record. The benches that hold the core (filter, switch, phases, startup, image, lo_pins, noise, mc)
 simulate rfcore extracted from its layout with capacitance only, its fingers joined by
@@ -126,10 +126,9 @@ target at every corner, because the gm_cells' channel noise makes the resonator 
 than its own resistance; the design notes give the split. `signoff/pending` lists every open item
 with its reason.
 
-The CI run of commit e45b512 took 34.5 minutes on 8 cores, over the 30 minutes aimed at, and that
-of commit 6f90445, which gave the same table of rows, took 28.5 minutes. Of the benches' run time in
-the first run (from the run folders' timestamps), the 41 runs of the mc bench take about a quarter and the
-start-up bench, with its three cases side by side, about a third.
+The CI run of commit 57d669c took 19.7 minutes on 8 cores, against the 30 minutes aimed at. Before
+it, with the LO running for 200 ns of the start-up bench's 10 us instead of 100 ns, the CI runs took
+28.5 to 34.5 minutes, and the start-up bench at ff_cold ended last; the design notes give the change.
 
 iref must be present before the LO starts: without it gate_bias is unbiased and vgb, and with it the
 switch gates, can drift high.
