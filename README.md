@@ -112,11 +112,11 @@ switched circuit against the equation. The equation takes all of C_rf as a shunt
 coupling to the bb nodes, which is why the last term is negative.
 
 The model records in `doc/records/` (suppression from 1.7 to 2.1 GHz, blocker compression, LO tuning
-from 1930 to 1990 MHz, at the four corners, from `make records`) are model figures. With the code held at each
-corner's entry, the passbands follow the LO from 1930 to 1990 MHz: across the range the loss moves by
-at most 0.03 dB and the suppression 100 MHz below the LO by at most 0.16 dB. The transconductors compress the weaker passband by 1 dB for a blocker at 1860 MHz of
-+3.3 to +6.1 dBm available power; the switches are linear in the model, so this is the resonators'
-compression only.
+from 1930 to 1990 MHz, at the four corners, from `make records`) are model figures. With the code
+held at each corner's entry, the passbands follow the LO from 1930 to 1990 MHz: across the range the
+loss moves by at most 0.03 dB and the suppression 100 MHz below the LO by at most 0.16 dB. The
+transconductors compress the weaker passband by 1 dB for a blocker at 1860 MHz of +3.3 to +6.1 dBm
+available power; the switches are linear in the model, so this is the resonators' compression only.
 
 The straps between rf_sw and the bb pins add 0.30 ohm a path (0.48 ohm at the kit's high metal
 corner), computed by the layout script from what it draws and held to 0.5 ohm by `make straps`.
