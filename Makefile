@@ -30,7 +30,7 @@ build/xschem/%.spice: xschem/%.sch
 # drawn core: Magic writes the GDS and the strap figures, KLayout adds EXTBlock over the rppd
 layout: build/layout/rfcore.gds build/layout/rfcore.spice build/layout/rfcore_fingers.spice
 
-build/layout/rfcore.gds: layout/rfcore.tcl layout/gds_fix.py
+build/layout/rfcore.gds: layout/rfcore.tcl layout/draw.tcl layout/gds_fix.py
 	@mkdir -p $(@D)
 	rm -f build/layout/rfcore_magic.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rfcore.tcl < /dev/null
