@@ -11,7 +11,8 @@ comma    := ,
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout-png straps model records datasheet sim test pytest signoff clean
+.SECONDEXPANSION:
+.PHONY: all netlists layout lef layout-png straps model records codes datasheet sim test pytest signoff clean
 
 all: netlists
 
@@ -27,28 +28,65 @@ build/xschem/%.spice: xschem/%.sch
 		--tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q "^\.subckt $* " $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# drawn core: Magic writes the GDS and the strap figures, KLayout adds EXTBlock over the rppd
-layout: build/layout/rfcore.gds build/layout/rfcore.spice build/layout/rfcore_fingers.spice
+# Drawn blocks. Each layout/BLOCK.tcl writes build/layout/BLOCK_magic.gds (a block reads the GDS of
+# the blocks it places), and KLayout adds EXTBlock over the rppd and rhigh that Magic writes bare.
+# FIX_BLOCK names the resistor kinds that gds_fix.py must find in that block.
+LEAF_LAYOUTS  := gm_cell res_caps cap_bank
+FIX_rfcore    := rppd rhigh
+FIX_gm_cell   := rhigh
+FIX_res_caps  := rppd
+FIX_resonator := rppd rhigh
+FIX_bias      := rppd
+FIX_twinband  := rppd rhigh
 
-build/layout/rfcore.gds: layout/rfcore.tcl layout/draw.tcl layout/gds_fix.py
+DRAWN := rfcore resonator dc_block bias twinband
+layout: $(DRAWN:%=build/layout/%_fingers.spice) lef
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/gds_fix.py
 	@mkdir -p $(@D)
-	rm -f build/layout/rfcore_magic.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rfcore.tcl < /dev/null
-	@test -s build/layout/rfcore_magic.gds || { echo "magic wrote no build/layout/rfcore_magic.gds"; exit 1; }
-	klayout -zz -r layout/gds_fix.py -rd src=build/layout/rfcore_magic.gds -rd dst=$@
-	@grep -v '^#' build/layout/rfcore_straps.txt
+	rm -f build/layout/$*_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	@test -s build/layout/$*_magic.gds || { echo "magic wrote no build/layout/$*_magic.gds"; exit 1; }
+	klayout -zz -r layout/gds_fix.py -rd src=build/layout/$*_magic.gds -rd dst=$@ -rd kinds="$(FIX_$*)"
+	@if [ -f build/layout/$*_wires.txt ]; then grep -v '^#' build/layout/$*_wires.txt; fi
 
-# LVS netlist: the leaf cells as xschem writes them, under the hand-written rfcore
-RFCORE_LEAVES := $(addprefix build/xschem/,switch_bank.spice phase_gen.spice lo_driver.spice gate_bias.spice)
-build/layout/rfcore.spice: spice/rfcore.spice $(RFCORE_LEAVES)
+build/layout/resonator.gds: $(LEAF_LAYOUTS:%=build/layout/%.gds)
+TOP_BLOCKS    := rfcore resonator dc_block bias
+build/layout/twinband.gds: $(TOP_BLOCKS:%=build/layout/%.gds)
+
+# LVS netlists: the leaf cells as xschem writes them, under a hand-written level where the block has one
+LEAVES_rfcore    := switch_bank phase_gen lo_driver gate_bias
+LEAVES_resonator := gm_cell res_caps cap_bank
+LEAVES_twinband  := dc_block $(LEAVES_rfcore) $(LEAVES_resonator) bias
+LEVELS_twinband  := rfcore resonator twinband
+
+build/layout/rfcore.spice build/layout/resonator.spice: build/layout/%.spice: spice/%.spice $$(addprefix build/xschem/,$$(addsuffix .spice,$$(LEAVES_$$*)))
 	@mkdir -p $(@D)
-	cat $(RFCORE_LEAVES) spice/rfcore.spice > $@
+	cat $(LEAVES_$*:%=build/xschem/%.spice) spice/$*.spice > $@
 
-# extracted core, capacitance only, with each transistor's fingers joined as in the schematic;
+build/layout/twinband.spice: $(LEAVES_twinband:%=build/xschem/%.spice) $(LEVELS_twinband:%=spice/%.spice)
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+build/layout/dc_block.spice build/layout/bias.spice: build/layout/%.spice: build/xschem/%.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+# extracted blocks, capacitance only, with each transistor's fingers joined as in the schematic;
 # Magic's finger-by-finger netlist makes the filter transient about seven times slower
-build/layout/rfcore_fingers.spice: build/layout/rfcore.gds build/layout/rfcore.spice nampath/fingers.py
-	signoff extract signoff/rfcore.toml rfcore
-	$(PYTHON) -m nampath.fingers build/extracted/rfcore.spice $@
+build/layout/%_fingers.spice: build/layout/%.gds build/layout/%.spice nampath/fingers.py
+	signoff extract signoff/$(CONFIG_$*).toml $*
+	$(PYTHON) -m nampath.fingers build/extracted/$*.spice $@
+CONFIG_rfcore    := rfcore
+CONFIG_resonator := resonator
+CONFIG_dc_block  := dc_block
+CONFIG_bias      := bias
+CONFIG_twinband  := top
+
+# the top's abstract, which layout/twinband.tcl writes from Magic beside its GDS, held to the port table
+lef: build/layout/twinband.gds
+	@test -s build/lef/twinband.lef || { echo "magic wrote no build/lef/twinband.lef"; exit 1; }
+	$(PYTHON) -m nampath.lef build/lef/twinband.lef
 
 # the committed picture of the layout
 layout-png: build/layout/rfcore.gds layout/rfcore_png.py
@@ -74,6 +112,15 @@ records: netlists layout model
 		  grep ' = ' $$folder/command.log; } > doc/records/figures_$$corner.txt || exit 1; \
 	done
 
+# production codes and temperature offsets from trim runs of the schematic resonator, for dies of each
+# corner and the passive crossings at every 5 C; the record in doc/records keeps the misses too
+CODE_DIES  := die_tt die_ss die_ff die_ss_bcs die_ff_wcs
+CODE_TEMPS := -30,-25,-20,-15,-10,-5,0,5,10,15,20,25,27,30,35,40,45,50,55,60,65,70,75,80,85
+codes: netlists
+	signoff sim records/codes.toml codes --corner $(subst $(eval) ,$(comma),$(CODE_DIES)) \
+		--at temp=$(CODE_TEMPS) -j 8 --out build/codes > build/codes.log
+	$(PYTHON) -m nampath.trimcodes build/codes/spec/codes --record doc/records/trim_temperature.csv
+
 # datasheet from a signoff run's output, e.g. RUN=/tmp/clone/build/signoff NAME="CI run of ..."
 datasheet:
 	@test -n "$(RUN)" -a -n "$(NAME)" || { echo "make datasheet needs RUN and NAME"; exit 1; }
@@ -86,9 +133,10 @@ sim: netlists layout model
 pytest: model
 	$(PYTHON) -m pytest -q tests
 
-# the straps' metal resistance, which C-only extraction leaves out and signoff cannot judge
-straps: build/layout/rfcore.gds
-	$(PYTHON) -m nampath.straps build/layout/rfcore_straps.txt
+# the wires' metal resistance and the rf line's capacitance, which C-only extraction leaves out of the
+# simulations and signoff cannot judge, against their budgets
+straps: build/layout/twinband.gds
+	$(PYTHON) -m nampath.wires
 
 signoff: netlists layout model
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

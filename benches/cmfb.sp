@@ -1,7 +1,6 @@
 * common-mode loops of the two gm cells in a resonator, by Blackman's formula
 * T = Z_cm(loop held) / Z_cm(loop closed) - 1 at the cell's output pair; holding the load gate node
 * on 1 F removes the loop and nothing else. Code 0 leaves node y its least capacitance.
-.include spice/resonator.spice
 
 vdd_a vdd_a 0 {vdd}
 vref_supply ref_supply 0 {vdd}

@@ -61,8 +61,9 @@ wrdata {name}.dat v(rf) i(vsense) i(vdd_lo) i(vdd_a) i(vref_supply)
 
 def main():
     conditions = spice.Conditions()
-    conditions.require_extracted("rfcore")
-    code = codes.lookup(conditions.process, conditions.temp)
+    conditions.require_extracted("twinband")
+    conditions.use_wires()
+    code = codes.for_corner(conditions.process, conditions.temp)
 
     # block runs for the equation and the model, then the model on the same tones
     runs = model.from_blocks(conditions, code)

@@ -9,8 +9,9 @@ TONE = 1980e6
 
 def main():
     conditions = spice.Conditions()
-    conditions.require_extracted("rfcore")
-    code = codes.lookup(conditions.process, conditions.temp)
+    conditions.require_extracted("twinband")
+    conditions.use_wires()
+    code = codes.for_corner(conditions.process, conditions.temp)
 
     spice.run(whole.deck(conditions, code, (TONE,), "image"), "image", conditions.folder)
     data = spice.read_columns(conditions.folder / "image.dat", 6)

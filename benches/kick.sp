@@ -1,7 +1,6 @@
 * gyrator stability: current kick into each resonator's x node, ring-down over 1 us
 * Codes 0 and 15 bracket every entry of the code table, and code 0 has the least damping,
 * so the deck holds those two codes rather than the corner's entry.
-.include spice/resonator.spice
 
 vdd_a vdd_a 0 {vdd}
 vdd_b vdd_b 0 {vdd}

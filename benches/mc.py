@@ -8,7 +8,9 @@ from nampath import filter as figures
 def main():
     conditions = spice.Conditions()
     conditions.require_extracted("rfcore")
-    code = codes.lookup(conditions.process, conditions.temp)
+    conditions.require_extracted("resonator")
+    conditions.use_wires()
+    code = codes.for_corner(conditions.process, conditions.temp)
 
     # block runs of this sample, then the model
     runs = model.from_blocks(conditions, code, short=True)

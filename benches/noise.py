@@ -86,7 +86,8 @@ def checked(log, conditions, analyses):
 def main():
     conditions = spice.Conditions()
     conditions.require_extracted("rfcore")
-    code = codes.lookup(conditions.process, conditions.temp)
+    conditions.use_wires()
+    code = codes.for_corner(conditions.process, conditions.temp)
     kelvin = conditions.temp + noise.KELVIN
     analyses = []
 

@@ -22,7 +22,7 @@ def gains_at(circuit, tone_list, folder, settle=SETTLE, window=WINDOW):
 def main():
     conditions = spice.Conditions()
     conditions.require_extracted("rfcore")
-    code = codes.lookup(conditions.process, conditions.temp)
+    code = codes.for_corner(conditions.process, conditions.temp)
     runs = model.from_blocks(conditions, code)
     circuit = runs.circuit
     f_lo = circuit.switches.f_lo

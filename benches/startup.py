@@ -15,7 +15,7 @@ AVERAGE = 49 / blocks.F_LO
 # Each pair is averaged first: a resonator still ringing after the LO starts moves its two nodes
 # apart, which is no common-mode error.
 PAIRS = (("xdut.bb0", "xdut.bb2"), ("xdut.bb1", "xdut.bb3"),
-         ("xdut.xres_i.yp", "xdut.xres_i.yn"), ("xdut.xres_q.yp", "xdut.xres_q.yn"))
+         ("xdut.xres_i_yp", "xdut.xres_i_yn"), ("xdut.xres_q_yp", "xdut.xres_q_yn"))
 SWITCHES = 4
 # LO held legal, then running; all LO pins low, then running; iref late, LO held legal, then running
 CASES = ("legal", "lo", "iref")
@@ -34,15 +34,16 @@ def deck(conditions, code, case):
         lo = blocks.lo_from_legal(blocks.F_LO, LO_START, RAMP)
     reference_start = IREF_LATE if case == "iref" else 0.0
     bits = codes.bits(code)
-    gates = [f"xdut.xcore.g{k}" for k in range(SWITCHES)]
+    # the extracted IP is flat; each switch source sits behind its path's wire resistance
+    gates = [f"xdut.xcore_g{k}" for k in range(SWITCHES)]
     saved = " ".join([f"v({node})" for pair in PAIRS for node in pair] + [f"v({gate})" for gate in gates]
-                     + ["v(xdut.rf_sw)"])
+                     + [f"v(xdut.bb{k}_wire)" for k in range(SWITCHES)] + ["v(xdut.rf_sw)"])
     means = "\n".join(f"let cm{index} = (v({p}) + v({n})) / 2\n" + "\n".join(
                       f"meas tran mean_{window}{index} avg cm{index} from={start:.6g} to={stop:.6g}"
                       for window, (start, stop) in WINDOWS.items())
                       for index, (p, n) in enumerate(PAIRS))
     # gate to source and gate to drain of each switch
-    peaks = "\n".join(f"let vgs{k} = v({gate}) - v(xdut.bb{k})\nmeas tran vgs_peak{k} max vgs{k}\n"
+    peaks = "\n".join(f"let vgs{k} = v({gate}) - v(xdut.bb{k}_wire)\nmeas tran vgs_peak{k} max vgs{k}\n"
                        f"let vgd{k} = v({gate}) - v(xdut.rf_sw)\nmeas tran vgd_peak{k} max vgd{k}"
                        for k, gate in enumerate(gates))
     return f"""* start-up, case {case}
@@ -93,8 +94,9 @@ def simulate(conditions, code, case):
 
 def main():
     conditions = spice.Conditions()
-    conditions.require_extracted("rfcore")
-    code = codes.lookup(conditions.process, conditions.temp)
+    conditions.require_extracted("twinband")
+    conditions.use_wires()
+    code = codes.for_corner(conditions.process, conditions.temp)
 
     # the cases run side by side, one ngspice each
     with ThreadPoolExecutor(len(CASES)) as pool:

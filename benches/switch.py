@@ -5,6 +5,7 @@ from nampath import power, spice, switching, tones
 
 def main():
     conditions = spice.Conditions()
+    conditions.use_wires()
     for name, value in switching.figures(conditions).items():
         spice.report(name, value)
 

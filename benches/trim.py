@@ -1,10 +1,11 @@
-"""Trim bench: one resonator in .ac at every cap code, judged at the table's code."""
+"""Trim bench: one resonator in .ac at every cap code, judged at the code its die applies at this temperature."""
 
 import numpy as np
 
 from nampath import blocks, codes, resonance, spice
 
 START, STOP, PER_DECADE = 4e6, 80e6, 300
+CARRIER_OFFSET = 20e6
 
 
 def deck(conditions):
@@ -49,17 +50,25 @@ print v(xp) v(xn) v(xres.yp) v(xres.yn) v(vcm) i(vdd_a)
 """
 
 
-def main():
-    conditions = spice.Conditions()
-    committed = codes.lookup(conditions.process, conditions.temp)
+def sweep(conditions):
+    """Run the deck; f0, Q, peak and |Z_BB| at the carriers' offset for every code, and the log."""
     log = spice.run(deck(conditions), "trim", conditions.folder)
-
-    # centre, Q and peak at every code
     figures = {}
     for code in range(16):
         data = spice.read_columns(conditions.folder / f"trim_{code}.dat", 3)
-        figures[code] = resonance.peak(data[:, 0], data[:, 1] + 1j * data[:, 2])
-    f0, q, peak = figures[committed]
+        impedance = data[:, 1] + 1j * data[:, 2]
+        figures[code] = (*resonance.peak(data[:, 0], impedance),
+                         resonance.magnitude_at(data[:, 0], impedance, CARRIER_OFFSET))
+    return figures, log
+
+
+def main():
+    conditions = spice.Conditions()
+    committed = codes.for_corner(conditions.process, conditions.temp)
+    figures, log = sweep(conditions)
+
+    # centre, Q and peak at the die's code, then every code
+    f0, q, peak, _ = figures[committed]
     spice.report("f0_mhz", f0 / 1e6)
     spice.report("q", q)
     spice.report("rp_ohm", peak)

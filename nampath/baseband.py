@@ -45,6 +45,9 @@ def deck(conditions, code):
     Under mismatch the I and Q copies differ, which the model takes path by path.
     """
     bits = codes.bits(code)
+    # the rf line's resistance, where the bench places the layout's wires, in series at the pin
+    line = (f"rwire_rf dc_in dc_pin {conditions.wires.rf:.6g}" if conditions.wires
+            else "vwire_rf dc_in dc_pin 0")
     return f"""* baseband impedances at code {code}
 {conditions.preamble("resonator")}
 
@@ -73,7 +76,8 @@ icn 0 cn dc 0 ac 1
 
 * series capacitor, rf side driven and rf_sw held
 vdc dc_in 0 dc 0 ac 1
-xdc dc_in dc_out 0 dc_block
+{line}
+xdc dc_pin dc_out 0 dc_block
 vdc_sense dc_out 0 0
 
 .control

@@ -1,10 +1,16 @@
-"""Extracted netlist with each transistor's fingers joined into one device, as the schematic has them."""
+"""Extracted netlist with each transistor's fingers joined into one device, as the schematic has them, and
+the cap_rfcmim bottom plates' substrate capacitance counted once."""
 
 import re
 import sys
 from collections import OrderedDict
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+# Metal5 to substrate in the kit's Magic extraction rules (default style): area aF/um2, perimeter aF/um,
+# and Metal5's enclosure of the MIM
+M5_AREA = 7.136e-18
+M5_PERIMETER = 27.527e-18
+M5_ENCLOSURE = 0.6
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -95,14 +101,53 @@ def merge(lines):
     return text
 
 
+def plates(lines):
+    """Lines with Magic's copy of each cap_rfcmim bottom plate's substrate capacitance taken off.
+
+    The kit's cap_rfcmim model carries its plate-to-substrate network (Cox, Csub, Rsub) between MINUS and
+    its substrate terminal, and Magic extracts the same Metal5 plate over the substrate again as a wire
+    capacitor between those two nets. The extracted capacitor between the two nets, after fingers are
+    joined, is reduced by the plates' Metal5 area and perimeter terms; less than that there raises.
+    """
+    duplicate = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "Xx" and "cap_rfcmim" in fields:
+            at = fields.index("cap_rfcmim")
+            if at != 4:
+                raise FingerError(f"a cap_rfcmim needs three nets: {line.strip()}")
+            parameters = dict(field.partition("=")[::2] for field in fields[5:])
+            try:
+                wide = number(parameters["w"]) * 1e6 + 2 * M5_ENCLOSURE
+                long = number(parameters["l"]) * 1e6 + 2 * M5_ENCLOSURE
+            except KeyError as missing:
+                raise FingerError(f"a cap_rfcmim has no {missing}: {line.strip()}") from None
+            nets = tuple(sorted(fields[2:4]))
+            duplicate[nets] = duplicate.get(nets, 0.0) + wide * long * M5_AREA + 2 * (wide + long) * M5_PERIMETER
+    out = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "Cc" and len(fields) == 4 and tuple(sorted(fields[1:3])) in duplicate:
+            nets = tuple(sorted(fields[1:3]))
+            value = number(fields[3]) - duplicate.pop(nets)
+            if value < 0:
+                raise FingerError(f"{fields[0]} between {nets[0]} and {nets[1]} holds less than the plates' own "
+                                  f"{-value + number(fields[3]):.4g} F")
+            line = f"{fields[0]} {fields[1]} {fields[2]} {value:.6g}"
+        out.append(line)
+    if duplicate:
+        raise FingerError(f"no extracted capacitor between {' and '.join(next(iter(duplicate)))}")
+    return out
+
+
 def main(source, target):
     with open(source) as handle:
         lines = handle.readlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise FingerError(f"{source} holds no subcircuit")
-    merged = merge(lines)
+    merged = plates(merge(lines))
     with open(target, "w") as handle:
-        handle.write("* fingers joined by nampath.fingers from " + source + "\n")
+        handle.write("* fingers joined and cap_rfcmim plates counted once by nampath.fingers from " + source + "\n")
         handle.write("\n".join(merged) + "\n")
 
 

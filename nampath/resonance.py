@@ -50,3 +50,14 @@ def best_code(centres, target=20e6):
     if not all(np.isfinite(centre) for centre in centres.values()):
         raise ResonanceError(f"a centre is not a number: {centres}")
     return min(sorted(centres), key=lambda code: abs(centres[code] - target))
+
+
+def magnitude_at(frequency, impedance, target):
+    """|Z| at one frequency inside the sweep, interpolated linearly in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(impedance))
+    if frequency.ndim != 1 or frequency.size != magnitude.size or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ResonanceError("need rising frequencies and one impedance for each")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise ResonanceError(f"{target:.4g} Hz lies outside the sweep")
+    return float(np.interp(np.log(target), np.log(frequency), magnitude))

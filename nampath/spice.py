@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from nampath import wires
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # ngspice goes on after many of these, so the log is read as well as the exit code.
@@ -21,8 +23,10 @@ class SimulationError(RuntimeError):
     pass
 
 
-# the leaf cells that a drawn cell's schematic instantiates
-LEAVES = {"rfcore": ("switch_bank", "phase_gen", "lo_driver", "gate_bias")}
+# the cells that a drawn cell's schematic instantiates
+LEAVES = {"rfcore": ("switch_bank", "phase_gen", "lo_driver", "gate_bias"),
+          "resonator": ("gm_cell", "res_caps", "cap_bank"),
+          "twinband": ("dc_block", "rfcore", "resonator", "bias")}
 
 
 def subcircuit(netlist, cell):
@@ -48,6 +52,8 @@ class Conditions:
         self.folder = Path(environ["SIGNOFF_DIR"])
         self.header = Path(environ["SIGNOFF_HEADER"])
         self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.included = self.netlist
+        self.wires = None
 
     def require_extracted(self, cell):
         """Fail unless the netlist holds cell as drawn: flat, with wire capacitance."""
@@ -59,10 +65,29 @@ class Conditions:
         if not wires or instances:
             raise SimulationError(f"{cell} in {self.netlist} is the schematic, not the extracted layout")
 
+    def use_wires(self, folder=None):
+        """Place the layout's wire resistances in the drawn switch paths and rf line from here on.
+
+        The slow corners take the high metal resistance. A netlist copy with the resistors goes into the
+        run folder, and the decks include it in place of the netlist.
+        """
+        figures = wires.load() if folder is None else wires.load(folder)
+        self.wires = wires.series(figures, wires.corner_of(self.process))
+        text = self.netlist.read_text()
+        for cell in ("rfcore", "twinband"):
+            if subcircuit(text, cell) is not None:
+                text = wires.insert(text, cell, self.wires)
+        self.included = self.folder / "wired.spice"
+        self.included.write_text(text)
+        return self.wires
+
     def preamble(self, *levels):
-        """Models, corner and cells, then the hand-written levels named, from spice/."""
-        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
-        lines += [f'.include "{ROOT / "spice" / (level + ".spice")}"' for level in levels]
+        """Models, corner and cells, then the hand-written levels named, from spice/, but for those that the
+        netlist already holds as drawn."""
+        netlist = self.included.read_text() if self.included.is_file() else ""
+        lines = [f'.include "{self.header}"', f'.include "{self.included}"']
+        lines += [f'.include "{ROOT / "spice" / (level + ".spice")}"' for level in levels
+                  if subcircuit(netlist, level) is None]
         return "\n".join(lines)
 
 

@@ -264,12 +264,13 @@ def common_mode_deck(conditions):
     return f"""* common-mode impedance of an x node: switch bank (off) and res_caps, both x nodes driven together
 {conditions.preamble()}
 vrf rf_sw 0 {blocks.V_CM}
+vdd_a vdd_a 0 {{vdd}}
 vxp bb0 0 dc {blocks.V_CM} ac 1
 vxn bb2 0 dc {blocks.V_CM} ac 1
 vbb1 bb1 0 {blocks.V_CM}
 vbb3 bb3 0 {blocks.V_CM}
 xsw rf_sw bb0 bb1 bb2 bb3 0 0 0 0 0 switch_bank
-xres bb0 bb2 yp yn 0 res_caps
+xres bb0 bb2 yp yn vdd_a 0 res_caps
 * y nodes have no DC path of their own here
 ryp yp 0 1g
 ryn yn 0 1g

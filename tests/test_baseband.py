@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nampath import baseband, resonance, spice, zin
+from nampath import baseband, resonance, spice, wires, zin
 
 CASES = Path(__file__).parent / "cases"
 ENVIRONMENT = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
@@ -137,8 +137,15 @@ def test_plate_of_the_wrong_sign_raises():
             baseband.dc_block(flipped)
 
 
+def test_rf_line_in_series_once_wires_are_placed():
+    conditions = spice.Conditions(ENVIRONMENT)
+    conditions.wires = wires.Wires(paths=[0.1] * 4, rf=0.07)
+    assert "rwire_rf dc_in dc_pin 0.07" in baseband.deck(conditions, 0)
+
+
 def test_deck_sweeps_the_dc_block_to_the_last_harmonic():
     text = baseband.deck(spice.Conditions(ENVIRONMENT), 0)
-    assert "xdc dc_in dc_out 0 dc_block" in text
+    assert "xdc dc_pin dc_out 0 dc_block" in text
+    assert "vwire_rf dc_in dc_pin 0" in text
     assert f"ac dec {baseband.BLOCK_PER_DECADE} 1e+09 {baseband.BLOCK_STOP:.6g}" in text
     assert baseband.BLOCK_STOP >= (4 * zin.HARMONICS + 1) * 1960e6 + 20e6

@@ -6,37 +6,80 @@ import pytest
 from nampath import codes
 
 CASES = Path(__file__).parent / "cases"
+PRODUCTION = CASES / "production.csv"
+OFFSETS = CASES / "offsets.csv"
 
 
-# table
+# production code plus the temperature band's offset
 
-def test_lookup_by_process_and_temperature():
-    table = CASES / "codes.csv"
-    assert codes.read(table) == {("tt", 27): 7, ("ss", 85): 9, ("ss", -30): 4, ("ff", -30): 2}
-    assert codes.lookup("ss", 85.0, table) == 9
-    assert codes.lookup("ss", -30, table) == 4
-    assert codes.lookup("ss", 84.6, table) == 9
+def test_code_is_production_plus_offset():
+    assert codes.read_production(PRODUCTION) == {"tt": 5, "ss": 3}
+    assert codes.lookup("tt", 27, PRODUCTION, OFFSETS) == 5
+    assert codes.lookup("ss", 85, PRODUCTION, OFFSETS) == 1
+    assert codes.lookup("ss", -30, PRODUCTION, OFFSETS) == 6
+    assert codes.lookup("tt", -16, PRODUCTION, OFFSETS) == 8
 
 
-def test_missing_entry_raises():
-    with pytest.raises(codes.CodeError, match="no code"):
-        codes.lookup("tt", 85, CASES / "codes.csv")
-    with pytest.raises(codes.CodeError, match="no code"):
-        codes.lookup("ff", 85, CASES / "codes.csv")
+def test_band_holds_its_lower_edge():
+    bands = codes.read_offsets(OFFSETS)
+    assert codes.offset(-15, bands) == 2
+    assert codes.offset(-15.01, bands) == 3
+    assert codes.offset(85, bands) == -2
+    assert codes.offset(75, bands) == -2
+
+
+def test_temperature_outside_the_bands_raises():
+    bands = codes.read_offsets(OFFSETS)
+    for temp in (-31, 85.5):
+        with pytest.raises(codes.CodeError, match="no offset"):
+            codes.offset(temp, bands)
+
+
+def test_missing_die_raises():
+    with pytest.raises(codes.CodeError, match="no production code"):
+        codes.lookup("ff", 27, PRODUCTION, OFFSETS)
+
+
+def test_code_pushed_out_of_range_raises(tmp_path):
+    table = tmp_path / "production.csv"
+    table.write_text("die,code\nss,1\n")
+    with pytest.raises(codes.CodeError, match="outside 0 to 15"):
+        codes.lookup("ss", 85, table, OFFSETS)
+
+
+def test_corner_takes_its_process_die():
+    assert codes.for_corner("ss", 85, PRODUCTION, OFFSETS) == 1
+    with pytest.raises(codes.CodeError, match="no die"):
+        codes.for_corner("sf", 27, PRODUCTION, OFFSETS)
 
 
 @pytest.mark.parametrize("name, message", [
-    ("codes_duplicate.csv", "two codes"),
-    ("codes_range.csv", "outside"),
-    ("codes_ragged.csv", "more fields"),
-    ("codes_short.csv", "unreadable"),
-    ("codes_header.csv", "unreadable"),
-    ("codes_empty.csv", "no codes"),
-    ("codes_absent.csv", "no code table"),
+    ("production_duplicate.csv", "two codes"),
+    ("production_range.csv", "outside"),
+    ("production_short.csv", "fields"),
+    ("production_empty.csv", "no codes"),
+    ("production_absent.csv", "no code table"),
 ])
-def test_garbled_table_raises(name, message):
+def test_garbled_production_table_raises(name, message):
     with pytest.raises(codes.CodeError, match=message):
-        codes.read(CASES / name)
+        codes.read_production(CASES / name)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("offsets_gap.csv", "meet"),
+    ("offsets_wide.csv", "wide"),
+    ("offsets_short_range.csv", "reach"),
+    ("offsets_garbled.csv", "unreadable"),
+    ("offsets_absent.csv", "no code table"),
+])
+def test_garbled_offset_table_raises(name, message):
+    with pytest.raises(codes.CodeError, match=message):
+        codes.read_offsets(CASES / name)
+
+
+def test_committed_tables_cover_every_corner():
+    for process, temp in (("tt", 27), ("ss", 85), ("ss", -30), ("ff", -30)):
+        assert 0 <= codes.for_corner(process, temp) <= 15
 
 
 # bits

@@ -48,3 +48,36 @@ def test_file_without_subcircuit_raises(tmp_path):
     source.write_text("* nothing\n")
     with pytest.raises(fingers.FingerError):
         fingers.main(str(source), str(tmp_path / "out.spice"))
+
+
+# cap_rfcmim plates
+
+PLATE = ["* one 10 um cap_rfcmim",
+         ".subckt dc top bottom vss",
+         "X0 top bottom vss cap_rfcmim l=10u w=10u wfeed=5u",
+         "C0 bottom vss 3e-15",
+         "C1 top vss 1e-15",
+         ".ends dc"]
+
+
+def test_plate_substrate_counted_once():
+    # Metal5 of 11.2 um a side: 125.44 um2 at 7.136 aF and 44.8 um at 27.527 aF, 2.128 fF
+    lines = fingers.plates(PLATE)
+    assert lines[3].split()[:3] == ["C0", "bottom", "vss"]
+    assert float(lines[3].split()[3]) == pytest.approx(3e-15 - 2.128e-15, rel=1e-3)
+    assert lines[4] == "C1 top vss 1e-15"
+
+
+def test_plate_capacitor_in_either_order():
+    lines = fingers.plates([line.replace("C0 bottom vss", "C0 vss bottom") for line in PLATE])
+    assert float(lines[3].split()[3]) == pytest.approx(0.872e-15, rel=1e-2)
+
+
+def test_plate_without_its_capacitor_fails():
+    with pytest.raises(fingers.FingerError, match="no extracted capacitor"):
+        fingers.plates([line for line in PLATE if not line.startswith("C0")])
+
+
+def test_plate_capacitor_too_small_fails():
+    with pytest.raises(fingers.FingerError, match="less than"):
+        fingers.plates([line.replace("3e-15", "1e-15") if line.startswith("C0") else line for line in PLATE])
