@@ -138,8 +138,17 @@ pytest: model
 straps: build/layout/twinband.gds
 	$(PYTHON) -m nampath.wires
 
+# every configuration side by side, each into its own log, printed whole once all have ended
+SIGNOFF_LOGS := $(CONFIGS:signoff/%.toml=build/signoff-logs/%.log)
 signoff: netlists layout model
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@rm -rf build/signoff-logs
+	@status=0; $(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) $(SIGNOFF_LOGS) || status=$$?; \
+	for log in $(SIGNOFF_LOGS); do echo "== $$log"; cat $$log; done; exit $$status
+
+build/signoff-logs/%.log:
+	@mkdir -p $(@D)
+	@echo "signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml > $@ 2>&1 || { echo "signoff run signoff/$*.toml exited $$?" >> $@; exit 1; }
 
 test: netlists pytest straps signoff
 

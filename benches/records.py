@@ -22,6 +22,8 @@ def gains_at(circuit, tone_list, folder, settle=SETTLE, window=WINDOW):
 def main():
     conditions = spice.Conditions()
     conditions.require_extracted("rfcore")
+    conditions.require_extracted("resonator")
+    conditions.use_wires()
     code = codes.for_corner(conditions.process, conditions.temp)
     runs = model.from_blocks(conditions, code)
     circuit = runs.circuit

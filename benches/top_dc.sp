@@ -20,7 +20,7 @@ let cm_q = (v(xip.bb1) + v(xip.bb3)) / 2
 let err_i = abs(cm_i - 0.2) * 1000
 let err_q = abs(cm_q - 0.2) * 1000
 let bb_cm_err_mv = (err_i gt err_q) * err_i + (err_i le err_q) * err_q
-let power_mw = (-i(vdd_lo) - i(vdd_a) - i(vref_supply)) * {vdd} * 1000
+let power_mw = (-i(vdd_lo) - i(vdd_a) - i(vref_supply)) * v(vdd_a) * 1000
 print bb_cm_err_mv err_i err_q power_mw
 .endc
 .end

@@ -318,6 +318,76 @@ benches were phases, switch, gate_bias, gm, cmfb, kick and trim. Everything held
 
 These cases are listed here and gate nothing.
 
+The whole IP drawn
+==================
+
+Every block is now drawn, each by one Magic script under layout/, and the top cell twinband places
+rfcore, the two resonators, dc_block and bias. The notes below are in the order in which the failures
+were met.
+
+MIM area
+--------
+
+The kit's DRC, as signoff runs it, holds every layout to the recommended total of 174,800 um2 of MIM
+(rule MIM.gR) and every MIM device to 5,625 um2 (MIM.g). The resonators as they stood needed about
+157,000 um2 each: 36 pF of C_xg per x node as cap_cmim, and a bank whose two plates of each unit sat
+in series through the bit switch, so that a unit gave only a quarter of its own capacitance across
+y. With dc_block, rfcore and bias the whole IP came to about 356,000 um2, twice the limit.
+
+Two changes bring it to about 130,000 um2 without moving any figure by more than 0.2 dB:
+
+- C_xg is an nMOS inversion capacitor from each x node to vdd_a (2610/1 um, 36 pF), whose channel
+  sits at V_cm with the gate at vdd_a, about 9 times denser than MIM. Each resonator holds 288 pF of
+  decap from vdd_a to vss, four times its two C_xg, so that the x nodes' common-mode current returns
+  to vss on chip when vdd_a comes in through a bond wire. The benches' supplies are ideal, so they
+  see the whole 36 pF. With a real supply the decap leaves 80 % of it, which adds about 0.15 ohm
+  to the common-mode term 0.25 Z_cm at 1860 MHz (a hand estimate, not simulated).
+- Each bit of the bank is split in two halves, units from yp switched to yn and units from yn
+  switched to yp, so a unit's whole capacitance lies across y when its bit is on. The units are
+  1.2 pF (28.25 um) instead of 4.8 pF and the switches 0.75 times the old widths per half.
+
+In scratch runs outside CI with the schematic resonators and the extracted core (filter bench, codes
+from the trim bench), ss_hot gave loss 2.71 / 2.81 dB and suppression 9.27 / 10.17 dB (before: 2.74 /
+2.83 and 9.45 / 10.2 in the CI run of commit 57d669c), and ff_cold loss 3.21 / 3.24 dB (before 3.20 /
+3.23). Because the MOS C_xg does not follow the MIM corners, the centre's spread over the corners
+narrowed: 23.1 to 36.6 MHz at code 0 from ss_hot to ff_cold, against 22.2 to 38.4 MHz.
+
+C_xf and C_y, 87 and 75 um squares, were over MIM.g or at it, and are now two units each. The kit's
+Magic generator clamps cap_cmim to 30 um unless it is given wmax and lmax, which the scripts do.
+
+DC block plate counted twice
+----------------------------
+
+cap_rfcmim's model carries its bottom plate's network to the substrate, and Magic extracts the same
+Metal5 plate again as a wire capacitor from rf to vss: 0.25 pF against the 0.16 pF of the model's
+network at tt, of which about 0.18 pF is the plates themselves. nampath.fingers now takes the plates'
+Metal5 area and perimeter terms of the kit's extraction rules off that capacitor, which leaves the
+0.07 pF of dc_block's rf wiring.
+
+Device probes on extracted cells
+--------------------------------
+
+The gm deck reads the gm_cell's V_dsat and currents from its devices by name, and the noise bench
+splits the resonator's noise by device. Extraction renumbers devices, so the gm deck, the gm_cell run
+behind the model, and the noise bench's resonator run stay on the schematic leaves, while cmfb, kick,
+the baseband runs and the whole-filter benches take the drawn resonator. On the drawn gm_cell the gm
+deck gave gm 6.784 mS and output resistance 8.77 kOhm at tt, against 6.785 mS and 9.17 kOhm on the
+schematic (a scratch run outside CI); the loss of output resistance comes from crossp and crossn's
+wiring under the C1 and C2 plates.
+
+Trim for a real die
+-------------------
+
+The code table held one code per simulated corner, keyed by process. Nothing tells a die its process,
+and a tt or ff die at 85 C had no code. A die's production code is now the code with the highest
+|Z_BB| at the carriers' 20 MHz offset at 27 C, which is the code of least passband loss, and one table
+of offsets by temperature, in bands of 15 C, is added to it for every die. ``make codes`` writes both
+from trim runs of the schematic resonator for dies at tt, ss and ff and the two passive crossings, at
+every 5 C from -30 to 85 C, and records the centre at the applied code (doc/records/trim_temperature.csv).
+The worst error is 1.27 MHz (ff die at 70 C), with no miss of 1.5 MHz. Bands of 10 C did worse
+(1.52 MHz in a scratch evaluation of the same runs), because the error is set mostly by each die's
+own code step at 27 C and by how alike the dies drift, not by the band's width.
+
 Noise figure estimate
 =====================
 

@@ -198,3 +198,81 @@ was read once more for faults between the parts.
      - Switches sized at ss_hot; the layout script computes each path's strap resistance.
      - switch bench, row ``switch_resistance``; ``make straps`` against 0.5 ohm at the high metal
        corner
+
+Findings of the review of the drawn core and the model
+------------------------------------------------------
+
+The drawn core and the model were reviewed from their netlists, their configurations, a CI run and
+three scratch runs. G3, on the Z_in equation's passband deficit, goes with the 8-path version, whose
+equation takes the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - The code table held exactly the four simulated corners, so a tt or ff die at 85 C had no code.
+     - major
+     - Each die's production code is found once at 27 C, as the code with the highest |Z_BB| at the
+       carriers' 20 MHz offset, and one committed table of offsets by temperature, in bands of 15 C
+       from -30 to 85 C, is added to it. Neither is keyed by a process label.
+     - ``make codes``: the record ``doc/records/trim_temperature.csv`` (dies at tt, ss and ff and
+       the two passive crossings, every 5 C); trim bench, row ``centre_trim``, at the four corners;
+       ``tests/test_codes.py`` and ``tests/test_trimcodes.py``
+   * - G2
+     - Loss at ff_cold had the thinnest margin, and the wiring between the blocks had never been
+       simulated.
+     - major
+     - Every block drawn, and the whole-filter benches simulate the whole IP extracted. The layout
+       scripts compute each bb line's and the rf line's resistance and the rf line's capacitance.
+     - filter bench on the extracted top at every corner; ``make straps`` (``nampath.wires``)
+       against 0.3 ohm a bb line, 0.3 ohm and 0.05 pF for the rf line
+   * - G4
+     - signoff labels every row of the models configuration "schematic", also where a bench
+       simulates drawn blocks.
+     - minor
+     - The datasheet takes each figure's view from what its bench simulates.
+     - ``tests/test_datasheet.py``
+   * - G5
+     - The README warned that iref must come before the LO, but a start-up run with iref absent kept
+       the switches safe.
+     - minor
+     - No circuit change. The warning gives way to the measured case.
+     - the start-up deck with iref absent, run once outside CI at the four corners, in the design
+       notes
+   * - G6
+     - Extraction is capacitance only, so no bench saw the wires' resistance, which puts supp_1780
+       within 0.25 dB of its limit at ss_hot.
+     - major
+     - The switch and whole-filter benches place the layout's computed resistances in series, each
+       path's straps and bb line at its switch and the rf line at the pin, and fail when the figures
+       are missing. The slow corners take the high metal resistance.
+     - ``nampath.wires`` with ``tests/test_wires.py`` (a missing figures file fails); switch and
+       filter benches at ss_hot
+
+Finding of the review of the plan for the whole IP
+--------------------------------------------------
+
+The other findings of that review (H1 to H3, H5 and H6) concern the 8-path version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - H4
+     - A table keyed by process corner assumes that the system knows a die's corner. Nearest-entry
+       codes left 1.9 to 3.6 MHz of error between -1 and 56 C.
+     - major
+     - As G1: a production code per die, found by measurement at 27 C, plus the shared offsets by
+       temperature.
+     - as G1

@@ -13,12 +13,16 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 LIMITS = ROOT / "signoff" / "twinband.limits.toml"
 CONFIG = ROOT / "signoff" / "twinband.toml"
-CORE = ROOT / "signoff" / "rfcore.toml"
+# the drawn blocks' own configurations, after the whole filter's
+BLOCKS = ("rfcore", "resonator", "dc_block", "bias", "top")
 TEMPLATE = ROOT / "doc" / "datasheet.template.md"
 
-# what each bench simulates: the model, the drawn core extracted, or schematics only
+# what each bench simulates: the model, drawn blocks extracted, or schematics only
 MODEL_BENCHES = {"mc"}
-EXTRACTED_BENCHES = {"filter", "switch", "phases", "startup", "image", "lo_pins", "noise", "drive"}
+EXTRACTED_BENCHES = {"filter", "switch", "phases", "startup", "image", "lo_pins", "drive", "trim_drawn", "cmfb",
+                     "kick", "dc", "dc_block", "bias"}
+# the noise bench's switch runs take the extracted core, its resonator noise the schematic's named devices
+MIXED_BENCHES = {"noise": "extracted core, schematic resonator"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -99,6 +103,8 @@ def source(spec):
         return "model"
     if spec["name"] == "model_agreement":
         return "model against extracted"
+    if bench in MIXED_BENCHES:
+        return MIXED_BENCHES[bench]
     return "extracted" if bench in EXTRACTED_BENCHES else "schematic"
 
 
@@ -262,8 +268,10 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     run = Path(options.run)
 
-    specs = limits(LIMITS, CONFIG, CORE)
-    values = rows(run / "twinband" / "spec" / "values.csv") | rows(run / "rfcore" / "spec" / "values.csv")
+    specs = limits(LIMITS, CONFIG, *(ROOT / "signoff" / f"{block}.toml" for block in BLOCKS))
+    values = rows(run / "twinband" / "spec" / "values.csv")
+    for block in BLOCKS:
+        values |= rows(run / block / "spec" / "values.csv")
     filter_logs = {corner: bench_log(run, "twinband", "filter", corner) for corner in CORNERS}
     pin_logs = {corner: bench_log(run, "twinband", "lo_pins", corner) for corner in CORNERS}
 

@@ -12,7 +12,10 @@ PATHS = 4
 # figures files that make layout writes
 STRAPS = "rfcore_straps.txt"
 DC_BLOCK = "dc_block_wires.txt"
+RESONATOR = "resonator_wires.txt"
 TOP = "twinband_wires.txt"
+# the resonator's x pin that each path's bb line reaches: I takes bb0 and bb2, Q bb1 and bb3
+X_PINS = ("xp", "xp", "xn", "xn")
 # budgets at the kit's high metal corner
 LIMITS = {"strap_ohm": 0.5, "bb_ohm": 0.3, "rf_ohm": 0.3, "rf_pf": 0.05}
 
@@ -40,7 +43,7 @@ def read(text):
     return figures
 
 
-def load(folder=LAYOUT, names=(STRAPS, DC_BLOCK, TOP)):
+def load(folder=LAYOUT, names=(STRAPS, DC_BLOCK, RESONATOR, TOP)):
     """Every figure of the named files in folder; a missing file raises."""
     figures = {}
     for name in names:
@@ -59,6 +62,11 @@ def figure(figures, name):
     return figures[name]
 
 
+def bb_line(figures, path, tag=""):
+    """A bb line from the core's pin to res_caps inside the resonator."""
+    return figure(figures, f"bb_ohm{tag}_path{path}") + figure(figures, f"x_ohm{tag}_{X_PINS[path]}")
+
+
 @dataclass
 class Wires:
     """Series resistance of each switch path (straps and bb line) and of the rf line, ohm."""
@@ -71,8 +79,7 @@ def series(figures, corner="typ"):
     tag = "" if corner == "typ" else "_high"
     if corner not in ("typ", "high"):
         raise WireError(f"no metal corner {corner}")
-    paths = [figure(figures, f"strap_ohm{tag}_path{path}") + figure(figures, f"bb_ohm{tag}_path{path}")
-             for path in range(PATHS)]
+    paths = [figure(figures, f"strap_ohm{tag}_path{path}") + bb_line(figures, path, tag) for path in range(PATHS)]
     rf = sum(figure(figures, f"{name}{tag}") for name in ("rf_top_ohm", "rf_ohm", "rf_sw_ohm"))
     return Wires(paths=paths, rf=rf)
 
@@ -85,7 +92,7 @@ def corner_of(process):
 def budgets(figures):
     """(name, value, limit) of each budget at the high metal corner, the worst path for the per-path ones."""
     worst_strap = max(figure(figures, f"strap_ohm_high_path{path}") for path in range(PATHS))
-    worst_bb = max(figure(figures, f"bb_ohm_high_path{path}") for path in range(PATHS))
+    worst_bb = max(bb_line(figures, path, "_high") for path in range(PATHS))
     rf = series(figures, "high").rf
     return [("strap_ohm_high", worst_strap, LIMITS["strap_ohm"]),
             ("bb_ohm_high", worst_bb, LIMITS["bb_ohm"]),

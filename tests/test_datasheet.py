@@ -54,7 +54,7 @@ def test_rows_of_a_values_table():
 
 
 def test_limits_of_the_configurations():
-    specs = datasheet.limits(datasheet.LIMITS, datasheet.CONFIG, datasheet.CORE)
+    specs = datasheet.limits(datasheet.LIMITS, datasheet.CONFIG, datasheet.ROOT / "signoff" / "rfcore.toml")
     assert specs["loss_1940"]["max"] == 3.5 and "min" not in specs["loss_1940"]
     assert specs["supp_1860"]["min"] == 7 and "max" not in specs["supp_1860"]
     assert "gate_centres" in specs
@@ -68,6 +68,8 @@ def test_source_of_each_kind_of_row():
     assert datasheet.source({"name": "model_agreement", "figure": "filter.model_err_db"}) == "model against extracted"
     assert datasheet.source(LOSS) == "extracted"
     assert datasheet.source(CENTRE) == "schematic"
+    assert datasheet.source({"name": "centre_trim_drawn", "figure": "trim_drawn.f0_mhz"}) == "extracted"
+    assert datasheet.source({"name": "noise_figure", "figure": "noise.nf_db"}) == "extracted core, schematic resonator"
 
 
 def test_verdict_on_each_side_of_the_limits():
@@ -176,8 +178,10 @@ def signoff_run(folder):
                       [[p, -2 - max(p, 0) / 4, -2.1 - max(p, 0) / 4, -9] for p in range(-30, 11, 2)], corner)
         records.write(kept / f"tuning_{corner}.csv", ["lo_mhz", "gain_low_db", "gain_high_db", "suppression_tx_db"],
                       [[lo, -2.2, -2.3, 8.0] for lo in range(1930, 1991, 10)], corner)
-    (run / "rfcore" / "spec").mkdir(parents=True)
     (run / "twinband" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nloss_1940,tt,2.134,dB,layout\n")
+    for block in datasheet.BLOCKS:
+        (run / block / "spec").mkdir(parents=True)
+        (run / block / "spec" / "values.csv").write_text(f"row,where,value,unit,netlist\n{block}_row,tt,1,mV,layout\n")
     (run / "rfcore" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ngate_centres,ff_cold,2.5,ps,layout\n")
     return run, kept
 

@@ -12,6 +12,7 @@ strap_ohm_high_path1 = 0.47
 strap_ohm_high_path2 = 0.47
 strap_ohm_high_path3 = 0.484
 """
+RESONATOR = "x_ohm_xp = 0.01\nx_ohm_high_xp = 0.015\nx_ohm_xn = 0.02\nx_ohm_high_xn = 0.025\n"
 DC_BLOCK = "rf_ohm = 0.02\nrf_ohm_high = 0.025\nrf_sw_ohm = 0.015\nrf_sw_ohm_high = 0.02\n"
 TOP = """bb_ohm_path0 = 0.10
 bb_ohm_path1 = 0.11
@@ -46,8 +47,9 @@ C1 rf vss 2e-14
 """
 
 
-def layout(tmp_path, straps=STRAPS, dc_block=DC_BLOCK, top=TOP):
-    for name, text in ((wires.STRAPS, straps), (wires.DC_BLOCK, dc_block), (wires.TOP, top)):
+def layout(tmp_path, straps=STRAPS, dc_block=DC_BLOCK, top=TOP, resonator=RESONATOR):
+    for name, text in ((wires.STRAPS, straps), (wires.DC_BLOCK, dc_block), (wires.TOP, top),
+                       (wires.RESONATOR, resonator)):
         if text is not None:
             (tmp_path / name).write_text(text)
     return tmp_path
@@ -56,10 +58,11 @@ def layout(tmp_path, straps=STRAPS, dc_block=DC_BLOCK, top=TOP):
 def test_series_sums_each_path_and_the_rf_line(tmp_path):
     figures = wires.load(layout(tmp_path))
     typical = wires.series(figures)
-    assert typical.paths == pytest.approx([0.39, 0.39, 0.41, 0.43])
+    # straps, bb line, and the resonator's own line to res_caps: xp for paths 0 and 1, xn for 2 and 3
+    assert typical.paths == pytest.approx([0.40, 0.40, 0.43, 0.45])
     assert typical.rf == pytest.approx(0.085)
     high = wires.series(figures, "high")
-    assert high.paths == pytest.approx([0.68, 0.68, 0.69, 0.714])
+    assert high.paths == pytest.approx([0.695, 0.695, 0.715, 0.739])
     assert high.rf == pytest.approx(0.105)
 
 
@@ -73,8 +76,10 @@ def test_budgets_take_the_worst_path_in_either_order(tmp_path):
     for first, last in ((0.2, 0.29), (0.29, 0.2)):
         top = TOP.replace("bb_ohm_high_path0 = 0.20", f"bb_ohm_high_path0 = {first}")
         top = top.replace("bb_ohm_high_path3 = 0.23", f"bb_ohm_high_path3 = {last}")
-        budgets = {name: value for name, value, _ in wires.budgets(wires.load(layout(tmp_path, top=top)))}
-        assert budgets["bb_ohm_high"] == pytest.approx(0.29)
+        alike = "x_ohm_xp = 0.01\nx_ohm_high_xp = 0.02\nx_ohm_xn = 0.01\nx_ohm_high_xn = 0.02\n"
+        budgets = {name: value for name, value, _ in
+                   wires.budgets(wires.load(layout(tmp_path, top=top, resonator=alike)))}
+        assert budgets["bb_ohm_high"] == pytest.approx(0.31)
         assert budgets["strap_ohm_high"] == pytest.approx(0.484)
         assert budgets["rf_ohm_high"] == pytest.approx(0.105)
         assert budgets["rf_pf"] == pytest.approx(0.04)
@@ -86,9 +91,10 @@ def test_over_a_budget_fails(tmp_path):
     assert not wires.main(layout(tmp_path, straps=STRAPS.replace("0.484", "0.52")))
 
 
-def test_missing_figures_file_fails(tmp_path):
+@pytest.mark.parametrize("missing", ["top", "resonator", "straps", "dc_block"])
+def test_missing_figures_file_fails(tmp_path, missing):
     with pytest.raises(wires.WireError, match="no wire figures"):
-        wires.load(layout(tmp_path, top=None))
+        wires.load(layout(tmp_path, **{missing: None}))
 
 
 @pytest.mark.parametrize("text", [TOP.replace("bb_ohm_path3 = 0.13\n", ""),
