@@ -112,11 +112,11 @@ records: netlists layout model
 		  grep ' = ' $$folder/command.log; } > doc/records/figures_$$corner.txt || exit 1; \
 	done
 
-# production codes and temperature offsets from trim runs of the schematic resonator, for dies of each
+# production codes and temperature offsets from trim runs of the drawn resonator, for dies of each
 # corner and the passive crossings at every 5 C; the record in doc/records keeps the misses too
 CODE_DIES  := die_tt die_ss die_ff die_ss_bcs die_ff_wcs
 CODE_TEMPS := -30,-25,-20,-15,-10,-5,0,5,10,15,20,25,27,30,35,40,45,50,55,60,65,70,75,80,85
-codes: netlists
+codes: netlists build/layout/resonator_fingers.spice build/layout/bias_fingers.spice
 	signoff sim records/codes.toml codes --corner $(subst $(eval) ,$(comma),$(CODE_DIES)) \
 		--at temp=$(CODE_TEMPS) -j 8 --out build/codes > build/codes.log
 	$(PYTHON) -m nampath.trimcodes build/codes/spec/codes --record doc/records/trim_temperature.csv

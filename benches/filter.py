@@ -47,7 +47,8 @@ clna rf 0 0.2p
 vsense rf rf_ip 0
 xdut rf_ip lo_ip lo_in lo_qp lo_qn code3 code2 code1 code0 iref vdd_lo vdd_a 0 twinband
 
-.options method=gear reltol=1e-4
+* KLU factors the extracted IP's coupling capacitances about three times faster than the default solver
+.options method=gear reltol=1e-4 klu
 .control
 save v(rf) i(vsense) i(vdd_lo) i(vdd_a) i(vref_supply)
 tran {STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}

@@ -66,7 +66,8 @@ clna rf 0 0.2p
 
 xdut rf lo_ip lo_in lo_qp lo_qn code3 code2 code1 code0 iref vdd_lo vdd_a 0 twinband
 
-.options method=gear reltol=1e-4
+* KLU factors the extracted IP's coupling capacitances about three times faster than the default solver
+.options method=gear reltol=1e-4 klu
 .control
 save {saved}
 tran 1n {STOP:.6g}

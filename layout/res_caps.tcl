@@ -30,9 +30,19 @@ set col_x0 8.0
 set col_gap 1.0
 set trunk_wide 1.0
 # plate straps off the midline
-set xf_off 20.0
 set y_off 20.0
 set bus_off 10.0
+# x pins: a TopMetal2 spine over each half of the C_xg column, TopMetal1 under it, 5 um apart
+# (TM2.bR); a stack from each unit's Metal2 bar up to TopMetal1, inset from the spine's sides
+set spine_gap 5.0
+set stack_in 1.5
+set stack_half 1.9
+# TopMetal1 spines clear of the resonator's supply trunks at the column's ends
+set spine_end 4.7
+# C_xf plates onto the spines: top plate straps on TopMetal1 over these xp unit pairs, bottom
+# plate straps on Metal5 over these xn pairs, one pair on each of the two plates
+set xf_top_pairs {12 24}
+set xf_bottom_pairs {10 26}
 
 set out build/layout
 
@@ -187,7 +197,7 @@ foreach x [list $west_vdd {*}$gap_vdd $east_vdd] {
     vias 2 4 [expr {$x - 0.3}] [expr {$top - $rail_tall + 0.8}] [expr {$x + 0.3}] [expr {$top - 0.8}]
 }
 
-# R_q on the midline, ends on the pin stubs
+# R_q on the midline, ends on Metal4 stubs to the x buses
 # The generator's own vias reach Metal2, so the stacks start there.
 place rq rppd 0 0 n w $rq_w l $rq_l bar 0 guard 0
 select cell rq
@@ -213,14 +223,85 @@ set y_x1 [expr {$dec_x1 - 1.0}]
 select cell cy
 move to [snap [expr {$y_x1 - ($bx1 - $bx0)}]]um [snap [expr {$mid - ($by1 - $by0) / 2.0}]]um
 
-# C_xf top plates to xp
-set y [expr {$mid + $xf_off}]
-r m6 [expr {$bus(xp) - 0.92}] [expr {$y - 1.0}] [expr {$xf_x0 + 6.0}] [expr {$y + 1.0}]
-vias 3 6 [expr {$bus(xp) - 0.6}] [expr {$y - 0.6}] [expr {$bus(xp) + 0.6}] [expr {$y + 0.6}]
-# C_xf bottom plates to xn
-set y [expr {$mid - $xf_off}]
-r m5 [expr {$bus(xn) - 0.65}] [expr {$y - 1.0}] [expr {$xf_x0 + 0.3}] [expr {$y + 1.0}]
-vias 3 5 [expr {$bus(xn) - 0.6}] [expr {$y - 0.6}] [expr {$bus(xn) + 0.6}] [expr {$y + 0.6}]
+# x spines over the C_xg column
+# The switch current reaches the x node here: every unit's bar rises on its own stack to the
+# spine of its node, so that no unit hangs on the 1 um bus. The spines are the x pins, which
+# the resonator's port lines meet at the column's vdd end.
+set spine(xp) [list $col_x0 [expr {$col_mid - $spine_gap / 2.0}]]
+set spine(xn) [list [expr {$col_mid + $spine_gap / 2.0}] $col_x1]
+set units(xp) {}
+set units(xn) {}
+for {set r 1} {$r < 2 * $pairs - 1} {incr r} {
+    set net [expr {($r - 1) % 4 in {0 3} ? "xp" : "xn"}]
+    lassign [row_diff $r] d0 d1
+    lappend units($net) $r [expr {($d0 + $d1) / 2.0}]
+}
+lassign [row_diff 1] first_d0
+lassign [row_diff [expr {2 * $pairs - 2}]] - last_d1
+set m6_y0 [expr {$first_d0 - 1.0}]
+set m6_y1 [expr {$top - $spine_end}]
+# C_xf straps: each spans its unit pair, the xp ones cross the xn spine, which breaks for them
+proc pair_span {r grow} {
+    lassign [row_diff $r] a0 a1
+    lassign [row_diff [expr {$r + 1}]] b0 b1
+    return [list [expr {($a0 + $a1) / 2.0 - $::stack_half - $grow}] [expr {($b0 + $b1) / 2.0 + $::stack_half + $grow}]]
+}
+set xn_breaks {}
+foreach r $xf_top_pairs {
+    lassign [pair_span $r 0.32] y0 y1
+    lappend xn_breaks [expr {$y0 - 1.64}] [expr {$y1 + 1.64}]
+}
+foreach net {xp xn} {
+    lassign $spine($net) sx0 sx1
+    r m7 $sx0 $m6_y0 $sx1 $top
+    set cuts_y [list $m6_y0 $m6_y1]
+    if {$net eq "xn"} { set cuts_y [list $m6_y0 {*}$xn_breaks $m6_y1] }
+    foreach {y0 y1} $cuts_y {
+        r m6 $sx0 $y0 $sx1 $y1
+        r via6 [expr {$sx0 + 0.5}] [expr {$y0 + 0.5}] [expr {$sx1 - 0.5}] [expr {$y1 - 0.5}]
+    }
+}
+# unit stacks, Metal2 to TopMetal1
+# xp's unit under R_q's xn stub keeps its stack from Metal3 up clear of the stub.
+set rq_clear [expr {$pin_y(xn) + 0.5 + 0.3}]
+foreach net {xp xn} {
+    lassign $spine($net) sx0 sx1
+    set kx0 [expr {$sx0 + $stack_in}]
+    set kx1 [expr {$sx1 - $stack_in}]
+    set stacks($net) {}
+    foreach {r yc} $units($net) {
+        set ky0 [expr {$yc - $stack_half}]
+        set ky1 [expr {$yc + $stack_half}]
+        set up0 $ky0
+        if {$net eq "xp" && $ky0 < $pin_y(xn) + 0.5 + 0.25 && $ky1 > $pin_y(xn) - 0.5 - 0.25} {
+            set up0 $rq_clear
+        }
+        set broken 0
+        if {$net eq "xn"} {
+            foreach {b0 b1} $xn_breaks {
+                if {$ky1 + 0.32 > $b0 && $ky0 - 0.32 < $b1} { set broken 1 }
+            }
+        }
+        if {$broken} { error "res_caps: xn unit $r under a C_xf strap" }
+        vias 2 3 $kx0 $ky0 $kx1 $ky1
+        vias 3 6 $kx0 $up0 $kx1 $ky1
+        lappend stacks($net) [expr {$kx1 - $kx0}] [expr {$ky1 - $ky0}] [expr {$ky1 - $up0}]
+    }
+}
+# R_q's xn end onto the xn spine as well
+r m4 [expr {$bus(xn) - 0.5}] [expr {$pin_y(xn) - 0.5}] [expr {[lindex $spine(xn) 1] - $stack_in}] [expr {$pin_y(xn) + 0.5}]
+vias 4 6 [expr {[lindex $spine(xn) 0] + $stack_in}] [expr {$pin_y(xn) - 0.45}] [expr {[lindex $spine(xn) 1] - $stack_in}] [expr {$pin_y(xn) + 0.45}]
+
+# C_xf top plate to xp: TopMetal1 from the xp spine across the xn spine's breaks
+foreach r $xf_top_pairs {
+    lassign [pair_span $r 0.32] y0 y1
+    r m6 [lindex $spine(xp) 0] $y0 [expr {$xf_x0 + 6.0}] $y1
+}
+# C_xf bottom plate to xn: Metal5 from the xn stacks onto the plate's edge
+foreach r $xf_bottom_pairs {
+    lassign [pair_span $r 0.05] y0 y1
+    r m5 [expr {[lindex $spine(xn) 0] + $stack_in - 0.05}] $y0 [expr {$xf_x0 + 0.3}] $y1
+}
 
 # C_y plates out east
 set y [expr {$mid + $y_off}]
@@ -231,15 +312,58 @@ vias 5 6 [expr {$right - 2.0}] [expr {$y - 0.7}] [expr {$right - 0.6}] [expr {$y
 r m6 [expr {$right - 2.4}] [expr {$y - 1.0}] $right [expr {$y + 1.0}]
 
 # ports
-pin xp m4 0 [expr {$pin_y(xp) - 0.5}] 1.0 [expr {$pin_y(xp) + 0.5}]
-pin xn m4 0 [expr {$pin_y(xn) - 0.5}] 1.0 [expr {$pin_y(xn) + 0.5}]
+foreach net {xp xn} {
+    pin $net m7 {*}[lindex $spine($net) 0] [expr {$top - 2.0}] [lindex $spine($net) 1] $top
+}
 pin yp m6 [expr {$right - 2.0}] [expr {$mid + $y_off - 1.0}] $right [expr {$mid + $y_off + 1.0}]
 pin yn m6 [expr {$right - 2.0}] [expr {$mid - $y_off - 1.0}] $right [expr {$mid - $y_off + 1.0}]
 pin vdd m4 0 [expr {$top - $rail_tall}] $right $top
 pin vss m4 0 0 $right $rail_tall
 
+# landing resistance: each x pin down its spine and stacks to the units' bars
+# The spine is fed at the pin and its units draw the current off evenly: the lead to the last
+# unit, then a third of the units' span. Where the xn spine's TopMetal1 breaks, TopMetal2 carries
+# alone the share of the units beyond the break.
+foreach net {xp xn} {
+    lassign $spine($net) sx0 sx1
+    set wide [expr {$sx1 - $sx0}]
+    set ys [lmap {r yc} $units($net) {set yc}]
+    set first [tcl::mathfunc::min {*}$ys]
+    set last [tcl::mathfunc::max {*}$ys]
+    seg $net m7 [expr {$top - 1.0 - $m6_y1}] $wide 1.0
+    seg $net {m7 m6} [expr {$m6_y1 - $last}] $wide 1.0
+    seg $net {m7 m6} [expr {($last - $first) / 3.0}] $wide 1.0
+    if {$net eq "xn"} {
+        foreach {b0 b1} $xn_breaks {
+            set beyond [llength [lmap y $ys {if {$y < $b0} {set y} else continue}]]
+            set share [expr {double($beyond) / [llength $ys]}]
+            seg $net m7 [expr {$b1 - $b0}] $wide $share
+            seg $net {m7 m6} [expr {$b0 - $b1}] $wide $share
+        }
+    }
+    cut $net via6 [cuts via6 [expr {$wide - 1.0}] [expr {$m6_y1 - $m6_y0 - 1.0}]] 1.0
+    set count [expr {[llength $stacks($net)] / 3}]
+    foreach {kw kh ku} $stacks($net) {
+        cut $net via2 [cuts via2 $kw $kh] [expr {1.0 / $count}]
+        foreach via {via3 via4 via5} { cut $net $via [cuts $via $kw $ku] [expr {1.0 / $count}] }
+    }
+    set land_units($net) $count
+}
+set report [open $out/res_caps_wires.txt w]
+puts $report "# metal and vias from each x pin along its spine and down its unit stacks to the C_xg units' Metal2 bars, ohm, typical and high metal corner"
+foreach net {xp xn} {
+    puts $report [format "x_land_ohm_%s = %.4f" $net $strap(typ,$net)]
+    puts $report [format "x_land_ohm_high_%s = %.4f" $net $strap(max,$net)]
+}
+close $report
+foreach net {xp xn} {
+    puts [format "res_caps: %s spine %.2f um wide, %d unit stacks, landing %.4f ohm at the high corner" \
+        $net [expr {[lindex $spine($net) 1] - [lindex $spine($net) 0]}] $land_units($net) $strap(max,$net)]
+}
+
 select top cell
 lassign [box values] x0 y0 x1 y1
 puts [format "res_caps: %.2f x %.2f um, origin %.2f %.2f" [expr {$x1 - $x0}] [expr {$y1 - $y0}] $x0 $y0]
 gds write $out/res_caps_magic.gds
+for {set i 1} {$i <= [feedback count]} {incr i} { feedback find $i; puts "res_caps: [feedback why] at [box values]" }
 quit -noprompt

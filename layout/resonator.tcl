@@ -1,9 +1,9 @@
 # resonator: two gm_cells, res_caps and cap_bank of one gyrator-C resonator, drawn for Magic in batch
 
 # sizes
-# Bottom up: cap_bank, the gm pair, the channel, res_caps turned so that its x pins face north and
-# its y pins south, and the x port's runs over it. vss trunk west, vdd trunk east, the x risers and
-# every signal pin on the east edge, which faces the core's axis in the I copy.
+# Bottom up: cap_bank, the gm pair, the channel, and res_caps turned so that its C_xg column and
+# the x spines over it lie along the north edge, its y pins south. vss trunk west, vdd trunk east,
+# the x risers and every signal pin on the east edge, which faces the core's axis in the I copy.
 set rc_x 2.0
 set rc_w 230.16
 set rc_h 215.52
@@ -29,14 +29,9 @@ set bank_straps {40.0 140.0 240.0}
 set riser_gap 1.8
 set riser_w 3.0
 set edge_gap 2.0
-# x port: 6.5 um TopMetal2 runs, pins 11 um apart (the I copy's bb lines match there); the xn run
-# steps 0.5 um down past its pin so that the runs keep 5 um (TM2.bR). xp's run ends over the xn
-# run's far end and drops on TopMetal1 under it, which evens the two port-to-pin paths.
-set port_w 6.5
-set port_pitch 11.0
-set run_drop 0.5
-set pin_run 8.0
-set stack_half 8.0
+# x ports on the east edge level with res_caps' x pins, its TopMetal2 spines, which the port
+# lines continue straight across the east strip: xp and xn alike, mirrored about the column's axis
+set edge_wide 1.0
 
 set out build/layout
 
@@ -85,12 +80,14 @@ set riser_x(xp) [expr {$vx1 + $riser_gap + $riser_w / 2.0}]
 set riser_x(xn) [expr {$riser_x(xp) + $riser_w + 2.0}]
 set edge [expr {$riser_x(xn) + $riser_w / 2.0 + $edge_gap}]
 
-# port runs: xp over xn, both from the east edge
-set half [expr {$port_w / 2.0}]
-set run_y(xn) [expr {$rc_top + 0.5 + $half}]
-set pin_y(xn) [expr {$run_y(xn) + $run_drop}]
-set pin_y(xp) [expr {$pin_y(xn) + $port_pitch}]
-set run_y(xp) $pin_y(xp)
+# x lines: res_caps' x pins out to the east edge
+foreach net {xp xn} {
+    lassign [pin_at caps $net] px0 py0 px1 py1
+    set line_y0($net) $py0
+    set line_y1($net) $py1
+    set pin_y($net) [expr {($py0 + $py1) / 2.0}]
+    set caps_pin_x($net) [expr {($px0 + $px1) / 2.0}]
+}
 
 # gm pins
 foreach inst {gm_a gm_b} {
@@ -154,58 +151,27 @@ foreach {net layer centre wide} $tracks {
     set span($net) [expr {$x1 - $x0}]
 }
 
-# x risers: Metal3 track up to TopMetal1, TopMetal1 up to the port run
+# x risers: Metal3 track up to TopMetal1, TopMetal1 up under the x line, TopVia2 onto it
+# The gm_cells' x current is small, so the risers branch off the port lines.
 foreach net {xp xn} {
     set x $riser_x($net)
     lassign $track($net) - y
     vias 3 5 [expr {$x - 1.2}] [expr {$y - 0.4}] [expr {$x + 1.2}] [expr {$y + 0.4}]
     r via5 [expr {$x - 1.18}] [expr {$y - 0.4}] [expr {$x + 1.18}] [expr {$y + 0.4}]
-    r m6 [expr {$x - $riser_w / 2.0}] [expr {$y - 0.72}] [expr {$x + $riser_w / 2.0}] [expr {$run_y($net) + 1.0}]
-    vias 6 7 [expr {$x - 1.0}] [expr {$run_y($net) - 1.0}] [expr {$x + 1.0}] [expr {$run_y($net) + 1.0}]
-    set riser_len($net) [expr {$run_y($net) + 1.72 - $y}]
+    r m6 [expr {$x - $riser_w / 2.0}] [expr {$y - 0.72}] [expr {$x + $riser_w / 2.0}] $line_y1($net)
+    vias 6 7 [expr {$x - 1.0}] [expr {$line_y0($net) + 0.5}] [expr {$x + 1.0}] [expr {$line_y1($net) - 0.5}]
+    set riser_len($net) [expr {$line_y1($net) - $y + 0.72}]
 }
 
-# port runs west over res_caps' top edge; xn drops on its via stack, xp on TopMetal1 under xn's run
-# Each stack fills the run's width above res_caps' edge and runs 16 um along it: a 6 um stack's
-# nine TopVia2 cuts alone gave 0.24 ohm at the high corner.
-set stack_y0 [expr {$rc_top + 0.5}]
-set stack_y1 [expr {$run_y(xn) + $half - 0.4}]
+# x lines: TopMetal2 as wide as the spines, from res_caps' pins across the supply trunk and the
+# risers to the port
 foreach net {xp xn} {
-    lassign [pin_at caps $net] x1 y1 x2 y2
-    set x [expr {($x1 + $x2) / 2.0}]
-    set kx0 [expr {$x - $stack_half}]
-    set kx1 [expr {$x + $stack_half}]
-    set run_x0 [expr {$kx0 - 0.25}]
-    r m4 $x1 [expr {$rc_top - 0.5}] $x2 $rc_top
-    r m4 [expr {$x - 1.0}] $rc_top [expr {$x + 1.0}] $stack_y0
-    set top_via [expr {$net eq "xn" ? 7 : 6}]
-    vias 4 $top_via $kx0 $stack_y0 $kx1 $stack_y1
-    if {$net eq "xp"} {
-        r m6 $run_x0 [expr {$rc_top + 0.5}] [expr {$kx1 + 0.25}] [expr {$run_y($net) + $half}]
-        vias 6 7 $kx0 [expr {$run_y($net) - $half + 0.25}] $kx1 [expr {$run_y($net) + $half - 0.25}]
-    }
-    r m7 $run_x0 [expr {$run_y($net) - $half}] [expr {$edge - $pin_run}] [expr {$run_y($net) + $half}]
-    r m7 [expr {$edge - $pin_run}] [expr {$pin_y($net) - $half}] $edge [expr {$pin_y($net) + $half}]
-    set pin_x($net) $x
-
-    # port to res_caps' pin: run, xp's drop and TopVia2, the stack, Metal4 along it to the neck
-    set wide [expr {$kx1 - $kx0}]
-    set tall [expr {$stack_y1 - $stack_y0}]
-    seg $net m7 [expr {$edge - 0.5 - $x}] $port_w 1.0
-    if {$net eq "xp"} {
-        cut $net via6 [cuts via6 $wide [expr {$port_w - 0.5}]] 1.0
-        seg $net m6 [expr {$run_y($net) - ($stack_y0 + $stack_y1) / 2.0}] [expr {$wide + 0.5}] 1.0
-    } else {
-        cut $net via6 [cuts via6 $wide $tall] 1.0
-    }
-    cut $net via5 [cuts via5 $wide $tall] 1.0
-    cut $net via4 [cuts via4 $wide $tall] 1.0
-    # both halves of the pad fed evenly along their length into the neck
-    seg $net m4 [expr {$stack_half / 3.0}] [expr {2.0 * $tall}] 1.0
-    seg $net m4 [expr {$stack_y0 - $rc_top + 0.5}] 2.0 1.0
-    set run_len($net) [expr {$edge - $x}]
+    r m7 [expr {$rc_x + $rc_w - 2.0}] $line_y0($net) $edge $line_y1($net)
+    set wide [expr {$line_y1($net) - $line_y0($net)}]
+    seg $net m7 [expr {$edge - $caps_pin_x($net)}] $wide 1.0
+    set line_len($net) [expr {$edge - $caps_pin_x($net)}]
+    set line_wide($net) $wide
 }
-set drop_len [expr {$run_y(xp) - ($stack_y0 + $stack_y1) / 2.0}]
 
 # supplies: TopMetal1 trunks over res_caps' rails, vss west and vdd east
 r m6 $sx0 0 $sx1 [expr {$rc_top - 0.5}]
@@ -237,7 +203,7 @@ foreach k {0 1 2 3} {
 
 # ports
 foreach net {xp xn} {
-    pin $net m7 [expr {$edge - 1.0}] [expr {$pin_y($net) - $half}] $edge [expr {$pin_y($net) + $half}]
+    pin $net m7 [expr {$edge - $edge_wide}] $line_y0($net) $edge $line_y1($net)
 }
 foreach k {3 2 1 0} {
     pin code$k m3 [expr {$edge - 1.0}] [expr {$code_y($k) - $code_wide / 2.0}] $edge [expr {$code_y($k) + $code_wide / 2.0}]
@@ -252,14 +218,25 @@ pin vss m6 $sx0 0 $sx1 2.0
 select top cell
 lassign [box values] x0 y0 x1 y1
 puts [format "resonator: %.2f x %.2f um, box %.2f %.2f %.2f %.2f" [expr {$x1 - $x0}] [expr {$y1 - $y0}] $x0 $y0 $x1 $y1]
-puts [format "resonator: x pins at y %.2f (xp) and %.2f (xn), %.1f um wide, east edge x %.2f" $pin_y(xp) $pin_y(xn) $port_w $edge]
-puts [format "resonator: x tracks %.1f / %.1f, risers %.1f / %.1f, port runs %.1f / %.1f um (xp / xn), xp drop %.1f um" \
-    $span(xp) $span(xn) $riser_len(xp) $riser_len(xn) $run_len(xp) $run_len(xn) $drop_len]
+puts [format "resonator: x pins at y %.2f (xp) and %.2f (xn), %.2f um wide, east edge x %.2f" $pin_y(xp) $pin_y(xn) $line_wide(xp) $edge]
+puts [format "resonator: x tracks %.1f / %.1f, risers %.1f / %.1f, x lines %.2f / %.2f um (xp / xn)" \
+    $span(xp) $span(xn) $riser_len(xp) $riser_len(xn) $line_len(xp) $line_len(xn)]
+# res_caps' own share: from its x pins along the spines and down the unit stacks
+set file [open $out/res_caps_wires.txt]
+set land [dict create]
+foreach line [split [read $file] "\n"] {
+    if {[regexp {^\s*(x_land_ohm\S*)\s*=\s*(\S+)} $line - name value]} { dict set land $name $value }
+}
+close $file
 set report [open $out/resonator_wires.txt w]
-puts $report "# metal and vias from each x pin to res_caps' x pin, ohm, typical and high metal corner"
+puts $report "# metal and vias from each x port to res_caps' x pin, and on along that pin, its TopMetal2 spine, and down the unit stacks to the C_xg units' bars, ohm, typical and high metal corner"
 foreach net {xp xn} {
-    puts $report [format "x_ohm_%s = %.3f" $net $strap(typ,$net)]
-    puts $report [format "x_ohm_high_%s = %.3f" $net $strap(max,$net)]
+    foreach corner {typ max} tag {"" _high} {
+        if {![dict exists $land x_land_ohm${tag}_$net]} { error "resonator: $out/res_caps_wires.txt lacks x_land_ohm${tag}_$net" }
+        puts $report [format "x_ohm%s_%s = %.3f" $tag $net [expr {$strap($corner,$net) + [dict get $land x_land_ohm${tag}_$net]}]]
+    }
+    puts [format "resonator: %s port to res_caps' pin %.4f ohm, pin to the units %.4f ohm at the high corner" \
+        $net $strap(max,$net) [dict get $land x_land_ohm_high_$net]]
 }
 close $report
 gds write $out/resonator_magic.gds

@@ -5,15 +5,14 @@
 # with its pins down, the resonators under it: I west as drawn, Q mirrored about the core's axis.
 set dc_gap 2.0
 set res_w 245.8
-set res_h 636.2
+set res_h 617.63
 set res_in 35.0
 set res_top -92.0
 set bias_x 256.0
 set bias_y -83.0
-# bb lines: TopMetal2 6.5 um, from the core's bb pins (Q on the far column of its path) to the x pins
+# bb lines: TopMetal2 6.5 um down from the core's bb pins (Q on the far column of its path), then
+# a wide block down to the resonator's x pin, level with its x spine
 set bb_w 6.5
-set bb_dip 2.25
-set bb_step 30.5
 # gap tracks under the core (Metal3) and the central channel's verticals (Metal4)
 set gap_y {ibg -85.0 vcm -86.0 vbp -87.0 iref -88.0}
 set mid_x {vcm -2.5 vbp -3.5}
@@ -106,37 +105,64 @@ foreach k {0 1 2} net {vdd_lo vdd_a vss} {
 
 # bb lines
 # The I lines leave the near columns at their pins, the Q lines the far columns (the same nets,
-# joined in the core on TopMetal1), so that the four lines never cross. The Q lines are 4.5 um
-# shorter as drawn and dip 2.25 um on their way to the pin, which makes all four 68.9 um.
+# joined in the core on TopMetal1), so that the four lines never cross. Each runs 6.5 um wide down
+# its column to y_a, then as a block of its own width down to its x pin; xn's blocks turn under
+# xp's to reach the edge. The resistance of each line is A / 6.5 + B / w_B + C / w_pin squares
+# along its middle, and a line whose figure falls short of the longest's keeps its 6.5 um part
+# on further down, so that all four are alike.
 set half [expr {$bb_w / 2.0}]
-set xp_y [expr {$res_y + 632.88}]
-set xn_y [expr {$res_y + 621.88}]
-# {path column_x column_bottom start_y pin_y side dip}
+foreach inst {res_i res_q} {
+    foreach net {xp xn} {
+        lassign [pin_at $inst $net] - y0 - y1
+        set x_pin($inst,$net) [list $y0 $y1]
+    }
+}
+# {path column_x column_bottom start_y inst net side y_a_max block_x0 block_x1}
+# y_a_max keeps each block 2 um under the core's nearest TopMetal2 column over its span.
 set bb_paths [list \
-    0 -29.75 -41.48 -31.67 $xp_y -1 0.0 \
-    2 -12.75 -69.48 -59.67 $xn_y -1 0.0 \
-    1 21.25 -53.48 -44.67 $xp_y 1 $bb_dip \
-    3 4.25 -81.48 -72.67 $xn_y 1 $bb_dip]
-foreach {path cx cy0 sy py s dip} $bb_paths {
+    0 -29.75 -41.48 -31.67 res_i xp -1 -57.5 -36.0 -20.0 \
+    2 -12.75 -69.48 -59.67 res_i xn -1 -85.5 -18.0 -3.5 \
+    1 21.25 -53.48 -44.67 res_q xp 1 -44.67 18.0 36.0 \
+    3 4.25 -81.48 -72.67 res_q xn 1 -69.5 1.5 16.0]
+proc bb_squares {path y_a} {
+    lassign $::bb_geo($path) cx sy y0 y1 s bx0 bx1
+    set yp [expr {($y0 + $y1) / 2.0}]
+    set wide_b [expr {$bx1 - $bx0}]
+    set wide_p [expr {$y1 - $y0}]
+    set top_b [expr {min($sy, $y_a)}]
+    set edge [expr {$s * $::res_in}]
+    return [list [expr {$sy - $top_b}] $::bb_w [expr {$top_b - $yp}] $wide_b [expr {abs($edge - $cx)}] $wide_p]
+}
+proc bb_total {path y_a} {
+    set total 0.0
+    foreach {length wide} [bb_squares $path $y_a] { set total [expr {$total + $length / $wide}] }
+    return $total
+}
+foreach {path cx cy0 sy inst net s y_a bx0 bx1} $bb_paths {
+    lassign $x_pin($inst,$net) y0 y1
+    set bb_geo($path) [list $cx $sy $y0 $y1 $s $bx0 $bx1]
+    set bb_top($path) $y_a
+    set bb_col($path) $cy0
+}
+set target 0.0
+foreach path {0 1 2 3} { set target [expr {max($target, [bb_total $path $bb_top($path)])}] }
+foreach path {0 1 2 3} {
+    lassign $bb_geo($path) cx sy y0 y1 s bx0 bx1
+    set y_a [expr {min($sy, $bb_top($path))}]
+    set slope [expr {1.0 / $bb_w - 1.0 / ($bx1 - $bx0)}]
+    set y_a [expr {$y_a - ($target - [bb_total $path $y_a]) / $slope}]
+    if {$y_a < $y1} { error "twinband: bb line $path cannot be evened above its pin" }
     set edge [expr {$s * $res_in}]
     set end [expr {$edge + $s * 1.0}]
-    set low [expr {$py - $dip}]
-    r m7 [expr {$cx - $half}] [expr {$low - $half}] [expr {$cx + $half}] [expr {$cy0 + 1.0}]
-    if {$dip > 0} {
-        set xs [expr {$s * $bb_step}]
-        r m7 [expr {$cx - $s * $half}] [expr {$low - $half}] [expr {$xs + $s * $half}] [expr {$low + $half}]
-        r m7 [expr {$xs - $half}] [expr {$low - $half}] [expr {$xs + $half}] [expr {$py + $half}]
-        r m7 [expr {$xs - $s * $half}] [expr {$py - $half}] $end [expr {$py + $half}]
-        seg $path m7 [expr {$sy - $low}] $bb_w 1.0
-        seg $path m7 [expr {abs($xs - $cx)}] $bb_w 1.0
-        seg $path m7 $dip $bb_w 1.0
-        seg $path m7 [expr {abs($edge - $xs)}] $bb_w 1.0
-    } else {
-        r m7 [expr {$cx - $s * $half}] [expr {$py - $half}] $end [expr {$py + $half}]
-        seg $path m7 [expr {$sy - $py}] $bb_w 1.0
-        seg $path m7 [expr {abs($edge - $cx)}] $bb_w 1.0
+    if {$y_a < $sy} {
+        r m7 [expr {$cx - $half}] $y_a [expr {$cx + $half}] [expr {$bb_col($path) + 1.0}]
     }
-    set bb_len($path) [expr {$sy - $low + abs($edge - $cx) + $dip}]
+    r m7 $bx0 $y0 $bx1 [expr {max($y_a, $y1)}]
+    r m7 [expr {min($end, $bx0)}] $y0 [expr {max($end, $bx1)}] $y1
+    foreach {length wide} [bb_squares $path $y_a] {
+        if {$length > 0} { seg $path m7 $length $wide 1.0 }
+    }
+    set bb_ya($path) $y_a
 }
 
 # rf: pin on the west edge to dc_block's rf pin on TopMetal2; dc_block's rf_sw to the core's on TopMetal1
@@ -154,8 +180,16 @@ set rf_len [expr {$dc_x0 - $ip_x0}]
 set sw_len [expr {-41.75 - ($dc_x + 97.86)}]
 set rf_af [expr {$rf_len * $rf_w * 3.233 + (2.0 * $rf_len + $rf_w) * 31.175 \
                + $sw_len * $rf_sw_w * 5.649 + 2.0 * $sw_len * 37.383}]
-# dc_block's rf-side wiring, the project's figure
-set dc_rf_pf 0.07
+# dc_block's rf-side wiring, as dc_block.tcl computes it
+set dc_rf_pf ""
+if {[catch {open $out/dc_block_wires.txt} file]} { error "twinband: no dc_block figures: $file" }
+foreach line [split [read $file] "\n"] {
+    regexp {^\s*rf_block_pf\s*=\s*([-+0-9.eE]+)\s*$} $line - dc_rf_pf
+}
+close $file
+if {$dc_rf_pf eq "" || ![string is double -strict $dc_rf_pf] || $dc_rf_pf <= 0} {
+    error "twinband: $out/dc_block_wires.txt holds no rf_block_pf"
+}
 
 # LO: Metal3 west off the core's pins, Metal4 north to the edge; the lowest line turns first,
 # so that all four are equally long; vss shields between them on both layers
@@ -215,21 +249,74 @@ foreach inst {res_i res_q} {
     }
 }
 
-# dc_block's vss: its Metal2 rail out under its south-east corner, west on TopMetal1, then
-# TopMetal2 over the inner rings' west sides onto the vss ring's
-set dv_x0 [expr {$dc_x + 78.6}]
-set dv_x1 [expr {$dc_x + 80.8}]
-set dv_y0 -89.96
-set dv_y1 -87.96
-r m2 $dv_x0 $dv_y0 $dv_x1 [expr {-80.83 + 0.5}]
-vias 2 6 [expr {$dv_x0 + 0.1}] [expr {$dv_y0 + 0.2}] [expr {$dv_x1 - 0.1}] [expr {$dv_y1 - 0.2}]
-lassign $side(vdd_lo) lx0 - - - lxi0
-set dv_west [expr {$lxi0 + 4.0}]
-r m6 [expr {$dv_west - 2.0}] [expr {$dv_y0 - 0.3}] $dv_x1 [expr {$dv_y1 + 0.3}]
-lassign $side(vss) vx0 - - - vxi0
-r m7 $vx0 $dv_y0 $dv_west $dv_y1
-vias 6 7 [expr {$dv_west - 2.0}] $dv_y0 $dv_west $dv_y1
-tv2 $vx0 [expr {$dv_y0 - 0.3}] $vxi0 [expr {$dv_y1 + 0.3}]
+# vss into the core's LO drivers
+# Each driver's Metal1 vss rail takes Metal1-to-TopMetal1 stacks along its length under a
+# TopMetal1 bar. rfcore's rsil risers (Metal3) cross the rails 67.6 to 71.4 um off its axis and
+# the east drivers' vgb line (Metal4) 37.6 to 38.1 um off it, so the stacks leave both out; the
+# drivers' C_c plates (Metal5, TopMetal1) start 2 um above the rails. The north bars rise to the
+# vss ring beside the vdd_lo straps, the south ones drop to the south vss buses.
+set drv_rail {14.91 15.61}
+set drv_spans {{72.0 76.0} {39.7 67.2}}
+set drv_bar {37.0 76.6 14.4 20.35}
+set drv_riser {66.14 74.36}
+set bus_w {-90.0 -79.0}
+set bus_e {-91.6 -85.0}
+lassign $side(vss) vx0 - vx1 vy1 vxi0 - vxi1 vyi1
+lassign $drv_bar bar_x0 bar_x1 bar_y0 bar_y1
+lassign $drv_riser rx0 rx1
+lassign $drv_rail ry0 ry1
+foreach sx {-1 1} {
+    foreach sy {-1 1} {
+        foreach span $drv_spans {
+            lassign $span a b
+            vias 1 6 [expr {$sx * $a}] [expr {$sy * $ry0}] [expr {$sx * $b}] [expr {$sy * $ry1}]
+        }
+        r m6 [expr {$sx * $bar_x0}] [expr {$sy * $bar_y0}] [expr {$sx * $bar_x1}] [expr {$sy * $bar_y1}]
+        if {$sy > 0} {
+            r m6 [expr {$sx * $rx0}] $bar_y0 [expr {$sx * $rx1}] $vy1
+            tv2 [expr {$sx * $rx0}] $vyi1 [expr {$sx * $rx1}] $vy1
+        } else {
+            set bus [expr {$sx < 0 ? $bus_w : $bus_e}]
+            r m6 [expr {$sx * $rx0}] [lindex $bus 0] [expr {$sx * $rx1}] [expr {-$bar_y0}]
+            tv2 [expr {$sx * $rx0}] [lindex $bus 0] [expr {$sx * $rx1}] [lindex $bus 1]
+        }
+    }
+}
+
+# south-west vss bus: TopMetal2 from the vss ring's west side over the inner rings' to the
+# south-west driver, TopMetal1 under it east of them; stacks onto dc_block's south rail
+lassign $bus_w by0 by1
+lassign $side(vdd_lo) - - - - lxi0
+r m7 $vx0 $by0 [expr {-$rx0}] $by1
+tv2 $vx0 $by0 $vxi0 $by1
+r m6 [expr {$lxi0 + 1.8}] $by0 [expr {-$rx0}] $by1
+tv2 [expr {$lxi0 + 1.8}] $by0 [expr {-$rx1 - 2.0}] $by1
+# dc_block's guard ring: Metal2 rails on its south, north and west sides, ring's outer edge 80.83 um
+# from its centre and 1.86 um wide; the west rail stops 15 um off the rf strip's axis
+set dc_ring {78.97 80.83}
+lassign $dc_ring ring_in ring_out
+foreach k {-70.0 -35.0 0.0 35.0 70.0} {
+    set x [expr {$dc_x + $k}]
+    vias 2 6 [expr {$x - 4.0}] [expr {-$ring_out + 0.1}] [expr {$x + 4.0}] [expr {-$ring_in - 0.1}]
+}
+# north: TopMetal1 straps from the ring's rail under the inner rings to the vss ring
+foreach k {-60.0 0.0 60.0} {
+    set x [expr {$dc_x + $k}]
+    vias 2 6 [expr {$x - 4.0}] [expr {$ring_in + 0.1}] [expr {$x + 4.0}] [expr {$ring_out - 0.1}]
+    r m6 [expr {$x - 4.0}] [expr {$ring_in - 0.22}] [expr {$x + 4.0}] $vy1
+    tv2 [expr {$x - 4.0}] $vyi1 [expr {$x + 4.0}] $vy1
+}
+# west: TopMetal2 from the vss ring's west side over the inner rings' onto a TopMetal1 pad
+# over the west rail, clear of dc_block's rf_sw bands
+set wx1 [expr {$dc_x - 75.1 - 1.64}]
+set wx0 [expr {$wx1 - 6.0}]
+foreach y {-50.0 50.0} {
+    r m7 $vx0 [expr {$y - 4.0}] $wx1 [expr {$y + 4.0}]
+    tv2 $vx0 [expr {$y - 4.0}] $vxi0 [expr {$y + 4.0}]
+    r m6 $wx0 [expr {$y - 4.0}] $wx1 [expr {$y + 4.0}]
+    tv2 $wx0 [expr {$y - 4.0}] $wx1 [expr {$y + 4.0}]
+    vias 2 6 [expr {$dc_x - $ring_out + 0.1}] [expr {$y - 3.5}] [expr {$dc_x - $ring_in - 0.1}] [expr {$y + 3.5}]
+}
 
 # bias: Metal4 down from its pins onto the gap tracks
 foreach net {ibg iref vbp vcm} {
@@ -292,9 +379,11 @@ tv2 $axi1 [expr {$by1 + 1.5}] $ax1 [expr {$by1 + 4.1}]
 lassign [pin_at bias vss] bx0 by0 bx1 by1
 r m2 $bx0 -91.6 $bx1 [expr {$by0 + 0.5}]
 vias 2 7 [expr {$bx0 + 0.1}] -91.6 [expr {$bx1 - 0.1}] -89.0
+# on west to the south-east driver as the south-east vss bus
 lassign $side(vss) - - sx1 - - - sxi1
-r m7 [expr {$bx0 + 0.1}] -91.6 $sx1 -89.0
-tv2 $sxi1 -91.6 $sx1 -89.0
+lassign $bus_e ey0 ey1
+r m7 $rx0 $ey0 $sx1 $ey1
+tv2 $sxi1 $ey0 $sx1 $ey1
 
 # ports
 port_pin rf m7 bidirectional signal $ip_x0 [expr {-$rf_w / 2.0}] [expr {$ip_x0 + 1.0}] [expr {$rf_w / 2.0}]
@@ -320,14 +409,14 @@ port_pin vss m7 bidirectional ground -200.0 $ip_y0 -180.0 [expr {$ip_y0 + $ring_
 
 # report
 set report [open $out/twinband_wires.txt w]
-puts $report "# top-level wiring: each bb line (core's bb pin to the resonator's x pin) and the rf line's own metal, ohm at the typical and high metal corner; rf_pf adds dc_block's rf-side wiring ($dc_rf_pf pF) to the top's rf metal"
+puts $report "# top-level wiring: each bb line (core's bb pin to the resonator's x pin) and the rf line's own metal, ohm at the typical and high metal corner; rf_pf adds dc_block's rf-side wiring ($dc_rf_pf pF, from dc_block_wires.txt) to the top's rf and rf_sw lines' metal"
 foreach path {0 1 2 3} { puts $report [format "bb_ohm_path%d = %.4f" $path $strap(typ,$path)] }
 foreach path {0 1 2 3} { puts $report [format "bb_ohm_high_path%d = %.4f" $path $strap(max,$path)] }
 puts $report [format "rf_top_ohm = %.4f" $strap(typ,rf)]
 puts $report [format "rf_top_ohm_high = %.4f" $strap(max,rf)]
 puts $report [format "rf_pf = %.4f" [expr {$rf_af * 1e-6 + $dc_rf_pf}]]
 close $report
-foreach path {0 1 2 3} { puts [format "twinband: bb line %d %.2f um" $path $bb_len($path)] }
+foreach path {0 1 2 3} { puts [format "twinband: bb line %d 6.5 um wide down to y %.2f, %.2f squares" $path $bb_ya($path) [bb_total $path $bb_ya($path)]] }
 foreach name $lo_order { puts [format "twinband: %s line %.2f um" $name $lo_len($name)] }
 puts [format "twinband: top rf metal %.4f pF" [expr {$rf_af * 1e-6}]]
 

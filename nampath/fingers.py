@@ -1,5 +1,6 @@
-"""Extracted netlist with each transistor's fingers joined into one device, as the schematic has them, and
-the cap_rfcmim bottom plates' substrate capacitance counted once."""
+"""Extracted netlist with each transistor's fingers joined into one device, as the schematic has them, the
+cap_rfcmim bottom plates' substrate capacitance counted once, shorted dummies dropped and the smallest
+couplings taken to ground."""
 
 import re
 import sys
@@ -11,6 +12,9 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 M5_AREA = 7.136e-18
 M5_PERIMETER = 27.527e-18
 M5_ENCLOSURE = 0.6
+# couplings below this go to ground, but those on the RF nets
+COUPLING_FLOOR = 1e-16
+KEEP = ("rf", "rf_sw")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -140,14 +144,52 @@ def plates(lines):
     return out
 
 
+def shorted(lines):
+    """Lines without the devices whose every terminal is on one net: the dummies, which do nothing."""
+    out = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "Xx" and len(fields) >= 4:
+            model = "sg13_lv_nmos" in fields or "sg13_lv_pmos" in fields
+            nets = fields[1:5] if model else fields[1:3] if "cap_cmim" in fields else None
+            if nets and len(set(nets)) == 1:
+                continue
+        out.append(line)
+    return out
+
+
+def thin(lines, threshold=COUPLING_FLOOR, keep=KEEP, ground="vss"):
+    """Lines with each coupling capacitor under threshold taken to ground at both ends, summed per net.
+
+    A flat IP holds about two thousand couplings under 0.1 fF, 37 fF in all, which slow each transient
+    step by about a third. Couplings to the nets in keep stay as they are, since they carry the LO's
+    leakage to the RF node. Each net keeps its whole capacitance.
+    """
+    grounded = OrderedDict()
+    out = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "Cc" and len(fields) == 4:
+            a, b = fields[1:3]
+            if ground not in (a, b) and not {a, b} & set(keep) and number(fields[3]) < threshold:
+                for net in (a, b):
+                    grounded[net] = grounded.get(net, 0.0) + number(fields[3])
+                continue
+        if fields and fields[0].lower() == ".ends":
+            out += [f"Cthin{index} {net} {ground} {value:.6g}" for index, (net, value) in enumerate(grounded.items())]
+            grounded = OrderedDict()
+        out.append(line)
+    return out
+
+
 def main(source, target):
     with open(source) as handle:
         lines = handle.readlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise FingerError(f"{source} holds no subcircuit")
-    merged = plates(merge(lines))
+    merged = thin(plates(merge(shorted(lines))))
     with open(target, "w") as handle:
-        handle.write("* fingers joined and cap_rfcmim plates counted once by nampath.fingers from " + source + "\n")
+        handle.write("* post-processed by nampath.fingers from " + source + "\n")
         handle.write("\n".join(merged) + "\n")
 
 

@@ -81,3 +81,39 @@ def test_plate_without_its_capacitor_fails():
 def test_plate_capacitor_too_small_fails():
     with pytest.raises(fingers.FingerError, match="less than"):
         fingers.plates([line.replace("3e-15", "1e-15") if line.startswith("C0") else line for line in PLATE])
+
+
+# shorted dummies and thin couplings
+
+def test_shorted_dummies_dropped():
+    lines = ["X0 vdd vdd vdd vdd sg13_lv_pmos w=1u l=1u ng=1",
+             "X1 vss vdd vss vss sg13_lv_nmos w=1u l=1u ng=1",
+             "X2 vss vss cap_cmim w=10u l=10u",
+             "X3 a vss cap_cmim w=10u l=10u",
+             "X4 a a vss rhigh w=0.5u l=10u"]
+    assert fingers.shorted(lines) == lines[1:2] + lines[3:]
+
+
+THIN = [".subckt cell a b c rf vss",
+        "C0 a b 5e-17",
+        "C1 b a 3e-17",
+        "C2 a c 2e-16",
+        "C3 a rf 1e-17",
+        "C4 c vss 1e-15",
+        ".ends cell"]
+
+
+def test_small_couplings_go_to_ground_at_both_ends():
+    lines = fingers.thin(THIN)
+    assert "C0 a b 5e-17" not in lines and "C1 b a 3e-17" not in lines
+    assert {"C2 a c 2e-16", "C3 a rf 1e-17", "C4 c vss 1e-15"} <= set(lines)
+    grounded = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("Cthin")}
+    assert grounded == pytest.approx({"a": 8e-17, "b": 8e-17})
+    assert lines[-1] == ".ends cell"
+
+
+def test_each_net_keeps_its_capacitance():
+    def total(lines, net):
+        return sum(float(line.split()[3]) for line in lines if line.startswith("C") and net in line.split()[1:3])
+    for net in ("a", "b", "c", "rf"):
+        assert total(fingers.thin(THIN), net) == pytest.approx(total(THIN, net))
