@@ -39,7 +39,7 @@ FIX_resonator := rppd rhigh
 FIX_bias      := rppd
 FIX_twinband  := rppd rhigh
 
-DRAWN := rfcore resonator dc_block bias twinband
+DRAWN := rfcore resonator bias twinband
 layout: $(DRAWN:%=build/layout/%_fingers.spice) lef
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/gds_fix.py
@@ -68,7 +68,7 @@ build/layout/twinband.spice: $(LEAVES_twinband:%=build/xschem/%.spice) $(LEVELS_
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-build/layout/dc_block.spice build/layout/bias.spice: build/layout/%.spice: build/xschem/%.spice
+build/layout/bias.spice: build/layout/%.spice: build/xschem/%.spice
 	@mkdir -p $(@D)
 	cp $< $@
 
@@ -79,7 +79,6 @@ build/layout/%_fingers.spice: build/layout/%.gds build/layout/%.spice nampath/fi
 	$(PYTHON) -m nampath.fingers build/extracted/$*.spice $@
 CONFIG_rfcore    := rfcore
 CONFIG_resonator := resonator
-CONFIG_dc_block  := dc_block
 CONFIG_bias      := bias
 CONFIG_twinband  := top
 
@@ -88,9 +87,12 @@ lef: build/layout/twinband.gds
 	@test -s build/lef/twinband.lef || { echo "magic wrote no build/lef/twinband.lef"; exit 1; }
 	$(PYTHON) -m nampath.lef build/lef/twinband.lef
 
-# the committed picture of the layout
-layout-png: build/layout/rfcore.gds layout/rfcore_png.py
-	klayout -zz -r layout/rfcore_png.py -rd gds=build/layout/rfcore.gds -rd png=doc/rfcore_layout.png
+# the committed pictures of the whole IP and of the core
+layout-png: build/layout/twinband.gds build/layout/rfcore.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=build/layout/twinband.gds -rd png=doc/twinband_layout.png \
+		-rd named="rfcore resonator dc_block bias"
+	klayout -zz -r layout/png.py -rd gds=build/layout/rfcore.gds -rd png=doc/rfcore_layout.png \
+		-rd named="switch_bank phase_gen gate_bias"
 
 # the real-number model, built once for every bench and test that runs it
 model: build/model/twinband_model

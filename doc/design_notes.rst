@@ -361,8 +361,12 @@ DC block plate counted twice
 cap_rfcmim's model carries its bottom plate's network to the substrate, and Magic extracts the same
 Metal5 plate again as a wire capacitor from rf to vss: 0.25 pF against the 0.16 pF of the model's
 network at tt, of which about 0.18 pF is the plates themselves. nampath.fingers now takes the plates'
-Metal5 area and perimeter terms of the kit's extraction rules off that capacitor, which leaves the
-0.07 pF of dc_block's rf wiring.
+Metal5 area and perimeter terms of the kit's extraction rules off that capacitor, which left 0.07 pF
+of dc_block's rf wiring (next note). signoff refuses that netlist for dc_block standing alone, because
+it then holds less than half of Magic's capacitance (156 of 336 fF), so the block runs behind the Z_in
+equation and the model take dc_block's schematic, whose cap_rfcmim holds the plates' network once.
+The whole IP takes the drawn dc_block with the copy taken off, and signoff/dc_block.toml judges the
+drawn block's series capacitance on signoff's own extraction, where the copy does not enter.
 
 Device probes on extracted cells
 --------------------------------
@@ -375,6 +379,42 @@ deck gave gm 6.784 mS and output resistance 8.77 kOhm at tt, against 6.785 mS an
 schematic (a scratch run outside CI); the loss of output resistance comes from crossp and crossn's
 wiring under the C1 and C2 plates.
 
+Wiring in series with the switches
+----------------------------------
+
+The first cut of the resonator took its x ports over about 500 um of wiring to res_caps, 0.52 to
+0.55 ohm at the high metal corner, and res_caps' own x pins sat at R_q's ends, from where a single
+Via3 cut (about 20 ohm) and a 1 um Metal3 bus 210 um long reached the C_xg units. None of it was in
+the layout's figures, which stopped at the pins. res_caps now carries its x nodes on TopMetal2 spines
+over the C_xg column, each unit rising on its own via stack, and the resonator's x ports join the
+spines straight. The script counts everything down to the units' bars: 0.072 and 0.075 ohm at the
+high corner. With the bb lines (0.122 ohm) a path's wiring outside rfcore is 0.197 ohm against its
+0.3 ohm budget.
+
+The top first tied vss to rfcore through rfcore's 0.3 um Metal2 pin and the LO lines' shields only,
+and dc_block's guard ring at one corner. rfcore's four driver rails now rise to TopMetal1 on stacks
+along their length, and dc_block's ring is tied on three sides. This is invisible in the C-only
+extraction and was found by reading the layout.
+
+dc_block fed its bottom plates from three Metal5 and TopMetal channels over bare substrate, 0.07 pF
+from rf to vss after the plates' own share was taken off. One channel between the two rows now feeds
+every plate: 0.011 pF in the extraction (0.005 pF by the script's area and perimeter count, which
+leaves out the plates' edge fringe). The whole rf line, with the top's lines, is 0.017 pF by the
+scripts' count and 0.23 ohm at the high corner.
+
+Run time of the extracted IP
+----------------------------
+
+The whole-filter transient on the flat extracted IP ran six times slower per nanosecond than with the
+schematic resonators, and did not finish in the bench's 20 minutes. The default solver's factor
+time had grown 25 times on the 2,400 coupling capacitors. With ``.options klu`` in the whole-IP decks
+the factor time falls back near the schematic's, and nampath.fingers takes the 1,500 couplings under
+0.1 fF (37 fF in all) to ground at both ends, except those on rf and rf_sw, which carry the LO's
+leakage; each net keeps its whole capacitance. It also drops the dummies, whose terminals all sit on
+one net. Together these made the transient about three times faster (scratch runs of 1 ns at
+ff_cold: 22.4 s with the default solver, 7.6 s with KLU, 5.7 s with KLU and the thinned couplings;
+timings vary by 30 % from run to run on this machine).
+
 Trim for a real die
 -------------------
 
@@ -382,11 +422,14 @@ The code table held one code per simulated corner, keyed by process. Nothing tel
 and a tt or ff die at 85 C had no code. A die's production code is now the code with the highest
 |Z_BB| at the carriers' 20 MHz offset at 27 C, which is the code of least passband loss, and one table
 of offsets by temperature, in bands of 15 C, is added to it for every die. ``make codes`` writes both
-from trim runs of the schematic resonator for dies at tt, ss and ff and the two passive crossings, at
-every 5 C from -30 to 85 C, and records the centre at the applied code (doc/records/trim_temperature.csv).
-The worst error is 1.27 MHz (ff die at 70 C), with no miss of 1.5 MHz. Bands of 10 C did worse
-(1.52 MHz in a scratch evaluation of the same runs), because the error is set mostly by each die's
-own code step at 27 C and by how alike the dies drift, not by the band's width.
+from trim runs of the drawn resonator, which is what a die's measurement sees, for dies at tt, ss and
+ff and the two passive crossings, at every 5 C from -30 to 85 C, and records the centre at the applied
+code (doc/records/trim_temperature.csv). The worst error is 1.43 MHz (ff die at 70 C), with no miss of
+1.5 MHz. The drawn resonator's centre lies about 0.5 MHz below the schematic's at the same code (19.4
+against 19.9 MHz at tt, code 5), from the bank's switch wiring; with codes taken from schematic runs
+the worst error was 1.27 MHz. Bands of 10 C did worse than 15 C in a scratch evaluation of the same
+runs (1.52 against 1.36 MHz), because the error is set mostly by each die's own code step at 27 C and
+by how alike the dies drift, not by the band's width.
 
 Noise figure estimate
 =====================
