@@ -147,10 +147,13 @@ signoff: netlists layout model
 	@status=0; $(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) $(SIGNOFF_LOGS) || status=$$?; \
 	for log in $(SIGNOFF_LOGS); do echo "== $$log"; cat $$log; done; exit $$status
 
+# twinband's benches take every core; the block and top configurations' DRC, LVS and short rows run
+# beside them on one core each, so that no whole-filter run is starved past its time limit
+CORES_twinband := $(shell nproc)
 build/signoff-logs/%.log:
 	@mkdir -p $(@D)
-	@echo "signoff run signoff/$*.toml"
-	@signoff run signoff/$*.toml > $@ 2>&1 || { echo "signoff run signoff/$*.toml exited $$?" >> $@; exit 1; }
+	@echo "signoff run -j $(or $(CORES_$*),1) signoff/$*.toml"
+	@signoff run -j $(or $(CORES_$*),1) signoff/$*.toml > $@ 2>&1 || { echo "signoff run signoff/$*.toml exited $$?" >> $@; exit 1; }
 
 test: netlists pytest straps signoff
 

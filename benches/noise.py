@@ -9,7 +9,7 @@ START, STOP, PER_DECADE = 4e6, 80e6, 300
 # passbands' offset from the LO
 OFFSET = 20e6
 # R_q of res_caps
-R_Q = "n.xres.xcaps.xr1.nr1"
+R_Q = "n.xres.xcaps.xrq.nr1"
 # equivalent against the equation
 LOSS_TOLERANCE_DB = 0.01
 

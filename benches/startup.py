@@ -6,9 +6,11 @@ from nampath import blocks, codes, commonmode, spice
 
 RAMP = 1e-6
 STOP = 10e-6
-# The LO runs for the last 100 ns: the pair averages settle within 30 ns of its start, and a 200 ns
-# run gave the same figures within 0.002 mV at twice the CPU (design notes, Start-up figure)
-LO_START = STOP - 100e-9
+# The LO runs for the last 60 ns: the pair averages settle within 30 ns of its start, and runs of
+# 200 and 100 ns gave the same figures (design notes, Start-up figure)
+LO_START = STOP - 60e-9
+# longest step while the LO is held; the supply ramps over 1 us and the common mode settles in microseconds
+HELD_STEP = 10e-9
 IREF_LATE = 5e-6
 # 49 LO periods, so the average holds no LO ripple
 AVERAGE = 49 / blocks.F_LO
@@ -70,7 +72,7 @@ xdut rf lo_ip lo_in lo_qp lo_qn code3 code2 code1 code0 iref vdd_lo vdd_a 0 twin
 .options method=gear reltol=1e-4 klu
 .control
 save {saved}
-tran 1n {STOP:.6g}
+tran 1n {STOP:.6g} 0 {HELD_STEP:.6g}
 {means}
 {peaks}
 .endc

@@ -115,7 +115,8 @@ run of the legal-state case at tt outside CI, with the pair averages written out
 within 30 ns of the LO's start and then stayed within 0.01 mV. The LO now runs for the last 100 ns.
 The same case at tt gave 0.9657 mV of error against 0.9652 mV with 200 ns, and 1.249 V of peak V_GS
 in both; ``signoff sim`` of the bench at ff_cold gave 6.874 mV and 1.265 V against the CI run's
-6.875 mV and 1.265 V. One case took 197 s of CPU alone, against 373 s.
+6.875 mV and 1.265 V. One case took 197 s of CPU alone, against 373 s. It was later cut to 60 ns
+(CI time with the whole IP, below).
 
 Output resistance of the gm_cell
 --------------------------------
@@ -210,7 +211,8 @@ while the switch is off, so the swing fell only from 93 % to 92 % of vdd_lo. Wit
 gate_bias takes every current from ibg. While ibg is absent its output stage is unbiased and vgb drifts
 (0.2 to 0.4 V in scratch runs, up to 1.1 V in one with the bias block present and iref missing). If
 the LO ran in that state the gate tops could reach 2 V, so iref must be present before the LO starts.
-The start-up cases all start the LO after iref.
+The start-up cases all start the LO after iref. A later run with iref absent throughout did not bear
+this out (Start-up with iref absent, below).
 
 gate_bias loops
 ---------------
@@ -309,14 +311,18 @@ benches were phases, switch, gate_bias, gm, cmfb, kick and trim. Everything held
 - pulse_width_max: 25.82 % at ff/1.08 V/85 C and 25.63 % at ss with bcs passives, against 25.5 %.
   The windows stay inside 24 to 26 % and the overlaps under 5 ps (4.3 ps at ff/1.08 V/85 C).
 - load_headroom: 24.0 mV at ff/1.08 V/85 C against 25 mV; the gm_cell's outputs sit at 0.176 V there.
-- centre_trim: the committed table is keyed by process and temperature, and its ss and ff entries were
-  set with passives that follow the transistors. With the passives the other way, its code gives
-  24.2 MHz (ss, bcs) and 16.5 MHz (ff, wcs). Code 7 brings the fast part back to 20.3 MHz, which is
+- centre_trim: the committed table was keyed by process and temperature, and its ss and ff entries
+  were set with passives that follow the transistors. With the passives the other way, its code gave
+  24.2 MHz (ss, bcs) and 16.5 MHz (ff, wcs). Code 7 brought the fast part back to 20.3 MHz, which is
   what the production step (the entry with the least loss) finds.
-- The table has no entry for ff at 85 C, so the trim bench stops there.
+- The table had no entry for ff at 85 C, so the trim bench stopped there.
 - rf_node_capacitance misses by the same 0.05 pF as at the four corners.
 
-These cases are listed here and gate nothing.
+These cases are listed here and gate nothing. The two trim items are gone with the production codes
+(Trim for a real die, below): ``make codes`` trims the passive crossings as dies of their own and
+records them at every 5 C. With the resonators drawn, cmfb, kick and gm were run again outside CI at
+the same three crossings, the first two on the drawn resonator; all held except load_headroom, 24.0 mV
+at ff, 1.08 V and 85 C as before.
 
 The whole IP drawn
 ==================
@@ -430,6 +436,49 @@ against 19.9 MHz at tt, code 5), from the bank's switch wiring; with codes taken
 the worst error was 1.27 MHz. Bands of 10 C did worse than 15 C in a scratch evaluation of the same
 runs (1.52 against 1.36 MHz), because the error is set mostly by each die's own code step at 27 C and
 by how alike the dies drift, not by the band's width.
+
+Start-up with iref absent
+-------------------------
+
+The start-up deck was run once outside CI at the four corners on the whole IP extracted, with iref
+absent for the whole 10 us and the LO running for its last 100 ns (a scratch configuration beside the
+project's, since the case is no row). vgb, held by gate_bias with no bias current, sat at 0.14, 0.08,
+0.33 and 0.16 V at tt, ss_hot, ss_cold and ff_cold, and the highest V_GS of any switch was 0.81, 0.81,
+0.96 and 0.77 V, against the lv oxide's 1.32 V. The switches are safe, so the README gives this case
+in place of its warning; the filter does not filter in that state.
+
+The noise bench after the redesign
+----------------------------------
+
+R_q of res_caps was renamed XRq when res_caps was redrawn for the MOS C_xg, and the noise bench, which
+looks R_q's noise up by name, stopped at every corner with "no noise entry for the poly resistors".
+signoff printed the stretch row noise_figure as not measured. The bench now names XRq; at tt the
+estimate is 9.54 dB (a ``signoff sim`` of the bench outside CI), against 9.3 dB before the redesign.
+
+Faults that rebuild the whole IP
+--------------------------------
+
+The switch-width fault makes every switch 14 times wider in the schematic and in rfcore's script.
+Its build ran ``make layout``, which redraws the top around the wider core; the core then overlaps
+the top's rings, and the top's extraction stopped on vdd_a shorted to vss, so the fault's build
+failed, which signoff counts as no catch. Both faults of the models configuration judge a row whose
+bench reads rfcore alone (model_supp_1860 and pulse_centres), so they now rebuild rfcore's extracted
+netlist and nothing above it.
+
+CI time with the whole IP
+-------------------------
+
+The first CI run with the whole IP drawn (commit badcab3) took 38.7 minutes. ``make signoff`` started
+the six configurations side by side, each with every core, and the start-up bench's three cases ran
+the flat IP for 10 us each, the LO for the last 100 ns of them; in a later run of the models
+configuration alone, each corner's three cases took 385 to 539 s side by side. Two changes:
+
+- The start-up bench runs the LO for the last 60 ns and takes steps of at most 10 ns while the LO is
+  held. The pair averages settle within 30 ns of the LO's start (Start-up figure), and the average
+  takes the last 25 ns. At tt the bench gave 0.619 mV and 1.248 V against 0.618 mV and 1.248 V with
+  100 ns and 1 ns steps, and took 4.5 minutes for its three cases side by side against 7.6 minutes
+  at tt in the run above (``signoff sim`` of the bench outside CI, beside a run of the mc bench).
+- The models configuration takes every core, and the block and top configurations one core each.
 
 Noise figure estimate
 =====================

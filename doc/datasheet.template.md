@@ -5,13 +5,16 @@ handset receiver. It hangs off the RF node between the antenna port and the LNA 
 downlink carriers at 1940 and 1980 MHz together, while it shunts the transmitter leak at 1860 MHz
 and blockers below it. Four nMOS switches, clocked by 25 % phases of a 1960 MHz LO, transfer a
 differential gyrator-C resonator centred at 20 MHz up to RF, so the node's impedance is high
-20 MHz either side of the LO and low elsewhere. The centre is set by a 4-bit code per corner.
+20 MHz either side of the LO and low elsewhere. The centre is set by a 4-bit code: each die's
+production code, found once at 27 C, plus a committed offset by die temperature.
 
-Every figure below comes from {{run}}, unless it is marked as a model record. A figure marked
-extracted comes from transistors with the drawn core (rfcore) extracted, capacitance only, and
-the other blocks as schematics. Schematic means transistor schematics throughout. Model means the
-real-number SystemVerilog model in Verilator, with its parameters taken from block runs of the same
-corner.
+Every figure below comes from {{run}}, unless it is marked as a model record. Every block is
+drawn. A figure marked extracted comes from transistors with the layout extracted, capacitance
+only, and the layout scripts' wire resistances in series where they are drawn: the whole IP (the top
+cell twinband) in the whole-filter benches, and each block alone in its block bench. Schematic means
+transistor schematics throughout; the Views column of the rows says which blocks a bench takes as
+schematics. Model means the real-number SystemVerilog model in Verilator, with its parameters taken
+from block runs of the same corner.
 
 ## Pins
 
@@ -29,18 +32,26 @@ corner.
 Each LO pin drives one NOR input of each of two phases. The LO must be rail-to-rail at vdd_lo with
 edges of about 30 ps. The table gives the pin's input capacitance, as the charge taken from the
 source over the high half period divided by vdd, and the power that a CMOS buffer at vdd_lo spends
-charging it (C V² f), from the lo_pins bench with the core extracted.
+charging it (C V² f), from the lo_pins bench with rfcore extracted.
 
 {{pins}}
 
-iref must be present before the LO starts. With all four LO pins low, every phase is high and
-every switch is off, which is the LO-absent state. The code is applied by temperature from the
-committed table data/cap_codes.csv.
+With all four LO pins low, every phase is high and every switch is off, which is the LO-absent
+state. With iref absent and the LO running, gate_bias is unbiased, yet vgb stays low and the switches
+stay safe: in a start-up case with iref absent for the whole 10 us and the LO running for its last
+100 ns, on the whole IP extracted and run once outside CI, vgb held 0.14, 0.08, 0.33 and 0.16 V and
+the peak V_GS of any switch was 0.81, 0.81, 0.96 and 0.77 V at tt, ss_hot, ss_cold and ff_cold,
+against the lv oxide's 1.32 V. The filter does not filter in that state.
+
+The code is the die's production code from data/production_codes.csv, found once at 27 C as the
+code of least passband loss, plus the offset for the die's temperature from data/code_offsets.csv,
+in bands of 15 C from -30 to 85 C. `make codes` writes both from trim runs of the extracted
+resonator.
 
 ## Power
 
 Power per supply, averaged over the whole-filter bench's 50 ns window with the five test tones,
-core extracted.
+whole IP extracted.
 
 {{power}}
 
@@ -82,9 +93,18 @@ LO tuning from 1930 to 1990 MHz with the code held at the corner's entry. The ca
 
 ![tuning](datasheet_tuning.png)
 
-The drawn core:
+## Layout and views
 
-![layout](rfcore_layout.png)
+The whole IP, 654.8 by 882.95 um: rfcore at the top centre, dc_block at the top left, bias at the
+top right, the I and Q resonators below, mirrored about the core's axis, inside rings of vdd_lo,
+vdd_a and vss, with the pins of the table above on the edge. `make lef` writes its abstract
+(build/lef/twinband.lef: size, pins, obstructions), and xschem/twinband.sym places it in a schematic.
+
+![layout](twinband_layout.png)
+
+The drawn core, rfcore:
+
+![core](rfcore_layout.png)
 
 ## Logic
 
