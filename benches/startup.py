@@ -6,8 +6,8 @@ from nampath import blocks, codes, commonmode, spice
 
 RAMP = 1e-6
 STOP = 10e-6
-# The LO runs for the last 60 ns: the pair averages settle within 30 ns of its start, and runs of
-# 200 and 100 ns gave the same figures (design notes, Start-up figure)
+# The LO runs for the last 60 ns: the pair averages settle within 30 ns of its start, and 60, 100 and
+# 200 ns runs gave the same figures (design notes, Start-up figure and CI time with the whole IP)
 LO_START = STOP - 60e-9
 # longest step while the LO is held; the supply ramps over 1 us and the common mode settles in microseconds
 HELD_STEP = 10e-9

@@ -329,7 +329,10 @@ The whole IP drawn
 
 Every block is now drawn, each by one Magic script under layout/, and the top cell twinband places
 rfcore, the two resonators, dc_block and bias. The notes below are in the order in which the failures
-were met.
+were met. In the CI run of commit 9e63007 every binding row held at every corner with the whole IP
+extracted: loss at ff_cold 3.23 / 3.26 dB (3.20 / 3.23 dB with only the core drawn, CI run of commit
+57d669c), supp_1860 and supp_1780 at ss_hot 8.58 and 9.37 dB with every wire's resistance in the
+path.
 
 MIM area
 --------
@@ -380,7 +383,9 @@ Device probes on extracted cells
 The gm deck reads the gm_cell's V_dsat and currents from its devices by name, and the noise bench
 splits the resonator's noise by device. Extraction renumbers devices, so the gm deck, the gm_cell run
 behind the model, and the noise bench's resonator run stay on the schematic leaves, while cmfb, kick,
-the baseband runs and the whole-filter benches take the drawn resonator. On the drawn gm_cell the gm
+the baseband runs and the whole-filter benches take the drawn resonator. The gate_bias deck holds
+gate_bias's loops dead at its inner nodes by name, so it stays on the schematic leaf as well, as it
+has since rfcore was first drawn; its loops are inside the drawn core in every whole-IP run. On the drawn gm_cell the gm
 deck gave gm 6.784 mS and output resistance 8.77 kOhm at tt, against 6.785 mS and 9.17 kOhm on the
 schematic (a scratch run outside CI); the loss of output resistance comes from crossp and crossn's
 wiring under the C1 and C2 plates.

@@ -12,8 +12,8 @@ Every figure below comes from {{run}}, unless it is marked as a model record. Ev
 drawn. A figure marked extracted comes from transistors with the layout extracted, capacitance
 only, and the layout scripts' wire resistances in series where they are drawn: the whole IP (the top
 cell twinband) in the whole-filter benches, and each block alone in its block bench. Schematic means
-transistor schematics throughout; the Views column of the rows says which blocks a bench takes as
-schematics. Model means the real-number SystemVerilog model in Verilator, with its parameters taken
+transistor schematics throughout; the rows' from column gives each figure's view, and names the
+blocks that a bench holds as schematics where it holds some. Model means the real-number SystemVerilog model in Verilator, with its parameters taken
 from block runs of the same corner.
 
 ## Pins
@@ -74,7 +74,9 @@ the switched circuit and the clock edges. A negative entry means that the term l
 ## Curves
 
 The passband response is the model's gain at each corner with the extracted transistors' five
-tones as points.
+tones as points from {{run}}. The model curves here and below are records from `make records`,
+run outside CI on the tree of commit 9e63007 with the model's parameters from block runs of rfcore
+and the resonator extracted.
 
 ![passband](datasheet_passband.png)
 
@@ -88,7 +90,7 @@ resonators' compression.
 
 ![compression](datasheet_compression.png)
 
-LO tuning from 1930 to 1990 MHz with the code held at the corner's entry. The carriers are taken
+LO tuning from 1930 to 1990 MHz with the code held at the corner's die code. The carriers are taken
 20 MHz either side of the LO and the transmitter leak 100 MHz below it.
 
 ![tuning](datasheet_tuning.png)
