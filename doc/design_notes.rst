@@ -473,8 +473,13 @@ netlist and nothing above it.
 CI time with the whole IP
 -------------------------
 
-The first CI run with the whole IP drawn (commit badcab3) took 38.7 minutes. ``make signoff`` started
-the six configurations side by side, each with every core, and the start-up bench's three cases ran
+The first CI run with the whole IP drawn (commit badcab3) took 38.7 minutes and failed: the
+switch-width fault's build (above), and the models configuration's spec check, for a reason that the
+part of its output on record does not name; its run folders were not kept. In a later run of that
+configuration the noise bench's stop (above) showed as a note on a stretch row, not as a failure, so
+the likeliest cause is a whole-filter run over its time limit under the load below; that was not
+confirmed. ``make signoff`` started the six configurations side by side, each with every core, and
+the start-up bench's three cases ran
 the flat IP for 10 us each, the LO for the last 100 ns of them; in a later run of the models
 configuration alone, each corner's three cases took 385 to 539 s side by side. Two changes:
 

@@ -150,9 +150,8 @@ switched circuit against the equation. The equation takes all of C_rf as a shunt
 coupling to the bb nodes, which is why the last term is negative.
 
 The model records in `doc/records/` (suppression from 1.7 to 2.1 GHz, blocker compression, LO tuning
-from 1930 to 1990 MHz, at the four corners, from `make records`) are model figures.
-They were run by `make records` on the tree of commit 9e63007, with the model's parameters from
-block runs of rfcore and the resonator extracted. With the code held at each corner's die code, the
+from 1930 to 1990 MHz, at the four corners) are model figures, run by `make records` on the tree of
+commit 9e63007 with the model's parameters from block runs of rfcore and the resonator extracted. With the code held at each corner's die code, the
 passbands follow the LO from 1930 to 1990 MHz: across the range the loss moves by at most 0.024 dB
 and the suppression 100 MHz below the LO by at most 0.14 dB. The transconductors compress the weaker
 passband by 1 dB for a blocker at 1860 MHz of +2.9 to +6.0 dBm available power; the switches are
