@@ -320,9 +320,9 @@ benches were phases, switch, gate_bias, gm, cmfb, kick and trim. Everything held
 
 These cases are listed here and gate nothing. The two trim items are gone with the production codes
 (Trim for a real die, below): ``make codes`` trims the passive crossings as dies of their own and
-records them at every 5 C. With the resonators drawn, cmfb, kick and gm were run again outside CI at
-the same three crossings, the first two on the drawn resonator; all held except load_headroom, 24.0 mV
-at ff, 1.08 V and 85 C as before.
+records them at every 5 C. With the resonator redesigned for the kit's MIM area, cmfb, kick and gm
+were run again outside CI at the same three crossings, on the schematic resonator; all held except
+load_headroom, 24.0 mV at ff, 1.08 V and 85 C as before. They were not run on the drawn resonator.
 
 The whole IP drawn
 ==================
