@@ -150,7 +150,7 @@ def shorted(lines):
     for line in lines:
         fields = line.split()
         if fields and fields[0][0] in "Xx" and len(fields) >= 4:
-            model = "sg13_lv_nmos" in fields or "sg13_lv_pmos" in fields
+            model = any(name in fields for name in MOS)
             nets = fields[1:5] if model else fields[1:3] if "cap_cmim" in fields else None
             if nets and len(set(nets)) == 1:
                 continue
