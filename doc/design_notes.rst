@@ -402,6 +402,14 @@ spines straight. The script counts everything down to the units' bars: 0.072 and
 high corner. With the bb lines (0.122 ohm) a path's wiring outside rfcore is 0.197 ohm against its
 0.3 ohm budget.
 
+The four bb lines are all on TopMetal2 but are not of one length and width, as the plan asked. The
+core's bb pins sit at four heights, and the I and Q resonators' x pins at two, so lines of one shape
+would cross or detour. Each line instead runs 6.5 um wide down its column and then as a wide block to
+its pin, and the script lengthens each 6.5 um part until all four have the same number of squares
+(0.122 ohm at the high corner). Their capacitances were not evened: Magic's wiring capacitance on bb0
+to bb3 in the whole IP's extraction is 1072, 1074, 1145 and 1119 fF (read from build/extracted,
+outside CI), so the two nodes of a pair differ by at most 72 fF beside about 36 pF of C_xg each.
+
 The top first tied vss to rfcore through rfcore's 0.3 um Metal2 pin and the LO lines' shields only,
 and dc_block's guard ring at one corner. rfcore's four driver rails now rise to TopMetal1 on stacks
 along their length, and dc_block's ring is tied on three sides. This is invisible in the C-only
