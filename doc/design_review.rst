@@ -276,3 +276,22 @@ The other findings of that review (H1 to H3, H5 and H6) concern the 8-path versi
      - As G1: a production code per die, found by measurement at 27 C, plus the shared offsets by
        temperature.
      - as G1
+
+Finding of the review of the documents
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The code record holds only at each die's corner supply; iref was not stated constant; an
+       extracted figure joins each transistor's fingers (ng).
+     - minor
+     - The README and datasheet state all three.
+     - none: documents only

@@ -46,7 +46,7 @@ axis. Rings of vdd_lo, vdd_a and vss run round it, with the pins on its edge. It
 | lo_ip, lo_in | input | LO I, differential, rail-to-rail at vdd_lo |
 | lo_qp, lo_qn | input | LO Q, 90 degrees behind I |
 | code3 .. code0 | input | cap code, static CMOS levels at vdd_a |
-| iref | input | 20 µA reference current into the IP |
+| iref | input | 20 µA reference current into the IP, held constant over temperature and supply |
 | vdd_lo | supply | phase generator and drivers |
 | vdd_a | supply | resonators and bias |
 | vss | ground | the one ground, which also taps the substrate |
@@ -56,9 +56,15 @@ finds the code once per die at 27 C by measurement, as the code of least loss at
 `data/production_codes.csv` gives that code for dies at tt, ss and ff and the two passive crossings,
 from trim runs of the extracted resonator. The system adds the offset for the die temperature from
 `data/code_offsets.csv` (bands of 15 C from -30 to 85 C). Nothing in the table is keyed by a process
-corner. `make codes` writes both files and the record `doc/records/trim_temperature.csv`: the
-centre at the applied code for each of those dies at every 5 C from -30 to 85 C, at most 1.43 MHz
-from 20 MHz (ff die at 70 C), with no miss of the 1.5 MHz aim.
+corner. The offsets assume that iref holds 20 µA over temperature and supply: the transconductors'
+tails mirror it, so a reference that moves with temperature moves the centre with it. The trim runs
+behind the production codes and the record take each die at its corner's supply: 1.2 V for the tt
+die, 1.08 V for the two ss dies (ss and ss_bcs), 1.32 V for the two ff dies (ff and ff_wcs). The
+scheme does not follow vdd_a, so at the other supplies of the 1.08 to 1.32 V range the held code was
+seen, in trim runs outside CI, to miss the 1.5 MHz aim, for example for the ff die at 70 C at 1.08
+and 1.2 V. `make codes` writes both files and the record `doc/records/trim_temperature.csv`: the
+centre at the applied code for each of those dies, at its corner's supply, at every 5 C from -30 to
+85 C, at most 1.43 MHz from 20 MHz (ff die at 70 C), with no miss of the 1.5 MHz aim.
 
 For integration, `make lef` writes the top's abstract from Magic (`build/lef/twinband.lef`: size,
 pins, obstructions) and checks it against the port table, and `xschem/twinband.sym` places the IP in

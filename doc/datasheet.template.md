@@ -11,8 +11,11 @@ production code, found once at 27 C, plus a committed offset by die temperature.
 Every figure below comes from {{run}}, unless it is marked as a model record. Every block is
 drawn. A figure marked extracted comes from transistors with the layout extracted, capacitance
 only, and the layout scripts' wire resistances in series where they are drawn: the whole IP (the top
-cell twinband) in the whole-filter benches, and each block alone in its block bench. Schematic means
-transistor schematics throughout; the rows' from column gives each figure's view, and names the
+cell twinband) in the whole-filter benches, and each block alone in its block bench. Each
+transistor's fingers, which Magic writes as separate devices, are joined into one multi-finger
+device (ng) as the schematic holds it; with the fingers simulated as separate single-finger
+devices, in a run outside CI, the same layout gave narrower gate pulses and supp_1780 below 9 dB at
+ss_hot. Schematic means transistor schematics throughout; the rows' from column gives each figure's view, and names the
 blocks that a bench holds as schematics where it holds some. Model means the real-number SystemVerilog model in Verilator, with its parameters taken
 from block runs of the same corner.
 
@@ -24,7 +27,7 @@ from block runs of the same corner.
 | lo_ip, lo_in | input | LO I, differential, rail-to-rail at vdd_lo |
 | lo_qp, lo_qn | input | LO Q, 90 degrees behind I |
 | code3 .. code0 | input | cap code, static CMOS levels at vdd_a |
-| iref | input | 20 µA reference current into the IP |
+| iref | input | 20 µA reference current into the IP, held constant over temperature and supply |
 | vdd_lo | supply | phase generator and drivers, 1.08 to 1.32 V |
 | vdd_a | supply | resonators and bias, 1.08 to 1.32 V |
 | vss | ground | one ground, which also taps the substrate |
@@ -46,7 +49,12 @@ against the lv oxide's 1.32 V. The filter does not filter in that state.
 The code is the die's production code from data/production_codes.csv, found once at 27 C as the
 code of least passband loss, plus the offset for the die's temperature from data/code_offsets.csv,
 in bands of 15 C from -30 to 85 C. `make codes` writes both from trim runs of the extracted
-resonator.
+resonator, with each die at its corner's supply: 1.2 V for the tt die, 1.08 V for the two ss dies
+(ss and ss_bcs), 1.32 V for the two ff dies (ff and ff_wcs). The scheme does not follow vdd_a: at the
+other supplies of the 1.08 to 1.32 V range the held code was seen, in trim runs outside CI, to miss
+the 1.5 MHz aim, for example for the ff die at 70 C at 1.08 and 1.2 V. The offsets assume that iref
+holds 20 µA over temperature and supply, since the transconductors' tails mirror it and the centre
+follows it.
 
 ## Power
 
