@@ -498,6 +498,16 @@ configuration alone, each corner's three cases took 385 to 539 s side by side. T
   at tt in the run above (``signoff sim`` of the bench outside CI, beside a run of the mc bench).
 - The models configuration takes every core, and the block and top configurations one core each.
 
+The CI run of commit d38b15d, a change to documents alone, failed on time alone: the filter bench
+at ff_cold passed its 20 minutes and the image bench at tt its 10. Every other row passed, and the
+figures read against the run of commit 9e63007 (function_typical, zin_equation, power, the
+mismatch rows, startup, centre_trim_drawn) were the same. That machine (8 Xeon cores at 2.0 GHz) is slower than the one the
+limits were set on: the image bench alone on it, idle, took 11.0 minutes at tt against about 4
+before, and beside the other configurations the whole-filter runs took 13 to 15 minutes at tt and
+ss. The rfcore configuration's drive deck at ff_cold took 24 of its 30 minutes. The models and
+rfcore configurations now set patience = 3, which triples every time-out; a run still over its
+limit fails.
+
 Noise figure estimate
 =====================
 
