@@ -506,7 +506,10 @@ limits were set on: the image bench alone on it, idle, took 11.0 minutes at tt a
 before, and beside the other configurations the whole-filter runs took 13 to 15 minutes at tt and
 ss. The rfcore configuration's drive deck at ff_cold took 24 of its 30 minutes. The models and
 rfcore configurations now set patience = 3, which triples every time-out; a run still over its
-limit fails.
+limit fails. The CI run of commit a8a5aa3 then passed in 62.1 minutes on the same machine, over the
+30 minutes aimed at, with the figures of the run of commit 9e63007 in the rows compared (loss,
+suppression, model agreement, power, start-up, image, mismatch); there the filter bench took 22
+minutes at ff_cold and the image bench 11 at tt.
 
 Noise figure estimate
 =====================

@@ -180,7 +180,10 @@ switch was 0.81, 0.81, 0.96 and 0.77 V at tt, ss_hot, ss_cold and ff_cold, again
 
 The CI run of commit 9e63007 took 22.6 minutes on 8 cores, against the 30 minutes aimed at. The run
 before it, of commit badcab3, took 38.7 minutes and failed; the design notes (CI time with the whole
-IP) give the cause and the change.
+IP) give the cause and the change. The CI run of commit a8a5aa3 passed in 62.1 minutes on a slower
+machine (8 Xeon cores at 2.0 GHz), over the 30 minutes aimed at, with the same figures in the rows
+compared (loss, suppression, model agreement, power, start-up, image, mismatch); the models and
+rfcore configurations now triple every time-out, for the reason the design notes give.
 
 ## Using it
 
