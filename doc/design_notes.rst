@@ -499,17 +499,17 @@ configuration alone, each corner's three cases took 385 to 539 s side by side. T
 - The models configuration takes every core, and the block and top configurations one core each.
 
 The CI run of commit d38b15d, a change to documents alone, failed on time alone: the filter bench
-at ff_cold passed its 20 minutes and the image bench at tt its 10. Every other row passed, and the
-figures read against the run of commit 9e63007 (function_typical, zin_equation, power, the
-mismatch rows, startup, centre_trim_drawn) were the same. That machine (8 Xeon cores at 2.0 GHz) is slower than the one the
-limits were set on: the image bench alone on it, idle, took 11.0 minutes at tt against about 4
-before, and beside the other configurations the whole-filter runs took 13 to 15 minutes at tt and
-ss. The rfcore configuration's drive deck at ff_cold took 24 of its 30 minutes. The models and
-rfcore configurations now set patience = 3, which triples every time-out; a run still over its
-limit fails. The CI run of commit a8a5aa3 then passed in 62.1 minutes on the same machine, over the
-30 minutes aimed at, with the figures of the run of commit 9e63007 in the rows compared (loss,
-suppression, model agreement, power, start-up, image, mismatch); there the filter bench took 22
-minutes at ff_cold and the image bench 11 at tt.
+at ff_cold ran past its 20 minutes and the image bench at tt past its 10. Every other row passed,
+and the figures read against the run of commit 9e63007 (function_typical, zin_equation, power, the
+mismatch rows, startup, centre_trim_drawn) were the same. That machine (8 Xeon cores at 2.0 GHz)
+is slower than the one the limits were set on: the image bench alone on it, idle, took 11.0
+minutes at tt against about 4 before, and beside the other configurations the filter bench took 15
+to 17 minutes at tt and ss. The rfcore configuration's drive deck at ff_cold took 24 of its 30
+minutes. The models and rfcore configurations now set patience = 3, which triples every time-out;
+a run still over its limit fails. The CI run of commit a8a5aa3 then passed in 62.1 minutes on the
+same machine, over the 30 minutes aimed at, with the figures of the run of commit 9e63007 in the
+rows compared (loss, suppression, model agreement, power, start-up, image, mismatch); there the
+filter bench took 22 minutes at ff_cold and the image bench 11 at tt.
 
 Noise figure estimate
 =====================
