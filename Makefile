@@ -12,7 +12,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .SECONDEXPANSION:
-.PHONY: all netlists layout lef layout-png straps model records codes datasheet sim test pytest signoff clean
+.PHONY: all netlists layout lef layout-png straps wide-metal model records codes datasheet sim test pytest signoff clean
 
 all: netlists
 
@@ -140,6 +140,12 @@ pytest: model
 straps: build/layout/twinband.gds
 	$(PYTHON) -m nampath.wires
 
+# TopMetal2 beside wide lines (TM2.bR), which the kit's deck finds nothing of in these layouts;
+# bias has no TopMetal2 of its own
+WIDE_METAL := rfcore resonator dc_block twinband
+wide-metal: build/layout/twinband.gds
+	$(PYTHON) -m nampath.wide_metal $(foreach cell,$(WIDE_METAL),build/layout/$(cell).gds:$(cell))
+
 # every configuration side by side, each into its own log, printed whole once all have ended
 SIGNOFF_LOGS := $(CONFIGS:signoff/%.toml=build/signoff-logs/%.log)
 signoff: netlists layout model
@@ -155,7 +161,7 @@ build/signoff-logs/%.log:
 	@echo "signoff run -j $(or $(CORES_$*),1) signoff/$*.toml"
 	@signoff run -j $(or $(CORES_$*),1) signoff/$*.toml > $@ 2>&1 || { echo "signoff run signoff/$*.toml exited $$?" >> $@; exit 1; }
 
-test: netlists pytest straps signoff
+test: netlists pytest straps wide-metal signoff
 
 clean:
 	rm -rf build

@@ -206,7 +206,7 @@ times the gate swing. With C_c at 4.5 pF the start-up bench gave V_GS peaks of 1
 while the switch is off, so the swing fell only from 93 % to 92 % of vdd_lo. With one 27.5 um plate
 (1.1 pF) the gate keeps about 80 % of vdd_lo and the peaks are 1.25 / 1.22 / 1.28 / 1.26 V. R_B became
 1.9 kOhm to keep the settling near 3 ns. The effective R_SW at ss_hot rose from 6.2 to 6.75 ohm
-(extracted), inside the 8 ohm row with the straps' 0.48 ohm added.
+(extracted), inside the 8 ohm row with the straps' 0.49 ohm added.
 
 gate_bias takes every current from ibg. While ibg is absent its output stage is unbiased and vgb drifts
 (0.2 to 0.4 V in scratch runs, up to 1.1 V in one with the bias block present and iref missing). If
@@ -292,6 +292,13 @@ Layout
 - The first strap figure was 0.63 ohm at the high metal corner, mostly from the Metal5 exit and the
   TopVia2 at the joins. A TopMetal1 spine carrying the pin, TopMetal2 bb columns and taller joins
   brought it to 0.48 ohm.
+- TM2.bR wants 5 um of space beside a TopMetal2 line wider than 5 um wherever the two run side by
+  side for more than 50 um, and the kit's KLayout deck reports none of it on these layouts. The bb
+  columns stand 2 um apart, so they are 5 um wide between their 6.5 um TopVia2 pads, which keeps each
+  wide part under 20 um long. That costs 0.016 ohm on the worst path (0.493 ohm at the high metal
+  corner); 5 um columns with 5 um pads would give 0.538 ohm, over the budget. In the top, bb line 0's
+  block stops 5 um short of line 2's. ``make wide-metal`` holds every layout with TopMetal2 to the
+  rule.
 - A single cap_cmim plate has no TopMetal1 tabs, since the generator adds them only for ny > 1; the gate
   riser runs onto the plate's own TopMetal1.
 - The layout fault first went uncaught because ``make layout`` also extracts, and signoff's extract

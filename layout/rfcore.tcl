@@ -13,6 +13,9 @@ set join_wide 12.0
 # TopVia2 pad under each bb column at its join: nine rows of cuts
 set join_pad 17.62
 set col_half 3.25
+# The bb columns are 5 um wide between their 6.5 um TopVia2 pads. Their 2 um gaps run on for more
+# than 50 um, where TM2.bR wants 5 um of space beside any line wider than 5 um.
+set column_w 5.0
 set pad_extra 1.5
 
 # lo_driver: stages {wp nfp wn nfn}, the rsil in the second stage's pull-up, C_c side, R_B
@@ -233,20 +236,26 @@ foreach path {0 1 2 3} {
     set py0 [expr {$jy1 - $join_pad}]
     set nx0 [expr {$col_x($near) - $col_half}]
     set nx1 [expr {$col_x($near) + $col_half}]
-    r m7 $nx0 $column_top $nx1 [expr {$py0 - 2.0}]
-    r m7 [expr {$col_x($far) - $col_half}] $column_top [expr {$col_x($far) + $col_half}] $py0
-    r m6 $nx0 $jy0 [expr {$col_x($far) + $col_half}] $jy1
     foreach c [list $near $far] {
+        r m7 [expr {$col_x($c) - $column_w / 2.0}] $column_top [expr {$col_x($c) + $column_w / 2.0}] $jy1
         r via6 [expr {$col_x($c) - $col_half}] $py0 [expr {$col_x($c) + $col_half}] $jy1
     }
+    r m6 $nx0 $jy0 [expr {$col_x($far) + $col_half}] $jy1
+    r m7 $nx0 [expr {$py0 - 2.0}] $nx1 $py0
     set bb_pin($path) [list $nx0 [expr {$py0 - 2.0}] $nx1 $jy1]
 
+    # each column: over the top unit's pad, across the spine, over the bottom unit's pad (a quarter
+    # of the path's current), then on to its join (half)
     set unit_y [expr {($block_in + $pad_out) / 2.0}]
     set pad_y [expr {($py0 + $jy1) / 2.0}]
     set column_wide [expr {2 * $col_half}]
+    set pad_half [expr {$unit_y - $block_in}]
     foreach c [list $near $far] {
-        seg $path m7 [expr {2 * $unit_y}] $column_wide 0.25
-        seg $path m7 [expr {-$unit_y - $pad_y}] $column_wide 0.5
+        foreach {length wide share} [list $pad_half $column_wide 0.25 [expr {2 * $block_in}] $column_w 0.25 \
+                                          $pad_half $column_wide 0.25 [expr {$pad_out - $unit_y}] $column_wide 0.5 \
+                                          [expr {-$pad_out - $jy1}] $column_w 0.5 [expr {$jy1 - $pad_y}] $column_wide 0.5] {
+            seg $path m7 $length $wide $share
+        }
         cut $path via6 [cuts via6 $column_wide $join_pad] 0.5
     }
     seg $path m6 [expr {$col_x($far) - $col_x($near)}] $join_wide 0.5

@@ -118,9 +118,10 @@ foreach inst {res_i res_q} {
     }
 }
 # {path column_x column_bottom start_y inst net side y_a_max block_x0 block_x1}
-# y_a_max keeps each block 2 um under the core's nearest TopMetal2 column over its span.
+# y_a_max keeps each block 2 um under the core's nearest TopMetal2 column over its span. Block 0
+# stops 5 um short of line 2, which runs beside it for 50 um (TM2.bR).
 set bb_paths [list \
-    0 -29.75 -41.48 -31.67 res_i xp -1 -57.5 -36.0 -20.0 \
+    0 -29.75 -41.48 -31.67 res_i xp -1 -57.5 -36.0 -23.0 \
     2 -12.75 -69.48 -59.67 res_i xn -1 -85.5 -18.0 -3.5 \
     1 21.25 -53.48 -44.67 res_q xp 1 -44.67 18.0 36.0 \
     3 4.25 -81.48 -72.67 res_q xn 1 -69.5 1.5 16.0]

@@ -164,7 +164,7 @@ passband by 1 dB for a blocker at 1860 MHz of +2.9 to +6.0 dBm available power; 
 linear in the model, so this is the resonators' compression only.
 
 The layout scripts compute the wires that a C-only extraction leaves out, at the kit's high metal
-corner (`make straps`): the straps between rf_sw and the bb pins 0.477 ohm a path (budget 0.5), each
+corner (`make straps`): the straps between rf_sw and the bb pins 0.493 ohm a path (budget 0.5), each
 bb line with its resonator's x path 0.197 ohm (budget 0.3), and the rf line 0.230 ohm and 0.017 pF to
 substrate (budgets 0.3 ohm and 0.05 pF). C_rf of the drawn core misses its 0.75 pF budget; the three
 attempts are in `doc/attempts/` and the design notes, and the binding rows hold with it. The noise
@@ -204,8 +204,9 @@ Run the tests, then `signoff run` on each configuration in `signoff/`:
 `make test` builds the netlists and the layout (`make layout`: every block's GDS from its script
 under `layout/`, the top's GDS and LEF, the LVS netlists, and the extracted netlists of rfcore, the
 resonator, bias and the whole IP), runs the pytest tests, holds the layout's wire figures to their
-budgets (`make straps`) and runs `signoff run` on each configuration in `signoff/`, side by side, each
-into its own log under `build/signoff-logs/`:
+budgets (`make straps`), holds TopMetal2 to the kit's TM2.bR rule (`make wide-metal`) and runs
+`signoff run` on each configuration in `signoff/`, side by side, each into its own log under
+`build/signoff-logs/`:
 
 | configuration | what it signs off |
 |---|---|
@@ -238,10 +239,17 @@ its plots from a signoff run's output folder and those records.
 | layout/ | one Magic script a drawn block (rfcore, gm_cell, res_caps, cap_bank, resonator, dc_block, bias, twinband), their shared drawing steps, and the GDS and picture fix-ups |
 | model/ | the real-number SystemVerilog model and the cocotb test that runs it |
 | records/ | the configurations of the model records (`make records`) and of the trim runs behind the codes (`make codes`) |
-| nampath/ | measurement code: tone extraction, Z_in and its equation, loss split, power, trim search, the codes and their generator, the gm cell's figures, the model's parameters, the noise estimate, the records, the datasheet, the extracted netlists' fingers, the wire figures, the LEF check |
+| nampath/ | measurement code: tone extraction, Z_in and its equation, loss split, power, trim search, the codes and their generator, the gm cell's figures, the model's parameters, the noise estimate, the records, the datasheet, the extracted netlists' fingers, the wire figures, the LEF check, the TopMetal2 spacing check |
 | data/ | the production codes and the temperature offsets, with their generator named in each file |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, the model and trim records, the attempts on C_rf, and the layout pictures |
+
+## Known issues
+
+The kit's KLayout deck, which signoff runs for DRC, reports no TM2.bR (5 um of space beside a
+TopMetal2 line wider than 5 um over a run of more than 50 um) on these layouts, even where the rule is
+broken. `make wide-metal` checks that rule on rfcore, the resonator, dc_block and the whole IP, and
+finds no violation in any of them. bias has no TopMetal2.
 
 ## What has nothing to judge
 
