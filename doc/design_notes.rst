@@ -270,10 +270,11 @@ were tried:
    high metal corner, over the 0.5 ohm budget, so it was not kept.
 
 A diagnostic extraction with the rf fingers' Metal1 removed showed about 113 fF of the 180 fF to sit in
-the finger Metal1 at the device's own pitch. C_rf on the extracted core is 0.81 pF against the 0.75 pF
-budget (switch bench, all corners). A narrower switch would reach 0.75 pF near 208 um, where R_SW at
-ss_hot would sit at about 7.75 ohm with the straps, against the 8 ohm row, so the width was kept. The
-binding rows hold with this C_rf: loss at ff_cold is 3.20 / 3.23 dB against 3.5 dB.
+the finger Metal1 at the device's own pitch. C_rf on the extracted core is 0.80 to 0.81 pF against the
+0.75 pF budget (switch bench, all corners). A narrower switch would reach 0.75 pF near 208 um, where
+R_SW at ss_hot would sit at about 7.75 ohm with the straps, against the 8 ohm row, so the width was
+kept. The binding rows hold with this C_rf: loss at ff_cold is 3.23 / 3.26 dB against 3.5 dB with
+the whole IP extracted.
 
 Layout
 ------

@@ -189,7 +189,7 @@ was read once more for faults between the parts.
      - With the bottom plate on rf_sw, C_rf exceeds the loss budget.
      - major
      - Bottom plate on rf; switches 224 um; C_rf budget 0.75 pF extracted. The drawn core gives
-       0.81 pF, listed as unmet with three attempts in the design notes.
+       0.80 to 0.81 pF, listed as unmet with three attempts in the design notes.
      - switch bench, row ``rf_node_capacitance``; filter bench loss rows at ff_cold
    * - F9
      - With the overdrive at half the swing, ss_hot has the highest R_SW, and a C-only extraction

@@ -72,7 +72,7 @@ a schematic with the same pins.
 
 ## Results
 
-Every figure below is from the CI run (`.ci/run`) of commit 9e63007 in a fresh clone with HOME
+Every figure below is from the CI run (`.ci/run`) of commit 40d2e30 in a fresh clone with HOME
 empty, which ran `signoff run` on each configuration in `signoff/`, unless it is marked as a model
 record. Every block is drawn and extracted with capacitance only, its fingers joined by
 `nampath.fingers`. The whole-filter benches (filter, image, startup) simulate the whole IP, the top
@@ -94,9 +94,9 @@ come from the real-number model with its parameters from block runs of the same 
 | Z_in against the equation | 9.7 % | at most 15 % | filter, whole IP extracted |
 | total power (vdd_lo / vdd_a) | 18.5 mW (14.3 / 4.2) | at most 24 mW | filter, whole IP extracted |
 | model's passband gain against the transistors' | 0.08 dB | at most 0.5 dB | filter, model against whole IP extracted |
-| LO leakage at rf | -83.9 dBm | at most -60 dBm (stretch) | filter, whole IP extracted |
+| LO leakage at rf | -84.9 dBm | at most -60 dBm (stretch) | filter, whole IP extracted |
 | noise figure, estimate from .noise | 9.5 dB | at most 6 dB (stretch, missed) | noise, extracted core, schematic resonator |
-| image of a 1980 MHz tone in the 1940 MHz bin | 57.9 dB down | at least 30 dB | image, whole IP extracted |
+| image of a 1980 MHz tone in the 1940 MHz bin | 58.0 dB down | at least 30 dB | image, whole IP extracted |
 | LO pin input capacitance | 0.133 pF | at most 0.2 pF | lo_pins, rfcore extracted |
 | resonator centre at the die's code | 20.70 MHz (code 4) | 18.5 to 21.5 MHz | trim, schematic |
 | the same on the drawn resonator | 20.46 MHz | 18.5 to 21.5 MHz | trim_drawn, resonator extracted |
@@ -106,7 +106,7 @@ come from the real-number model with its parameters from block runs of the same 
 | CMFB phase margin | 70 degrees | at least 45 degrees | cmfb, resonator extracted |
 | ring-down over 1 us | 55 dB | at least 20 dB | kick, resonator extracted |
 | gate bias loops' phase margins | 105, 78, 86 degrees | at least 45 degrees | gate_bias, schematic |
-| R_SW effective at 1780 MHz, C_rf | 5.30 ohm, 0.81 pF | at most 8 ohm, 0.75 pF (unmet) | switch, rfcore extracted |
+| R_SW effective at 1780 MHz, C_rf | 5.30 ohm, 0.80 pF | at most 8 ohm, 0.75 pF (unmet) | switch, rfcore extracted |
 | gate pulse at half swing, window at V_cm + V_th | 25.0 %, 25.1 % | 24.5 to 25.5 %, 24 to 26 % | phases, rfcore extracted |
 | gate mid-swing against V_cm + V_th | 4.7 mV | at most 30 mV | phases, rfcore extracted |
 
@@ -116,19 +116,19 @@ The rows across the corners, from the same run:
 |---|---|---|---|---|
 | loss_1940 (dB) | 3.01 | 2.73 | 2.75 | 3.23 |
 | loss_1980 (dB) | 2.93 | 2.80 | 2.88 | 3.26 |
-| supp_1860 (dB) | 10.1 | 8.58 | 9.59 | 11.1 |
+| supp_1860 (dB) | 10.1 | 8.58 | 9.58 | 11.0 |
 | supp_1780 (dB) | 11.1 | 9.37 | 10.6 | 12.2 |
-| model_agreement (dB) | 0.081 | 0.137 | 0.089 | 0.096 |
+| model_agreement (dB) | 0.081 | 0.137 | 0.089 | 0.097 |
 | zin_err (%) | 9.7 | 11.3 | 13.6 | 7.5 |
 | die's code | 4 | 1 | 6 | 10 |
 | centre_trim (MHz) | 20.70 | 20.56 | 19.39 | 20.35 |
 | centre_trim_drawn (MHz) | 20.46 | 20.24 | 19.22 | 20.25 |
-| switch_resistance (ohm) | 5.30 | 7.40 | 5.84 | 4.17 |
-| rf_node_capacitance (pF) | 0.81 | 0.81 | 0.81 | 0.81 (unmet) |
+| switch_resistance (ohm) | 5.30 | 7.40 | 5.85 | 4.18 |
+| rf_node_capacitance (pF) | 0.80 | 0.81 | 0.81 | 0.81 (unmet) |
 | pulse_width (%) | 25.0 | 24.9 | 25.0 | 25.5 |
 | gate_midswing (mV) | 4.7 | 7.0 | 9.0 | 1.25 |
 | gate_overstress (V) | 1.25 | 1.22 | 1.28 | 1.26 |
-| startup (mV) | 0.62 | 4.86 | 1.36 | 6.66 |
+| startup (mV) | 0.62 | 4.86 | 1.37 | 6.66 |
 | power, vdd_lo / vdd_a (mW) | 14.3 / 4.2 | 11.2 / 3.5 | 11.3 / 3.4 | 17.8 / 5.0 |
 | noise_figure, estimate (dB) | 9.5 | 10.1 | 8.2 | 8.7 |
 
@@ -183,7 +183,8 @@ before it, of commit badcab3, took 38.7 minutes and failed; the design notes (CI
 IP) give the cause and the change. The CI run of commit a8a5aa3 passed in 62.1 minutes on a slower
 machine (8 Xeon cores at 2.0 GHz), over the 30 minutes aimed at, with the same figures in the rows
 compared (loss, suppression, model agreement, power, start-up, image, mismatch); the models and
-rfcore configurations now triple every time-out, for the reason the design notes give.
+rfcore configurations now triple every time-out, for the reason the design notes give. The CI run of
+commit 40d2e30 passed in 25.1 minutes on 8 AMD EPYC cores.
 
 ## Using it
 
