@@ -63,8 +63,7 @@ def violations(region, dbu):
     space = round(SPACE / dbu)
     half = round(WIDE / dbu) // 2
     wide = metal.sized(-half).sized(half) & metal
-    markers = kdb.Region()
-    spaces = {}
+    markers = []
     for polygon in metal.each():
         for edge in polygon.each_edge():
             front = kdb.Region(strip(edge, space - 1))
@@ -72,29 +71,27 @@ def violations(region, dbu):
             if near.is_empty():
                 continue
             horizontal = edge.p1.y == edge.p2.y
+            boxes = [shape.bbox() for shape in near.each()]
             own_wide = wide & kdb.Region(strip(edge, -1))
             # facing wide metal, or wide metal of its own facing any
             facing = [along(shape.bbox(), horizontal) for shape in (near & wide).each()]
             if not own_wide.is_empty():
                 spans = [along(shape.bbox(), horizontal) for shape in own_wide.each()]
-                for shape in near.each():
-                    lo, hi = along(shape.bbox(), horizontal)
+                for box in boxes:
+                    lo, hi = along(box, horizontal)
                     facing += [(max(lo, a), min(hi, b)) for a, b in spans if min(hi, b) > max(lo, a)]
             run = intervals_length(facing)
             if run * dbu <= RUN:
                 continue
-            boxes = [shape.bbox() for shape in near.each()]
             if horizontal:
                 gap = min(min(abs(box.bottom - edge.p1.y), abs(box.top - edge.p1.y)) for box in boxes)
             else:
                 gap = min(min(abs(box.left - edge.p1.x), abs(box.right - edge.p1.x)) for box in boxes)
-            marker = kdb.Box(edge.p1, edge.p2) + near.bbox()
-            markers.insert(marker)
-            spaces[(marker.center().x, marker.center().y)] = (run * dbu, gap * dbu)
+            markers.append((kdb.Box(edge.p1, edge.p2) + near.bbox(), run * dbu, gap * dbu))
     found = []
-    for merged in markers.merged().each():
+    for merged in kdb.Region([marker for marker, _, _ in markers]).merged().each():
         box = merged.bbox()
-        inside = [value for (x, y), value in spaces.items() if box.contains(kdb.Point(round(x), round(y)))]
+        inside = [(run, gap) for marker, run, gap in markers if box.contains(marker.center())]
         found.append(Violation(x=box.center().x * dbu, y=box.center().y * dbu,
                                run=max(run for run, _ in inside), space=min(gap for _, gap in inside)))
     return sorted(found, key=lambda item: (item.x, item.y))
